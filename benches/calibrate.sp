@@ -1,0 +1,159 @@
+* ---------------------------------------------------------------------------
+* calibrate.sp  whole circuit from power-up, three calibrations, test points
+* ---------------------------------------------------------------------------
+* The logic runs in d_cosim (Icarus) behind bridges. After the transient,
+* VSEL hands TRIM and CAL to bench sources for the static sweep of every
+* code with the inputs shorted; nothing drives the pins that way before.
+.csparam vdd_c = {vdd}
+.param thold = 12u
+.param trel1 = {2u + thold + 0.25u}
+.param trel2 = 51.25u
+.param tenlo = 65u
+.param tenhi = 67u
+.param trel3 = {tenhi + thold + 0.25u}
+.param tstop = {trel3 + 14u}
+.csparam trel1_c = {trel1}
+.csparam tstop_c = {tstop}
+.include circuits/whamult_core.spice
+.include circuits/whamult_load.spice
+.include circuits/whamult_trim_dac.spice
+.include circuits/whamult_preamp.spice
+.include circuits/whamult_latch.spice
+.include circuits/whamult_cal_switch.spice
+.include circuits/whamult_bias.spice
+.include circuits/whamult.spice
+
+* supply ramp, EN restart
+VDD VDD 0 PWL(0 0 2u {vdd})
+VENS ENS 0 PWL(0 0 2u {vdd} {tenlo} {vdd} {tenlo + 10n} 0 {tenhi} 0
++ {tenhi + 10n} {vdd})
+REN ENS EN 1k
+
+* bias current from its own bench rail, off the supply meter
+VIBS IBS 0 {vdd}
+IBIAS IBS IBIAS 10u
+
+* 1 MHz clock, rising edges at 0.5 us + k us
+VCLKS CLKS 0 PULSE(0 {vdd} 0.5u 5n 5n 495n 1u)
+RCLK CLKS CLK 1k
+
+* reset: released after the hold time, a short pulse after the last test
+* point, and held again through the EN restart
+VRSTS RSTS 0 PWL(0 0 {trel1} 0 {trel1 + 10n} {vdd} 50.5u {vdd} {50.5u + 10n} 0
++ {trel2} 0 {trel2 + 10n} {vdd} {tenlo} {vdd} {tenlo + 10n} 0 {trel3} 0
++ {trel3 + 10n} {vdd})
+RRST RSTS RST_N 1k
+
+* test points, 2.5 us each from 28 us: origin, half axes, quadrants, FS last
+VX XD 0 PWL(0 0 30.5u 0 30.6u 0.25 33u 0.25 33.1u -0.25 35.5u -0.25 35.6u 0
++ 40.5u 0 40.6u -0.25 43u -0.25 43.1u 0.25 45.5u 0.25 45.6u -0.25 48u -0.25
++ 48.1u 0.25)
+VY YD 0 PWL(0 0 35.5u 0 35.6u 0.25 38u 0.25 38.1u -0.25 45.5u -0.25
++ 45.6u 0.25)
+BXP XPS 0 V = 1.30 + V(XD)/2
+BXN XNS 0 V = 1.30 - V(XD)/2
+BYP YPS 0 V = 1.00 + V(YD)/2
+BYN YNS 0 V = 1.00 - V(YD)/2
+RXP XPS XP 1k
+RXN XNS XN 1k
+RYP YPS YP 1k
+RYN YNS YN 1k
+
+XDUT VDD 0 XP XN YP YN IBIAS CLK EN OUTP OUTN COMP TRIM5 TRIM4 TRIM3 TRIM2
++ TRIM1 TRIM0 CAL whamult
+
+* next stage
+CLP OUTP 0 2p
+CLN OUTN 0 2p
+
+* calibration logic
+AIN [CLK RST_N EN COMP] [DCLK DRSTN DEN DCOMP] tologic
+.model tologic adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1n
++ fall_delay=1n)
+ACAL [DCLK DRSTN DEN DCOMP] [DT0 DT1 DT2 DT3 DT4 DT5 DCAL DDONE] search
+.model search d_cosim simulation="ivlng"
++ sim_args=["$ROOT/build/rtl/whamult_cal_cosim.vvp"]
+AOUT [DT0 DT1 DT2 DT3 DT4 DT5 DCAL DDONE] [TD0 TD1 TD2 TD3 TD4 TD5 CALD
++ CAL_DONE] fromlogic
+.model fromlogic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2}
++ t_rise=1n t_fall=1n)
+
+* static trim sweep selector, idle (VSEL = 0) through the transient
+VSEL SEL 0 0
+VCODE CODE 0 0
+BT5 TRIM5 0 V = V(SEL) > 0.5 ? {vdd}*(floor(V(CODE)/32 + 1e-3) - 2*floor(V(CODE)/64 + 1e-3)) : V(TD5)
+BT4 TRIM4 0 V = V(SEL) > 0.5 ? {vdd}*(floor(V(CODE)/16 + 1e-3) - 2*floor(V(CODE)/32 + 1e-3)) : V(TD4)
+BT3 TRIM3 0 V = V(SEL) > 0.5 ? {vdd}*(floor(V(CODE)/8 + 1e-3) - 2*floor(V(CODE)/16 + 1e-3)) : V(TD3)
+BT2 TRIM2 0 V = V(SEL) > 0.5 ? {vdd}*(floor(V(CODE)/4 + 1e-3) - 2*floor(V(CODE)/8 + 1e-3)) : V(TD2)
+BT1 TRIM1 0 V = V(SEL) > 0.5 ? {vdd}*(floor(V(CODE)/2 + 1e-3) - 2*floor(V(CODE)/4 + 1e-3)) : V(TD1)
+BT0 TRIM0 0 V = V(SEL) > 0.5 ? {vdd}*(floor(V(CODE) + 1e-3) - 2*floor(V(CODE)/2 + 1e-3)) : V(TD0)
+BCAL CAL 0 V = V(SEL) > 0.5 ? {vdd} : V(CALD)
+
+.save v(outp) v(outn) v(rst_n) v(cal_done) v(cal) v(trim5) v(trim4) v(trim3)
++ v(trim2) v(trim1) v(trim0) i(vdd) v(comp)
+
+.control
+tran 5n $&tstop_c 0 20n
+let vout = v(outp) - v(outn)
+let half = vdd_c / 2
+
+* calibrations
+let tuntrim = trel1_c - 50n
+meas tran vuntrim find vout at = $&tuntrim
+meas tran trel_1 when v(rst_n) = $&half rise = 1
+meas tran trel_2 when v(rst_n) = $&half rise = 2
+meas tran trel_3 when v(rst_n) = $&half rise = 3
+meas tran tdone_1 when v(cal_done) = $&half rise = 1
+meas tran tdone_2 when v(cal_done) = $&half rise = 2
+meas tran tdone_3 when v(cal_done) = $&half rise = 3
+echo "clock_period 1e-06" > codes.txt
+foreach n 1 2 3
+  let tread = tdone_$n + 200n
+  let code = 0
+  foreach bit 5 4 3 2 1 0
+    meas tran bitv find v(trim$bit) at = $&tread
+    let code = 2 * code + (bitv > half)
+  end
+  if $n = 1
+    echo "code first $&code" >> codes.txt
+    echo "calibration first $&trel_1 $&tdone_1" >> codes.txt
+  end
+  if $n = 2
+    echo "code second $&code" >> codes.txt
+    echo "calibration second $&trel_2 $&tdone_2" >> codes.txt
+  end
+  if $n = 3
+    echo "code third $&code" >> codes.txt
+    echo "calibration third $&trel_3 $&tdone_3" >> codes.txt
+  end
+end
+
+* test points
+echo "untrimmed 0 0 $&vuntrim" > points.txt
+compose xpoint values 0 0.25 -0.25 0 0 -0.25 0.25 -0.25 0.25
+compose ypoint values 0 0 0 0.25 -0.25 -0.25 -0.25 0.25 0.25
+let index = 0
+while index < 9
+  let tpoint = 30.45u + 2.5u * index
+  meas tran vpoint find vout at = $&tpoint
+  let xvalue = xpoint[index]
+  let yvalue = ypoint[index]
+  echo "point $&xvalue $&yvalue $&vpoint" >> points.txt
+  let index = index + 1
+end
+
+* supply current in normal operation, at the origin point
+meas tran iavg avg i(vdd) from = 28.5u to = 30.4u
+let supply_current_ua = -iavg * 1e6
+echo "supply_current_ua = $&supply_current_ua"
+
+* static sweep of every code, inputs shorted
+alter @VDD[pwl] = [ 0 $&vdd_c 1 $&vdd_c ]
+alter @VENS[pwl] = [ 0 $&vdd_c 1 $&vdd_c ]
+alter VSEL dc = 1
+dc VCODE 0 63 1
+let vstatic = v(outp) - v(outn)
+set wr_singlescale
+wrdata trim_sweep.txt vstatic
+.endc
+.end

@@ -1,0 +1,72 @@
+* ---------------------------------------------------------------------------
+* follower_loop.sp  flipped voltage follower loop gain and phase margin
+* ---------------------------------------------------------------------------
+* Blackman's relation at the follower output SA: a current injected
+* there sees Zcl = Zol/(1 + T), and Zol is the same impedance with the shunt
+* gate held at AC ground (CBRK), so T = Zol/Zcl - 1 with no cut in the loop.
+.include circuits/whamult_core.spice
+.include circuits/whamult_load.spice
+.include circuits/whamult_trim_dac.spice
+.include circuits/whamult_preamp.spice
+.include circuits/whamult_latch.spice
+.include circuits/whamult_cal_switch.spice
+.include circuits/whamult_bias.spice
+.include circuits/whamult.spice
+
+* supplies and bias
+VDD VDD 0 {vdd}
+VEN EN 0 {vdd}
+IBIAS VDD IBIAS 10u
+VCLK CLK 0 0
+
+* logic levels held by the bench: trim at mid-code, calibration off
+VCAL CAL 0 0
+VT5 TRIM5 0 {vdd}
+VT4 TRIM4 0 0
+VT3 TRIM3 0 0
+VT2 TRIM2 0 0
+VT1 TRIM1 0 0
+VT0 TRIM0 0 0
+
+* inputs, 1k source impedance
+VX XD 0 0.25
+VY YD 0 0.25
+BXP XPS 0 V = 1.30 + V(XD)/2
+BXN XNS 0 V = 1.30 - V(XD)/2
+BYP YPS 0 V = 1.00 + V(YD)/2
+BYN YNS 0 V = 1.00 - V(YD)/2
+RXP XPS XP 1k
+RXN XNS XN 1k
+RYP YPS YP 1k
+RYN YNS YN 1k
+
+XDUT VDD 0 XP XN YP YN IBIAS CLK EN OUTP OUTN COMP TRIM5 TRIM4 TRIM3 TRIM2
++ TRIM1 TRIM0 CAL whamult
+
+* next stage
+CLP OUTP 0 2p
+CLN OUTN 0 2p
+
+* injection at the follower output, AC ground for the open-loop run
+IINS 0 XDUT.XCORE.SA dc 0 ac 1
+CBRK XDUT.XCORE.FA 0 1e-21
+
+.control
+ac dec 40 100 1g
+let zcl = v(xdut.xcore.sa)
+alter CBRK capacitance = 1
+ac dec 40 100 1g
+let zol = v(xdut.xcore.sa)
+let loop = zol / ac1.zcl - 1
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac fc_hz when loop_db = 0 fall = 1
+meas ac loop_phase find loop_deg at = fc_hz
+meas ac dc_gain_db find loop_db at = 1k
+let phase_margin_deg = 180 + loop_phase
+let ugf_mhz = fc_hz / 1e6
+echo "phase_margin_deg = $&phase_margin_deg"
+echo "follower_ugf_mhz = $&ugf_mhz"
+echo "follower_gain_db = $&dc_gain_db"
+.endc
+.end
