@@ -57,8 +57,8 @@ alter VX ac = 0
 alter VY ac = 1
 ac dec 40 1k 100meg
 let gain_db = db(v(outp) - v(outn))
-meas ac ref_db find gain_db at = 1k
-let cut_db = ref_db - 3
+meas ac ref_y_db find gain_db at = 1k
+let cut_db = ref_y_db - 3
 meas ac f3db_y when gain_db = $&cut_db fall = 1
 
 let f3db_x_khz = ac1.f3db_x / 1e3

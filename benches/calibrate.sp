@@ -1,19 +1,22 @@
 * ---------------------------------------------------------------------------
 * calibrate.sp  whole circuit from power-up, three calibrations, test points
 * ---------------------------------------------------------------------------
-* The logic runs in d_cosim (Icarus) behind bridges. After the transient,
-* VSEL hands TRIM and CAL to bench sources for the static sweep of every
-* code with the inputs shorted; nothing drives the pins that way before.
+* The logic runs in d_cosim (Icarus) behind bridges. After the third
+* calibration VSEL hands TRIM and CAL to bench sources for a static sweep of
+* every code with the inputs shorted, 1 us a code. d_cosim cannot run a
+* second analysis, so the sweep stays inside the one transient.
 .csparam vdd_c = {vdd}
-.param thold = 12u
+.param thold = 10u
 .param trel1 = {2u + thold + 0.25u}
 .param trel2 = 51.25u
 .param tenlo = 65u
 .param tenhi = 67u
 .param trel3 = {tenhi + thold + 0.25u}
-.param tstop = {trel3 + 14u}
+.param tsweep = {trel3 + 14u}
+.param tstop = {tsweep + 66u}
 .csparam trel1_c = {trel1}
 .csparam tstop_c = {tstop}
+.csparam tsweep_c = {tsweep}
 .include circuits/whamult_core.spice
 .include circuits/whamult_load.spice
 .include circuits/whamult_trim_dac.spice
@@ -68,9 +71,10 @@ CLN OUTN 0 2p
 
 * calibration logic
 AIN [CLK RST_N EN COMP] [DCLK DRSTN DEN DCOMP] tologic
-.model tologic adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1n
+.model tologic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1n
 + fall_delay=1n)
-ACAL [DCLK DRSTN DEN DCOMP] [DT0 DT1 DT2 DT3 DT4 DT5 DCAL DDONE] search
+* no unknown band: a rising clock through X would count as two edges
+ACAL [DCLK DRSTN DEN DCOMP] [DDONE DCAL DT5 DT4 DT3 DT2 DT1 DT0] search
 .model search d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/rtl/whamult_cal_cosim.vvp"]
 AOUT [DT0 DT1 DT2 DT3 DT4 DT5 DCAL DDONE] [TD0 TD1 TD2 TD3 TD4 TD5 CALD
@@ -78,9 +82,9 @@ AOUT [DT0 DT1 DT2 DT3 DT4 DT5 DCAL DDONE] [TD0 TD1 TD2 TD3 TD4 TD5 CALD
 .model fromlogic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise=1n t_fall=1n)
 
-* static trim sweep selector, idle (VSEL = 0) through the transient
-VSEL SEL 0 0
-VCODE CODE 0 0
+* static trim sweep: code 0 for 3 us, then one code a microsecond
+VSEL SEL 0 PWL(0 0 {tsweep} 0 {tsweep + 10n} 1)
+BCODE CODE 0 V = time < ({tsweep + 3u}) ? 0 : min(floor((time - ({tsweep + 2u}))/1u), 63)
 BT5 TRIM5 0 V = V(SEL) > 0.5 ? {vdd}*(floor(V(CODE)/32 + 1e-3) - 2*floor(V(CODE)/64 + 1e-3)) : V(TD5)
 BT4 TRIM4 0 V = V(SEL) > 0.5 ? {vdd}*(floor(V(CODE)/16 + 1e-3) - 2*floor(V(CODE)/32 + 1e-3)) : V(TD4)
 BT3 TRIM3 0 V = V(SEL) > 0.5 ? {vdd}*(floor(V(CODE)/8 + 1e-3) - 2*floor(V(CODE)/16 + 1e-3)) : V(TD3)
@@ -112,7 +116,7 @@ foreach n 1 2 3
   let code = 0
   foreach bit 5 4 3 2 1 0
     meas tran bitv find v(trim$bit) at = $&tread
-    let code = 2 * code + (bitv > half)
+    let code = 2 * code + (bitv gt half)
   end
   if $n = 1
     echo "code first $&code" >> codes.txt
@@ -130,17 +134,24 @@ end
 
 * test points
 echo "untrimmed 0 0 $&vuntrim" > points.txt
-compose xpoint values 0 0.25 -0.25 0 0 -0.25 0.25 -0.25 0.25
-compose ypoint values 0 0 0 0.25 -0.25 -0.25 -0.25 0.25 0.25
-let index = 0
-while index < 9
-  let tpoint = 30.45u + 2.5u * index
-  meas tran vpoint find vout at = $&tpoint
-  let xvalue = xpoint[index]
-  let yvalue = ypoint[index]
-  echo "point $&xvalue $&yvalue $&vpoint" >> points.txt
-  let index = index + 1
-end
+meas tran vpoint find vout at = 30.45u
+echo "point 0 0 $&vpoint" >> points.txt
+meas tran vpoint find vout at = 32.95u
+echo "point 0.25 0 $&vpoint" >> points.txt
+meas tran vpoint find vout at = 35.45u
+echo "point -0.25 0 $&vpoint" >> points.txt
+meas tran vpoint find vout at = 37.95u
+echo "point 0 0.25 $&vpoint" >> points.txt
+meas tran vpoint find vout at = 40.45u
+echo "point 0 -0.25 $&vpoint" >> points.txt
+meas tran vpoint find vout at = 42.95u
+echo "point -0.25 -0.25 $&vpoint" >> points.txt
+meas tran vpoint find vout at = 45.45u
+echo "point 0.25 -0.25 $&vpoint" >> points.txt
+meas tran vpoint find vout at = 47.95u
+echo "point -0.25 0.25 $&vpoint" >> points.txt
+meas tran vpoint find vout at = 50.45u
+echo "point 0.25 0.25 $&vpoint" >> points.txt
 
 * supply current in normal operation, at the origin point
 meas tran iavg avg i(vdd) from = 28.5u to = 30.4u
@@ -148,12 +159,15 @@ let supply_current_ua = -iavg * 1e6
 echo "supply_current_ua = $&supply_current_ua"
 
 * static sweep of every code, inputs shorted
-alter @VDD[pwl] = [ 0 $&vdd_c 1 $&vdd_c ]
-alter @VENS[pwl] = [ 0 $&vdd_c 1 $&vdd_c ]
-alter VSEL dc = 1
-dc VCODE 0 63 1
-let vstatic = v(outp) - v(outn)
-set wr_singlescale
-wrdata trim_sweep.txt vstatic
+let tread = tsweep_c + 2.98u
+meas tran vcode find vout at = $&tread
+echo "0 $&vcode" > trim_sweep.txt
+let code = 1
+while code < 64
+  let tread = tsweep_c + 2.98u + code * 1u
+  meas tran vcode find vout at = $&tread
+  echo "$&code $&vcode" >> trim_sweep.txt
+  let code = code + 1
+end
 .endc
 .end

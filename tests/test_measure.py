@@ -1,0 +1,354 @@
+# -----------------------------------------------------------------------------
+# test_measure.py  Tests of the whamult measurements and post scripts
+# -----------------------------------------------------------------------------
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT))
+
+from tools import whamult_measure as measure
+from tools.whamult_measure import MeasureError
+
+
+# ---------------------------------------------------------------- helpers
+
+def write_table(path, names, *columns):
+    rows = "".join(" ".join(f"{value: .8e}" for value in row) + "\n" for row in zip(*columns))
+    path.write_text(" ".join(names) + "\n" + rows)
+    return path
+
+
+def write_sweep(path, output, rows=101, falling=False):
+    swept = np.linspace(-0.25, 0.25, rows)
+    if falling:
+        swept = swept[::-1]
+    return write_table(path, ["v-sweep", "vout"], swept, output(swept))
+
+
+def copy_case(name, tmp_path):
+    folder = tmp_path / name
+    shutil.copytree(CASES / name, folder)
+    return folder
+
+
+def run_script(name, folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, f"benches/{name}_post.py"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        assert name not in figures, f"{name} printed twice"
+        figures[name] = float(value)
+    return figures
+
+
+# ---------------------------------------------------------------- linearity
+
+def cubic_deviation(rows, cubic):
+    """Endpoint deviation of cubic * x**3 from its least-squares line on the grid."""
+    swept = np.linspace(-0.25, 0.25, rows)
+    slope = np.sum(swept**4) / np.sum(swept**2)
+    return cubic * (0.25**3 - slope * 0.25)
+
+
+@pytest.mark.parametrize("falling", [False, True])
+def test_line_with_offset(tmp_path, falling):
+    path = write_sweep(tmp_path / "sweep.txt", lambda x: 1.7 * x + 0.01, falling=falling)
+    swept, output = measure.read_sweep(path)
+    assert measure.value_at(swept, output, 0.25) == pytest.approx(0.435, abs=1e-9)
+    assert measure.value_at(swept, output, -0.25) == pytest.approx(-0.415, abs=1e-9)
+    assert measure.linearity_pct(swept, output, 0.435) < 1e-9
+
+
+@pytest.mark.parametrize("cubic", [0.8, -0.8])
+def test_cubic_linearity(tmp_path, cubic):
+    results = []
+    for falling in (False, True):
+        path = write_sweep(tmp_path / "sweep.txt", lambda x: 1.6 * x + cubic * x**3 - 0.02, falling=falling)
+        results.append(measure.linearity_pct(*measure.read_sweep(path), -0.4))
+    expected = abs(cubic_deviation(101, cubic)) / 0.4 * 100
+    assert results[0] == pytest.approx(expected, rel=1e-6)
+    assert results[1] == pytest.approx(results[0], rel=1e-12)
+    assert expected == pytest.approx(0.4 * 0.8 * 0.25**3 / 0.4 * 100, rel=0.05)
+
+
+def test_value_at_extends_within_cover():
+    swept = np.array([-0.2495, 0.0, 0.2495])
+    assert measure.value_at(swept, 2 * swept, 0.25) == pytest.approx(0.5)
+    with pytest.raises(MeasureError):
+        measure.value_at(swept, 2 * swept, 0.252)
+
+
+# ---------------------------------------------------------------- transfer
+
+def write_transfer(folder, cubic_yp=0.0, cubic_yn=0.0, cubic_xp=0.0, cubic_xn=0.0, gain=8.0):
+    folder.mkdir(exist_ok=True)
+    write_sweep(folder / "sweep_x_yp.txt", lambda x: gain * 0.25 * x + cubic_yp * x**3)
+    write_sweep(folder / "sweep_x_yn.txt", lambda x: -gain * 0.25 * x + cubic_yn * x**3, falling=True)
+    write_sweep(folder / "sweep_y_xp.txt", lambda y: gain * 0.25 * y + cubic_xp * y**3, falling=True)
+    write_sweep(folder / "sweep_y_xn.txt", lambda y: -gain * 0.25 * y + cubic_xn * y**3)
+    return folder
+
+
+@pytest.mark.parametrize("larger", ["first", "second"])
+def test_transfer_worst_file(tmp_path, larger):
+    big, small = (0.4, 0.2) if larger == "first" else (0.2, 0.4)
+    folder = write_transfer(tmp_path / "run", cubic_yp=big, cubic_yn=-small, cubic_xp=small, cubic_xn=big)
+    figures = measure.transfer_figures(folder)
+    fullscale = 0.5 + 0.4 * 0.25**3 if larger == "first" else 0.5 + 0.2 * 0.25**3
+    expected = cubic_deviation(101, 0.4) / fullscale * 100
+    assert figures["fullscale_mv"] == pytest.approx(fullscale * 1000, rel=1e-9)
+    assert figures["linearity_x_pct"] == pytest.approx(expected, rel=1e-6)
+    assert figures["linearity_y_pct"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_transfer_negative_fullscale(tmp_path):
+    figures = measure.transfer_figures(write_transfer(tmp_path / "run", cubic_yp=0.4, cubic_xp=0.4, gain=-8.0))
+    assert figures["fullscale_mv"] == pytest.approx(-500 + 0.4 * 0.25**3 * 1000, rel=1e-9)
+    assert figures["linearity_x_pct"] > 0
+
+
+def test_transfer_fullscale_disagreement(tmp_path):
+    folder = write_transfer(tmp_path / "run")
+    write_sweep(folder / "sweep_y_xp.txt", lambda y: 1.97 * y)
+    with pytest.raises(MeasureError, match="disagree"):
+        measure.transfer_figures(folder)
+
+
+# ---------------------------------------------------------------- bad sweeps
+
+GOOD_SWEEP = "v-sweep vout\n" + "".join(f"{x:.4f} {2 * x:.4f}\n" for x in np.linspace(-0.25, 0.25, 11))
+
+BAD_SWEEPS = {
+    "empty": "",
+    "header only": "v-sweep vout\n",
+    "no header": GOOD_SWEEP.split("\n", 1)[1] + "0.3 0.6\n",
+    "truncated": GOOD_SWEEP[:-8],
+    "cut row": GOOD_SWEEP.rsplit(" ", 1)[0] + "\n",
+    "garbled": GOOD_SWEEP.replace("0.1000 0.2000", "0.1000 0.2x00"),
+    "nan": GOOD_SWEEP.replace("0.1000 0.2000", "0.1000 nan"),
+    "three columns": "v-sweep v(in) v(out)\n" + "".join(f"{x:.4f} {x:.4f} {2 * x:.4f}\n"
+                                                      for x in np.linspace(-0.25, 0.25, 11)),
+    "blank inside": GOOD_SWEEP.replace("\n0.1000", "\n\n0.1000"),
+    "short": "v-sweep vout\n" + "".join(f"{x:.4f} {2 * x:.4f}\n" for x in np.linspace(-0.25, 0.25, 10)),
+    "duplicate row": GOOD_SWEEP.replace("0.1000 0.2000\n", "0.1000 0.2000\n0.1000 0.2000\n"),
+    "not monotonic": GOOD_SWEEP.replace("0.1000 0.2000\n", "0.1000 0.2000\n0.0500 0.1000\n"),
+    "narrow": GOOD_SWEEP.replace("0.2500 0.5000", "0.2480 0.4960"),
+    "binary": "v-sweep vout\n\xff\xfe\n",
+}
+
+
+def test_good_sweep_reads(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(GOOD_SWEEP + "\n")
+    assert len(measure.read_sweep(path)[0]) == 11
+
+
+@pytest.mark.parametrize("case", BAD_SWEEPS)
+def test_bad_sweep_fails(tmp_path, case):
+    path = tmp_path / "sweep.txt"
+    path.write_bytes(BAD_SWEEPS[case].encode("latin-1"))
+    with pytest.raises(MeasureError):
+        measure.read_sweep(path)
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        measure.read_sweep(tmp_path / "sweep.txt")
+
+
+# ---------------------------------------------------------------- calibration
+
+def edit_case(folder, name, old, new):
+    path = folder / name
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_calibration_worst_picks(tmp_path, swap):
+    folder = copy_case("calibrate", tmp_path)
+    if swap:
+        edit_case(folder, "points.txt", "point 0.25 0 0.004\npoint -0.25 0 -0.001",
+                  "point 0.25 0 -0.001\npoint -0.25 0 0.004")
+        edit_case(folder, "points.txt", "point 0 0.25 0.0005\npoint 0 -0.25 0.008",
+                  "point 0 0.25 0.008\npoint 0 -0.25 0.0005")
+        edit_case(folder, "points.txt", "0.25 -0.25 -0.49\n", "0.25 -0.25 -0.495\n")
+        edit_case(folder, "points.txt", "-0.25 0.25 -0.505\n", "-0.25 0.25 -0.51\n")
+        edit_case(folder, "codes.txt", "code second 35", "code second 30")
+        edit_case(folder, "codes.txt", "code third 30", "code third 35")
+        edit_case(folder, "codes.txt", "1.9005E-05", "1.902E-05")
+        edit_case(folder, "codes.txt", "5.402E-05", "5.4005E-05")
+    figures = measure.calibration_figures(folder)
+    assert figures["feedthrough_x_pct"] == pytest.approx(0.6)
+    assert figures["feedthrough_y_pct"] == pytest.approx(1.2)
+    assert figures["total_error_pct"] == pytest.approx(2.0)
+    assert figures["restart_code_change"] == 3
+    assert figures["cal_cycles"] == 15
+
+
+def test_calibration_signs(tmp_path):
+    folder = copy_case("calibrate", tmp_path)
+    edit_case(folder, "points.txt", "point 0 0 0.002", "point 0 0 -0.002")
+    edit_case(folder, "points.txt", "untrimmed 0 0 0.03", "untrimmed 0 0 -0.03")
+    figures = measure.calibration_figures(folder)
+    assert figures["residual_offset_pct"] == pytest.approx(0.4)
+    assert figures["untrimmed_offset_pct"] == pytest.approx(6.0)
+    assert figures["feedthrough_x_pct"] == pytest.approx(1.2)
+    assert figures["feedthrough_y_pct"] == pytest.approx(2.0)
+
+
+def test_calibration_two_runs_only(tmp_path):
+    folder = copy_case("calibrate", tmp_path)
+    edit_case(folder, "codes.txt", "calibration third 6E-05 7.4E-05\ncode third 30\n", "")
+    figures = measure.calibration_figures(folder)
+    assert figures["restart_code_change"] == 2
+    assert figures["cal_cycles"] == 15
+
+
+def test_cal_cycles_edge_delay(tmp_path):
+    folder = copy_case("calibrate", tmp_path)
+    edit_case(folder, "codes.txt", "5.402E-05", "5.4E-05")
+    assert measure.calibration_figures(folder)["cal_cycles"] == 14
+
+
+BAD_CALIBRATIONS = {
+    "duplicate point": ("points.txt", "point 0 0 0.002\n", "point 0 0 0.002\npoint 0 0 0.002\n"),
+    "missing point": ("points.txt", "point 0 -0.25 0.008\n", ""),
+    "stray point": ("points.txt", "point 0 -0.25 0.008", "point 0.1 -0.25 0.008"),
+    "no untrimmed": ("points.txt", "untrimmed 0 0 0.03\n", ""),
+    "negative fullscale": ("points.txt", "point 0.25 0.25 0.5", "point 0.25 0.25 -0.5"),
+    "garbled point": ("points.txt", "point 0 0 0.002", "point 0 0 0.0.02"),
+    "truncated points": ("points.txt", "0 -0.25 0.008\n", "0 -0.25 0.0"),
+    "no second code": ("codes.txt", "code second 35\n", ""),
+    "duplicate code": ("codes.txt", "code third 30", "code first 30"),
+    "code too large": ("codes.txt", "code second 35", "code second 64"),
+    "fractional code": ("codes.txt", "code second 35", "code second 35.5"),
+    "done before release": ("codes.txt", "first 5E-06 1.9005E-05", "first 5E-06 4E-06"),
+    "no clock period": ("codes.txt", "clock_period 1E-06\n", ""),
+    "time without code": ("codes.txt", "code third 30\n", ""),
+    "unknown keyword": ("codes.txt", "clock_period", "clock_periods"),
+    "missing trim code": ("trim_sweep.txt", "\n50 0.08496\n", "\n"),
+    "duplicate trim code": ("trim_sweep.txt", "\n50 0.08496\n", "\n50 0.08496\n50 0.08496\n"),
+}
+
+
+@pytest.mark.parametrize("case", BAD_CALIBRATIONS)
+def test_bad_calibration_fails(tmp_path, case):
+    folder = copy_case("calibrate", tmp_path)
+    edit_case(folder, *BAD_CALIBRATIONS[case])
+    with pytest.raises(MeasureError):
+        measure.calibration_figures(folder)
+
+
+# ---------------------------------------------------------------- settling
+
+def exponential_record(tau_diff, tau_common, event=2e-6, end=40e-6):
+    time = np.linspace(0, end, 4001)
+    after = np.clip(time - event, 0, None)
+    diff = 0.001 - 0.05 * np.exp(-after / tau_diff)
+    common = 0.9 + 0.3 * np.exp(-after / tau_common)
+    return time, diff, common
+
+
+@pytest.mark.parametrize("taus", [(1e-6, 0.5e-6), (0.5e-6, 1e-6)])
+def test_settling_exponential(taus):
+    tau_diff, tau_common = taus
+    time, diff, common = exponential_record(tau_diff, tau_common)
+    expected = max(tau_diff * math.log(0.05 / 0.002), tau_common * math.log(0.3 / 0.01))
+    assert measure.settling_time(time, diff, common, 2e-6) == pytest.approx(expected, abs=2e-9)
+
+
+def test_settling_already_inside():
+    time, diff, common = exponential_record(1e-6, 1e-6)
+    assert measure.settling_time(time, diff, common, 20e-6) == 0
+
+
+def test_settling_not_shown():
+    time, diff, common = exponential_record(1e-6, 1e-6, end=4e-6)
+    with pytest.raises(MeasureError, match="not shown"):
+        measure.settling_time(time, diff, common, 2e-6)
+
+
+@pytest.mark.parametrize("event", [-1e-6, 41e-6])
+def test_settling_event_outside(event):
+    with pytest.raises(MeasureError, match="outside"):
+        measure.settling_time(*exponential_record(1e-6, 1e-6), event)
+
+
+@pytest.mark.parametrize("larger", ["supply", "enable"])
+def test_powerup_worst_record(tmp_path, larger):
+    taus = {"supply": 2e-6, "enable": 1e-6} if larger == "supply" else {"supply": 1e-6, "enable": 2e-6}
+    for which, tau in taus.items():
+        write_table(tmp_path / f"settle_{which}.txt", ["time", "vdiff", "vcm"], *exponential_record(tau, tau))
+    (tmp_path / "events.txt").write_text("supply 2E-06\nenable 2E-06\n")
+    figures = measure.powerup_figures(tmp_path)
+    assert figures["settle_us"] == pytest.approx(2 * math.log(30), abs=0.01)
+    assert figures["settle_us"] == figures[f"settle_{larger}_us"]
+
+
+BAD_POWERUPS = {
+    "duplicate event": ("events.txt", lambda text: text + "enable 5E-06\n"),
+    "missing event": ("events.txt", lambda text: text.replace("enable 5E-06\n", "")),
+    "event outside": ("events.txt", lambda text: text.replace("enable 5E-06", "enable 6E-05")),
+    "time reversed": ("settle_enable.txt", lambda text: text.replace(" 1.00000000e-05 ", " 7.00000000e-06 ")),
+    "truncated record": ("settle_supply.txt", lambda text: text[:-8]),
+    "garbled record": ("settle_supply.txt", lambda text: text.replace(" 8.80000000e-01", " 8.80000000e-01x")),
+    "two columns": ("settle_enable.txt", lambda text: text.replace("vdiff ", "")),
+}
+
+
+@pytest.mark.parametrize("case", BAD_POWERUPS)
+def test_bad_powerup_fails(tmp_path, case):
+    folder = copy_case("powerup", tmp_path)
+    name, change = BAD_POWERUPS[case]
+    path = folder / name
+    text = path.read_text()
+    assert change(text) != text
+    path.write_text(change(text))
+    with pytest.raises(MeasureError):
+        measure.powerup_figures(folder)
+
+
+# ---------------------------------------------------------------- post scripts
+
+@pytest.mark.parametrize("name", ["transfer", "calibrate", "powerup"])
+def test_post_script_end_to_end(name):
+    result = run_script(name, CASES / name)
+    assert result.returncode == 0, result.stderr
+    expected = parse_figures((CASES / name / "expected.txt").read_text())
+    figures = parse_figures(result.stdout)
+    assert list(figures) == list(expected)
+    for key, value in expected.items():
+        assert figures[key] == pytest.approx(value, rel=1e-5), key
+
+
+@pytest.mark.parametrize("name", ["transfer", "calibrate", "powerup"])
+def test_post_script_fails_without_input(tmp_path, name):
+    result = run_script(name, tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "missing" in result.stderr
+
+
+def test_post_script_fails_on_bad_file(tmp_path):
+    folder = copy_case("calibrate", tmp_path)
+    edit_case(folder, "codes.txt", "code second 35", "code second")
+    result = run_script("calibrate", folder)
+    assert result.returncode != 0
+    assert result.stdout == ""

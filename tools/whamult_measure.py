@@ -1,0 +1,389 @@
+# -----------------------------------------------------------------------------
+# whamult_measure.py  Transfer, calibration and settling measurements
+# -----------------------------------------------------------------------------
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+SPAN          = 0.25    # input full scale (V)
+COVER         = 1e-3    # sweep end and test point tolerance (V)
+SWEEP_ROWS    = 11
+AGREEMENT     = 0.01    # fullscale of x and y sweeps, fraction of FS
+CODES         = 64
+CYCLE_SLACK   = 0.01    # cycles forgiven to CAL_DONE's own delay
+DIFF_BAND     = 2e-3    # V
+COMMON_BAND   = 10e-3   # V
+SETTLED_TAIL  = 0.2     # fraction of the record after the last excursion
+
+TEST_POINTS = {
+    "origin":      (0.0, 0.0),
+    "plus_plus":   (SPAN, SPAN),
+    "plus_minus":  (SPAN, -SPAN),
+    "minus_plus":  (-SPAN, SPAN),
+    "minus_minus": (-SPAN, -SPAN),
+    "x_plus":      (SPAN, 0.0),
+    "x_minus":     (-SPAN, 0.0),
+    "y_plus":      (0.0, SPAN),
+    "y_minus":     (0.0, -SPAN),
+}
+CALIBRATIONS = ("first", "second", "third")
+
+
+class MeasureError(Exception):
+    """An input file is missing, truncated or garbled."""
+
+
+# ---------------------------------------------------------------- reading
+
+def read_lines(path):
+    path = Path(path)
+    try:
+        text = path.read_bytes().decode("ascii")
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: missing") from None
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path}: not plain text") from None
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot be read ({error.strerror})") from None
+    if not text.strip():
+        raise MeasureError(f"{path}: empty")
+
+    # Every ngspice line ends in a newline, so a file without a final one was cut short.
+    if not text.endswith("\n"):
+        raise MeasureError(f"{path}: truncated (no newline at the end)")
+
+    lines = [(line_number, line.split()) for line_number, line in enumerate(text.splitlines(), 1)]
+    while not lines[-1][1]:
+        lines.pop()
+    for line_number, words in lines:
+        if not words:
+            raise MeasureError(f"{path}:{line_number}: blank line inside the data")
+    return lines
+
+
+def number(path, line, word):
+    try:
+        value = float(word)
+    except ValueError:
+        raise MeasureError(f"{path}:{line}: '{word}' is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{path}:{line}: '{word}' is not finite")
+    return value
+
+
+def is_number(word):
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
+
+
+def integer(path, line, word):
+    value = number(path, line, word)
+    if value != int(value):
+        raise MeasureError(f"{path}:{line}: '{word}' is not an integer")
+    return int(value)
+
+
+def read_columns(path, columns):
+    lines = read_lines(path)
+    names = lines[0][1]
+    if len(names) != columns:
+        raise MeasureError(f"{path}: header names {len(names)} columns, expected {columns}")
+    if all(is_number(name) for name in names):
+        raise MeasureError(f"{path}: no header of names (is wr_vecnames set?)")
+    rows = []
+    for line, words in lines[1:]:
+        if len(words) != columns:
+            raise MeasureError(f"{path}:{line}: {len(words)} columns, expected {columns}")
+        rows.append([number(path, line, word) for word in words])
+    if not rows:
+        raise MeasureError(f"{path}: no data rows")
+    return np.array(rows)
+
+
+def read_keyed(path, counts):
+    entries = []
+    for line, words in read_lines(path):
+        keyword = words[0]
+        if keyword not in counts:
+            raise MeasureError(f"{path}:{line}: unknown keyword '{keyword}'")
+        if len(words) != counts[keyword] + 1:
+            raise MeasureError(f"{path}:{line}: '{keyword}' takes {counts[keyword]} values")
+        entries.append((line, keyword, words[1:]))
+    return entries
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    if not Path(folder).is_dir():
+        raise MeasureError(f"SIGNOFF_DIR {folder} is not a folder")
+    return Path(folder)
+
+
+# ---------------------------------------------------------------- transfer
+
+def read_sweep(path):
+    table = read_columns(path, 2)
+    if len(table) < SWEEP_ROWS:
+        raise MeasureError(f"{path}: {len(table)} rows, at least {SWEEP_ROWS} needed")
+    swept, output = table[:, 0], table[:, 1]
+
+    # either sweep direction
+    if swept[0] > swept[-1]:
+        swept, output = swept[::-1], output[::-1]
+    if np.any(np.diff(swept) <= 0):
+        raise MeasureError(f"{path}: swept input is not strictly monotonic")
+    if swept[0] > -SPAN + COVER or swept[-1] < SPAN - COVER:
+        raise MeasureError(f"{path}: sweep covers {swept[0]:g} to {swept[-1]:g} V, "
+                           f"not -{SPAN:g} to +{SPAN:g} V")
+    return swept, output
+
+
+def value_at(swept, output, at):
+    # A sweep may stop just short of 250 mV, so the end segments are extended by up to COVER.
+    if not swept[0] - COVER <= at <= swept[-1] + COVER:
+        raise MeasureError(f"{at:g} V lies outside the sweep")
+    if at <= swept[0]:
+        segment = 0
+    elif at >= swept[-1]:
+        segment = len(swept) - 2
+    else:
+        return float(np.interp(at, swept, output))
+    slope = (output[segment + 1] - output[segment]) / (swept[segment + 1] - swept[segment])
+    return float(output[segment] + slope * (at - swept[segment]))
+
+
+def linearity_pct(swept, output, fullscale):
+    slope, intercept = np.polyfit(swept, output, 1)
+    deviation = output - (slope * swept + intercept)
+    return float(np.max(np.abs(deviation)) / abs(fullscale) * 100)
+
+
+def transfer_figures(folder):
+    folder = Path(folder)
+    sweeps = {name: read_sweep(folder / f"sweep_{name}.txt")
+              for name in ("x_yp", "x_yn", "y_xp", "y_xn")}
+
+    fullscale = value_at(*sweeps["x_yp"], SPAN)
+    crosscheck = value_at(*sweeps["y_xp"], SPAN)
+    if fullscale == 0:
+        raise MeasureError("fullscale is zero")
+
+    # both sweeps pass through x = y = +250 mV
+    if abs(fullscale - crosscheck) > AGREEMENT * abs(fullscale):
+        raise MeasureError(f"fullscale {fullscale * 1000:g} mV from the x sweep and "
+                           f"{crosscheck * 1000:g} mV from the y sweep disagree")
+
+    return {
+        "fullscale_mv": fullscale * 1000,
+        "linearity_x_pct": max(linearity_pct(*sweeps[name], fullscale) for name in ("x_yp", "x_yn")),
+        "linearity_y_pct": max(linearity_pct(*sweeps[name], fullscale) for name in ("y_xp", "y_xn")),
+    }
+
+
+# ---------------------------------------------------------------- calibration
+
+def point_name(path, line, x, y):
+    for name, (point_x, point_y) in TEST_POINTS.items():
+        if abs(x - point_x) <= COVER and abs(y - point_y) <= COVER:
+            return name
+    raise MeasureError(f"{path}:{line}: ({x:g}, {y:g}) is not a test point")
+
+
+def read_points(path):
+    untrimmed, points = None, {}
+    for line, keyword, words in read_keyed(path, {"untrimmed": 3, "point": 3}):
+        x, y, output = (number(path, line, word) for word in words)
+        name = point_name(path, line, x, y)
+        if keyword == "untrimmed":
+            if name != "origin":
+                raise MeasureError(f"{path}:{line}: untrimmed point must be (0, 0)")
+            if untrimmed is not None:
+                raise MeasureError(f"{path}:{line}: duplicate untrimmed point")
+            untrimmed = output
+        else:
+            if name in points:
+                raise MeasureError(f"{path}:{line}: duplicate point ({x:g}, {y:g})")
+            points[name] = output
+    if untrimmed is None:
+        raise MeasureError(f"{path}: no untrimmed point")
+    missing = [str(TEST_POINTS[name]) for name in TEST_POINTS if name not in points]
+    if missing:
+        raise MeasureError(f"{path}: missing points {', '.join(missing)}")
+    return untrimmed, points
+
+
+def read_codes(path):
+    codes, times, period = {}, {}, None
+    counts = {"code": 2, "calibration": 3, "clock_period": 1}
+    for line, keyword, words in read_keyed(path, counts):
+        if keyword == "clock_period":
+            if period is not None:
+                raise MeasureError(f"{path}:{line}: duplicate clock_period")
+            period = number(path, line, words[0])
+            if period <= 0:
+                raise MeasureError(f"{path}:{line}: clock_period must be positive")
+            continue
+
+        which = words[0]
+        if which not in CALIBRATIONS:
+            raise MeasureError(f"{path}:{line}: unknown calibration '{which}'")
+        table = codes if keyword == "code" else times
+        if which in table:
+            raise MeasureError(f"{path}:{line}: duplicate {keyword} {which}")
+        if keyword == "code":
+            code = integer(path, line, words[1])
+            if not 0 <= code < CODES:
+                raise MeasureError(f"{path}:{line}: code {code} outside 0..{CODES - 1}")
+            codes[which] = code
+        else:
+            release, done = (number(path, line, word) for word in words[1:])
+            if done <= release:
+                raise MeasureError(f"{path}:{line}: CAL_DONE at {done:g} s is not after "
+                                   f"the release at {release:g} s")
+            times[which] = (release, done)
+
+    if period is None:
+        raise MeasureError(f"{path}: no clock_period")
+    for which in ("first", "second"):
+        if which not in codes:
+            raise MeasureError(f"{path}: no code {which}")
+    if set(codes) != set(times):
+        raise MeasureError(f"{path}: codes for {sorted(codes)} but times for {sorted(times)}")
+    return codes, times, period
+
+
+def read_trim_sweep(path):
+    output = [None] * CODES
+    for line, words in read_lines(path):
+        if len(words) != 2:
+            raise MeasureError(f"{path}:{line}: {len(words)} columns, expected 2")
+        code = integer(path, line, words[0])
+        if not 0 <= code < CODES:
+            raise MeasureError(f"{path}:{line}: code {code} outside 0..{CODES - 1}")
+        if output[code] is not None:
+            raise MeasureError(f"{path}:{line}: duplicate code {code}")
+        output[code] = number(path, line, words[1])
+    missing = [str(code) for code in range(CODES) if output[code] is None]
+    if missing:
+        raise MeasureError(f"{path}: missing codes {', '.join(missing)}")
+    return np.array(output)
+
+
+def calibration_figures(folder):
+    folder = Path(folder)
+    untrimmed, points = read_points(folder / "points.txt")
+    codes, times, period = read_codes(folder / "codes.txt")
+    trim_sweep = read_trim_sweep(folder / "trim_sweep.txt")
+
+    fullscale = points["plus_plus"]
+    if fullscale <= 0:
+        raise MeasureError(f"fullscale V(0.25, 0.25) = {fullscale:g} V is not positive")
+
+    def percent(volts):
+        return abs(volts) / fullscale * 100
+
+    origin = points["origin"]
+    error = max(abs(points[name] - fullscale * (x / SPAN) * (y / SPAN))
+                for name, (x, y) in TEST_POINTS.items() if name != "origin")
+    cycles = max(math.ceil((done - release) / period - CYCLE_SLACK) for release, done in times.values())
+    trim_code = codes["first"]
+    static_code = int(np.argmin(np.abs(trim_sweep)))
+
+    return {
+        "residual_offset_pct": percent(origin),
+        "untrimmed_offset_pct": percent(untrimmed),
+        "feedthrough_x_pct": max(percent(points[name] - origin) for name in ("x_plus", "x_minus")),
+        "feedthrough_y_pct": max(percent(points[name] - origin) for name in ("y_plus", "y_minus")),
+        "total_error_pct": percent(error),
+        "fullscale_cal_mv": fullscale * 1000,
+        "cal_cycles": cycles,
+        "trim_code": trim_code,
+        "restart_code_change": max(abs(code - trim_code) for which, code in codes.items() if which != "first"),
+        "static_code": static_code,
+        "search_static_diff_lsb": abs(trim_code - static_code),
+    }
+
+
+# ---------------------------------------------------------------- settling
+
+def read_record(path):
+    table = read_columns(path, 3)
+    if len(table) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time is not strictly rising")
+    return table[:, 0], table[:, 1], table[:, 2]
+
+
+def read_events(path):
+    events = {}
+    for line, keyword, words in read_keyed(path, {"supply": 1, "enable": 1}):
+        if keyword in events:
+            raise MeasureError(f"{path}:{line}: duplicate {keyword}")
+        events[keyword] = number(path, line, words[0])
+    for keyword in ("supply", "enable"):
+        if keyword not in events:
+            raise MeasureError(f"{path}: no {keyword} time")
+    return events
+
+
+def band_exit(time, trace, band):
+    # final value is the last sample
+    deviation = trace - trace[-1]
+    outside = np.flatnonzero(np.abs(deviation) > band)
+    if outside.size == 0:
+        return None
+    last = outside[-1]
+    over = abs(deviation[last])
+    side = math.copysign(1.0, deviation[last])
+
+    # crossing of the band edge, between the last sample outside and the next
+    fraction = (over - band) / (over - side * deviation[last + 1])
+    return float(time[last] + fraction * (time[last + 1] - time[last]))
+
+
+def settling_time(time, diff, common, event, name="record"):
+    if not time[0] <= event <= time[-1]:
+        raise MeasureError(f"{name}: event at {event:g} s lies outside the record "
+                           f"({time[0]:g} to {time[-1]:g} s)")
+    exits = [band_exit(time, diff, DIFF_BAND), band_exit(time, common, COMMON_BAND)]
+    settled = max([event] + [crossing for crossing in exits if crossing is not None])
+    if time[-1] - settled < SETTLED_TAIL * (time[-1] - time[0]):
+        raise MeasureError(f"{name}: last excursion at {settled:g} s leaves under "
+                           f"{SETTLED_TAIL:.0%} of the record, not shown to be settled")
+    return settled - event
+
+
+def powerup_figures(folder):
+    folder = Path(folder)
+    events = read_events(folder / "events.txt")
+    settle = {}
+    for which in ("supply", "enable"):
+        path = folder / f"settle_{which}.txt"
+        settle[which] = settling_time(*read_record(path), events[which], path) * 1e6
+    return {
+        "settle_supply_us": settle["supply"],
+        "settle_enable_us": settle["enable"],
+        "settle_us": max(settle.values()),
+    }
+
+
+# ---------------------------------------------------------------- post scripts
+
+def run_post(name, figures):
+    # Every figure is computed before the first is printed, so bad input never leaves a partial set.
+    try:
+        values = figures(run_folder())
+    except MeasureError as error:
+        sys.exit(f"{name}: {error}")
+    for key, value in values.items():
+        print(f"{key} = {value}" if isinstance(value, int) else f"{key} = {value:.6g}")
