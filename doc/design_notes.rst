@@ -1,0 +1,76 @@
+..
+   ---------------------------------------------------------------------------
+   design_notes.rst  design failures met while building whamult
+   ---------------------------------------------------------------------------
+
+====================
+whamult design notes
+====================
+
+Each entry below is a failure met while the first transistor-level cut was
+built, with its cause and the fix that is now in the sources. Figures are
+from the schematic at the corner named.
+
+1. Full scale below 400 mV at ss_hot
+====================================
+
+With the planned quad of W/L 5/8 the transfer bench gave 310 mV at ss_hot
+and 600 mV at tt. The follower gain was 0.85 as planned, but the drain
+cascodes let the drains move by 12 mV at full scale, which takes about 15 %
+of the product back, so Af·Lc came out near 0.62 instead of 0.78. The quad
+was widened to W/L 7/8, which gives 418 mV at ss_hot and 772 mV at tt. The
+DC current rises with it, so the DAC reference ratio was reset to keep
+25 nA a unit at tt.
+
+2. Common-mode loop starved at ss_cold
+======================================
+
+The first CMFB pair (pfet_01v8_lvt W/L 10/1) needed 0.81 V of VSG at
+ss_cold, 1.7 V, which left its tail current sources 30 to 90 mV of VSD. The
+tails fell into triode, the pair lost its current and both outputs rose to
+1.54 V. The pair was widened to W/L 40/1 so that it runs near VT, and the
+tails were made four times wider at the same current, so their VDSAT is
+near 0.1 V.
+
+3. Narrow K replica off by 20 %
+===============================
+
+A K replica drawn at W 1.25 (a quarter of a quad device) carried about 20 %
+less than a quarter of the device current, so the CMFB tails that copy it
+were short, the pair had to unbalance and the output common mode sat 85 mV
+above VOCM. The replica is now a full W/L 7/8 copy of one quad device with
+a cascode of the same density as the drain cascodes, and the CMFB error is
+under 40 mV at tt.
+
+4. Mirror cascode in triode
+===========================
+
+The first VBPC diode (pfet_01v8_lvt W/L 1/4 at 5 uA) stood 1.26 V below
+VDD, so the mirror cascodes' sources sat 30 mV above their drains and the
+output side carried no current. The diode is now W/L 2/1, 0.74 V below VDD
+at tt, which leaves the mirror devices about 0.2 V of VSD.
+
+5. Each clock edge counted twice by the logic
+=============================================
+
+With an adc_bridge band between 0.4 and 0.6 of VDD every clock edge passed
+through X, and Icarus counts both 0 to X and X to 1 as rising edges. The
+search ended after 7 cycles instead of 14. Both thresholds are now at half
+the supply.
+
+6. Second analysis refused by d_cosim
+=====================================
+
+A DC sweep of the trim code after the calibration transient was refused
+with "This VVP simulation has already run and can not be reused", and the
+run was void. The static sweep now runs inside the same transient, with
+the code stepped once a microsecond from bench sources that take over TRIM
+and CAL after the third calibration.
+
+7. Static sweep four codes early
+================================
+
+The bench expression ``time - {tsweep + 2u}`` was expanded without
+parentheses, so the stepped code ran four codes ahead of the times at which
+it was read, and the static sweep disagreed with the search by three codes.
+The parameter is now bracketed and the two codes agree within one step.
