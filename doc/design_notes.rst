@@ -74,3 +74,31 @@ The bench expression ``time - {tsweep + 2u}`` was expanded without
 parentheses, so the stepped code ran four codes ahead of the times at which
 it was read, and the static sweep disagreed with the search by three codes.
 The parameter is now bracketed and the two codes agree within one step.
+
+8. Linearity at ss_cold and ff_hot
+==================================
+
+The transfer bench misses the 2 % linearity limit at two corners: y gives
+5.79 % and x 3.09 % at ss_cold, and y gives 2.55 % at ff_hot. At ss_cold
+the full scale is 0.94 V, so each output swings 0.47 V about a common mode
+that the CMFB holds 80 mV above VOCM. A DC sweep of the core alone shows
+that the quad's difference current is linear within 0.2 %, and that the
+PMOS output side delivers only 83 % of its input current as OUTP moves,
+because the mirror devices sit at the edge of saturation with 0.15 V of
+VSD. At ff_hot the difference current of the quad is itself 2.15 %
+non-linear in y, and the mirror cascodes leave saturation because the
+lvt |VT| falls to 0.17 V. Three changes were tried on the schematic and
+taken back:
+
+=====  ==========================================  =======================================
+Try    Change                                      Result
+=====  ==========================================  =======================================
+1      mirror cascodes W/L 50/0.5 to 100/1         ss_cold y 5.43 %, x 3.57 %; tt y 1.03 %
+2      VBPC diode W/L 2/1 to 1/1 (more mirror VSD)  ss_cold y 7.0 % (core alone); tt 0.55 %
+3      sinks W/L 40/2.5 to 64/4                    ss_cold y 5.85 % (core alone); CMFB 53 deg
+=====  ==========================================  =======================================
+
+None closes the corner, so the rows stay open. The remedy has to lower the
+swing that ss_cold asks for (the K spread from −40 to 125 C is 2.3 to 1 at
+a fixed R) or lift the mirror's compliance, for example with the NMOS
+follower that the plan names as the alternative to lvt mirrors.
