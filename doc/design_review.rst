@@ -1,0 +1,178 @@
+..
+   ---------------------------------------------------------------------------
+   design_review.rst  plan review findings and where their tests stand
+   ---------------------------------------------------------------------------
+
+=====================
+whamult design review
+=====================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed before design work by reviewers who had only the
+specification, the plan and the locked limits. The table below keeps each
+finding with its failing case, severity, fix, the test or run that covers it
+and where that test stands. Figures are from the schematic, from the
+``signoff run`` of signoff/whamult.toml recorded in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 12 22 18 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - A plain follower sink also carries the quad pair's current, so one
+       follower cuts off near 100 mV of y at ss_cold and Af falls to
+       0.4 to 0.65.
+     - blocks linearity_y, function, fullscale
+     - Flipped voltage followers in nfet_01v8_lvt, shunt nfet_01v8 W/L 30/1
+       sized for about 70 uA.
+     - transfer prints af_min and follower_min_ua at every corner;
+       linearity_y; follower_stability.
+     - Af 0.75 to 0.85 and follower current 14.1 to 14.7 uA at the four
+       corners; follower phase margin 49.8 deg worst (ff_hot). linearity_y
+       open at ss_cold and ff_hot, for other causes (design notes, item 8).
+   * - R2
+     - pfet_01v8 |VT| of 1.05 to 1.18 V puts a plain mirror input below the
+       drains, so the cascodes leave saturation.
+     - blocks fullscale at ss_hot, linearity at ss_cold
+     - pfet_01v8_lvt mirrors with wide-swing cascodes.
+     - transfer prints headroom_min_mv, the smallest VDS - VDSAT of the
+       cascodes, mirror outputs and sinks at the four quadrant points; the
+       crossing runs.
+     - Open: 39 mV at tt, 74 mV at ss_hot, -17 mV at ss_cold and -108 mV at
+       ff_hot. The crossing runs are not made yet. Both are listed in
+       signoff/pending.
+   * - R3
+     - The full-scale window does not close: FS spans 3.2 to 1 over the
+       corners, and raising R loses the bandwidth at ss_cold.
+     - blocks fullscale or bandwidth
+     - R = 100 kOhm, FVF and near-weak-inversion cascodes; the quad was
+       widened to W/L 7/8 because Af·Lc came out at 0.62.
+     - fullscale at ss_hot, bandwidth at every corner, linearity at ss_cold,
+       transfer prints out_max_v and out_min_v.
+     - fullscale met (418 mV at ss_hot), bandwidth met (867 kHz worst on the
+       schematic). Outputs span 0.47 to 1.41 V at ss_cold, where linearity
+       is open.
+   * - R4
+     - Calibrating on internal copies of the common modes moves the trimmed
+       offset by 1.0 to 1.3 % of FS at the corners.
+     - blocks residual_offset at the corners
+     - Shunt gates tie each side to a res_high_po averager across its own
+       pins during CAL; VCN follows the y averager through a follower
+       replica.
+     - calibrate at every corner with the pins at the datasheet values; a
+       run calibrating with a live 50 Hz sine; a run stepping the pin common
+       modes by 30 mV.
+     - residual_offset met (1.40 % FS worst of 32 samples). The second
+       calibration runs with the inputs held at full scale and returns the
+       same code. The live-sine and common-mode-step runs are not built
+       (pending r4_live_input).
+   * - R5
+     - A decision 400 ns after the code change leaves 2.3 to 4.5 LSB of the
+       previous step, which a binary search cannot undo.
+     - blocks residual_offset and restart
+     - Two clock cycles a bit, 14 cycles in all.
+     - calibrate prints trim_code beside static_code from a static sweep of
+       every code (project row search_static, at most 1 LSB); cal_latency;
+       a logic bench with a 320 ns pole.
+     - search_static met (1 LSB worst, 0 in most samples); cal_latency 14.
+       The logic bench is not built (pending r5_logic_quarter_steps).
+   * - R6
+     - A DAC range of ±10 % of FS is about one sigma of the untrimmed
+       offset.
+     - blocks residual_offset
+     - Range ±20 % of FS (63 units of 25 nA at tt, a step of 0.65 % of FS),
+       mirrors of 400 um2, sinks of 100 um2.
+     - calibrate prints trim_code; project row trim_code_inside fails
+       000000 and 111111; a 50-sample make target.
+     - trim_code_inside met (codes 16 to 46 over 32 samples; untrimmed
+       offset up to 12.8 % FS). The 50-sample target is not built (pending
+       r6_offset_sigma).
+   * - R7
+     - Releasing RST_N at the end of the supply ramp decides the MSB before
+       the output has settled; a short reset after a full-scale point
+       leaves a tail; EN had no effect on the logic.
+     - blocks residual_offset at start-up; restart flaky
+     - RST_N held low for the settling time that powerup measures; EN low
+       holds the logic in reset.
+     - calibrate starts from a supply ramp with RST_N released 10 us after
+       it, and restarts by a short reset after the full-scale point;
+       restart and restart_mismatch.
+     - Met: restart change 0 LSB at every corner and sample; power-up
+       settling 4.6 us worst.
+   * - R8
+     - A fault aimed at a mismatch row reruns 32 calibrations.
+     - breaks the 30-minute CI aim
+     - Faults aim at rows without samples.
+     - the total time printed at the end of .ci/run.
+     - The planted fault (comparator inputs swapped) aims at
+       function_typical and is caught in 129 s.
+   * - R9
+     - The model had no dynamics, so the model's calibration records could
+       not see settling.
+     - degrades margin
+     - The model takes the output pole and the DAC step of its corner.
+     - the logic bench of R5.
+     - Not built (pending model and r5_logic_quarter_steps).
+
+2. Cases from the second review
+===============================
+
+Three further cases were found by reading the plan. Each held for the plan
+as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - #
+     - Case
+     - Fix
+     - Status
+   * - C1
+     - Taking EN low and high again resets the logic and powers the bias
+       down. The search starts at once while the bias settles, and a wrong
+       MSB cannot be recovered.
+     - The datasheet holds RST_N low for 10 us after every rising edge of
+       EN. powerup measures settling from the rising edge of EN with VDD up,
+       and calibrate makes a third calibration after an EN restart.
+     - Fixed: settling after EN is 3.6 us worst (ss_cold); the third code
+       equals the first at every corner and sample.
+   * - C2
+     - A DAC unit biased from IBIAS follows IBIAS while K moves from 206 to
+       78 uA/V2, so no single setting covers both ends of the temperature
+       range.
+     - A replica of one quad device in whamult_core, at the quad's gate
+       (XMID from the calibration switch), source and drain levels, sets the
+       DAC reference VBPD and the CMFB tail bias VBPT.
+     - Fixed: the step is 0.64 % of FS at ss_cold, 0.73 % at tt, 0.83 % at
+       ss_hot and 1.09 % at ff_hot, and the range covers every sample.
+   * - C3
+     - With VDSAT of 0.1 V in the mirrors and sinks, their mismatch is 7.9 %
+       of FS at ss_cold, so ±20 % covers only 2.5 sigma.
+     - Size the mirrors and sinks for 5.7 % of FS at ss_cold.
+     - Still open: the untrimmed offset of 8 samples at ss_cold reaches
+       9.6 % of FS, but the sigma needs the 50-sample run (pending
+       c3_ss_cold_mismatch).
+
+3. Changes to the plan since the review
+=======================================
+
+The ports below differ from the plan. They have not had an independent
+review yet (pending review_port_changes).
+
+=====================  ==================================================
+Cell                   Change
+=====================  ==================================================
+whamult_core           adds XMID in, VBPD and VBPT out (K replica)
+whamult_load           takes VBPT in place of VBN for its CMFB tails
+whamult_cal_switch     adds XMID out, the x averager mid-point
+whamult_bias           no longer makes the DAC reference VBPD
+=====================  ==================================================

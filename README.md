@@ -1,0 +1,96 @@
+<!-- ------------------------------------------------------------------------
+     README.md  whamult self-calibrating analog multiplier
+     ------------------------------------------------------------------------ -->
+
+# whamult
+
+whamult is a self-calibrating four-quadrant analog multiplier for SKY130
+(sky130A, 1.8 V devices), built for the power channel of an energy-metering
+and motor-monitoring chip. It forms the product of a voltage-channel input x
+and a current-channel input y, each fully differential up to ±250 mV, as a
+differential output voltage. The multiplying element is a Type I
+linear-region quad: four triode nfet_01v8_lvt devices carry x on their gates,
+flipped voltage followers move their sources by ±y/2, and NMOS cascodes hold
+their drains. At start-up a 6-bit successive-approximation search in
+SystemVerilog drives a current-steering trim DAC until a comparator sees the
+output offset nulled.
+
+## 1. Block diagram
+
+```
+ XP XN ──┬─ series gates ──────────────► triode quad gates ─────┐
+         └─ averager (XMID) ─ shunt gates during CAL            │
+ YP YN ──┬─ series gates ──► flipped voltage followers ─► quad sources
+         └─ averager (YMID) ─ shunt gates, VCN replica          │
+                                 NMOS cascodes hold the drains ▼
+        K replica ─► VBPT (CMFB tails), VBPD (DAC unit)   PMOS mirrors 1:1
+        100k loads to the sensed mid-point, CMFB, NMOS sinks ──► OUTP OUTN
+        6-bit trim DAC steers 63 units between OUTP and OUTN ────▲
+ OUTP OUTN ─► preamplifier ─► StrongARM latch ─► COMP ─► SAR logic (rtl/)
+ SAR logic ─► TRIM[5:0], CAL, CAL_DONE          IBIAS ─► bias block
+```
+
+| Cell | File | Contents |
+|---|---|---|
+| whamult_core | circuits/whamult_core.spice | quad, followers, cascodes, VCN and K replicas, PMOS mirrors |
+| whamult_load | circuits/whamult_load.spice | res_high_po loads, CMFB amplifier, NMOS sinks |
+| whamult_trim_dac | circuits/whamult_trim_dac.spice | 63 unit PMOS sources with steering switches |
+| whamult_preamp | circuits/whamult_preamp.spice | resistively loaded preamplifier |
+| whamult_latch | circuits/whamult_latch.spice | StrongARM latch and SR latch |
+| whamult_cal_switch | circuits/whamult_cal_switch.spice | series gates, averagers, shunt gates |
+| whamult_bias | circuits/whamult_bias.spice | bias lines and VOCM from IBIAS |
+| whamult (top) | circuits/whamult.spice | instances of the cells above |
+| whamult_cal | rtl/whamult_cal.sv | successive-approximation search |
+
+The datasheet (doc/datasheet.rst) gives the pins, the operating levels and
+the calibration procedure. doc/design_review.rst holds the review of the
+plan and doc/design_notes.rst the design failures met so far.
+
+## 2. Results
+
+All figures below come from the schematic (no layout is drawn yet), from
+one `signoff run` of signoff/whamult.toml on 2026-12-23. The bench and corner
+of each figure are named. The calibrate bench runs the whole circuit on
+transistors with the logic in d_cosim (Icarus). Mismatch figures are the
+worst of 8 fixed-seed samples at each corner.
+
+| Row | Limit | Result | Bench, corner |
+|---|---|---|---|
+| Full scale | ≥ 400 mV | 418 mV (ss_hot) to 937 mV (ss_cold), 771 mV at tt | transfer, all corners |
+| Residual offset | ≤ 1.5 % FS | 1.40 % FS worst | calibrate, ff_hot sample 1 |
+| Untrimmed offset (printed) | none | 12.8 % FS worst | calibrate, all samples |
+| Linearity, x | ≤ 2 % FS | 0.69 % at tt; **3.09 % at ss_cold (not met)** | transfer |
+| Linearity, y | ≤ 2 % FS | 1.21 % at tt; **5.79 % at ss_cold, 2.55 % at ff_hot (not met)** | transfer |
+| Feedthrough, x | ≤ 2 % FS | 1.87 % FS worst | calibrate, ss_cold sample 1 |
+| Feedthrough, y | ≤ 2 % FS | 1.47 % FS worst | calibrate, ff_hot sample 2 |
+| Bandwidth, 2 pF | ≥ 500 kHz | 867 kHz worst (schematic, not yet extracted) | bandwidth, ff_hot |
+| Calibration latency | ≤ 16 cycles | 14 cycles | calibrate, all corners |
+| Supply current | ≤ 400 µA | 231 µA | calibrate, tt |
+| Total error, 8 points | ≤ 5 % FS | 0.69 % at tt, 1.08 % worst | calibrate, ff_hot |
+| Restart code change | 0 LSB | 0 LSB | calibrate, all corners and samples |
+| CMFB phase margin | ≥ 45 deg | 62.5 deg | cmfb_loop, ss_hot |
+| Follower phase margin | ≥ 45 deg | 49.8 deg | follower_loop, ff_hot |
+| Power-up settling | ≤ 10 µs | 4.6 µs | powerup, ss_cold |
+
+Rows not yet met or not yet built (the model, the logic bench, the flow,
+the core layout and three planted faults) are listed with their reasons in
+signoff/pending, which CI prints.
+
+## 3. Set-up
+
+The project needs the sign-off command `signoff`, installed on the machine.
+It is the project's sign-off: only a last line of SIGNOFF PASS is signed
+off. It also needs ngspice with XSPICE d_cosim, Icarus Verilog, Python 3
+with NumPy, and pytest (installed by .ci/run).
+
+The whole-circuit calibration at the typical corner, with its figures:
+
+    make calibrate
+
+The tests (the Python measurement tests, then `signoff run` on each
+configuration in signoff/):
+
+    make test
+
+.ci/run does the same from a clean build with an empty HOME, prints
+signoff/pending and its own run time.
