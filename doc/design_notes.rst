@@ -85,9 +85,11 @@ that the CMFB holds 80 mV above VOCM. A DC sweep of the core alone shows
 that the quad's difference current is linear within 0.2 %, and that the
 PMOS output side delivers only 83 % of its input current as OUTP moves,
 because the mirror devices sit at the edge of saturation with 0.15 V of
-VSD. At ff_hot the difference current of the quad is itself 2.15 %
-non-linear in y, and the mirror cascodes leave saturation because the
-lvt |VT| falls to 0.17 V. Three changes were tried on the schematic and
+VSD. At ff_hot the followers themselves compress: SB - SA is 2.55 %
+non-linear in y. The shunt's VGS, which sets the follower's drain, is
+lowest at ff_hot, so the follower's VDS runs out as its source rises to
+the top of its swing. The mirror cascodes also leave saturation there,
+because the lvt |VT| falls to 0.17 V. Three changes were tried on the schematic and
 taken back:
 
 =====  ==========================================  =======================================
