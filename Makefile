@@ -16,7 +16,7 @@ rtl: $(VVP)
 
 $(VVP): $(RTL)
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $(RTL)
+	iverilog -g2012 -s whamult_cal_cosim -o $@ $(RTL)
 
 # whole circuit from power-up at the typical corner, figures on stdout
 calibrate: rtl

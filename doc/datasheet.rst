@@ -68,7 +68,8 @@ Calibration runs at every release of RST_N and takes 14 cycles of CLK:
 1. Hold RST_N low while VDD, IBIAS and EN come up, and for 10 µs after all
    three are valid. Hold it low in the same way for 10 µs after every rising
    edge of EN, because EN low powers the bias down.
-2. Release RST_N. CAL is high, the inputs are shorted to their averagers and
+2. Release RST_N while CLK is low, so the release meets the logic's
+   recovery time before the next rising edge. CAL is high, the inputs are shorted to their averagers and
    TRIM starts at 100000. The inputs may carry a live signal.
 3. After one settling cycle each bit takes two cycles. The code changes on a
    rising edge of CLK, the comparator decides on the falling edge 1.5 µs

@@ -1,0 +1,54 @@
+// ---------------------------------------------------------------------------
+// whamult_cal.sv  successive-approximation offset calibration
+// ---------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module whamult_cal (
+    input  logic       CLK,
+    input  logic       RST_N,
+    input  logic       EN,
+    input  logic       COMP,
+    output logic [5:0] TRIM,
+    output logic       CAL,
+    output logic       CAL_DONE
+);
+
+    // EN low holds the search in reset, just as RST_N low does
+    logic       clear_n;
+    logic [3:0] cycle;
+    logic [5:0] trial;
+    logic       decide;
+    logic       finish;
+
+    assign clear_n = RST_N & EN;
+
+    // decisions on edges 3, 5 ... 13, the code latched on edge 14
+    assign decide = (cycle != 4'd0) && !cycle[0] && (trial != 6'b000000);
+    assign finish = (cycle == 4'd13);
+
+    // search
+    always_ff @(posedge CLK or negedge clear_n) begin
+        if (!clear_n) begin
+            cycle    <= 4'd0;
+            trial    <= 6'b100000;
+            TRIM     <= 6'b100000;
+            CAL      <= 1'b1;
+            CAL_DONE <= 1'b0;
+        end else if (CAL) begin
+            cycle <= cycle + 4'd1;
+
+            // a set bit raises OUTP, so COMP high clears the trial bit
+            if (decide) begin
+                TRIM  <= (COMP ? (TRIM & ~trial) : TRIM) | (trial >> 1);
+                trial <= trial >> 1;
+            end
+
+            if (finish) begin
+                CAL      <= 1'b0;
+                CAL_DONE <= 1'b1;
+            end
+        end
+    end
+
+endmodule
