@@ -8,7 +8,7 @@ VVP     := $(BUILD)/rtl/whamult_cal_cosim.vvp
 RTL     := rtl/whamult_cal.sv rtl/whamult_cal_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl calibrate pytest test clean
+.PHONY: all rtl calibrate offset-sigma plots pytest test clean
 
 all: rtl
 
@@ -21,6 +21,17 @@ $(VVP): $(RTL)
 # whole circuit from power-up at the typical corner, figures on stdout
 calibrate: rtl
 	signoff sim signoff/whamult.toml calibrate --corner tt
+
+# untrimmed offset spread over 50 mismatch samples at ss_cold (about
+# 150 CPU minutes); the result is recorded in doc/design_review.rst
+offset-sigma: rtl
+	signoff sim signoff/whamult.toml calibrate --corner ss_cold --samples 50
+	$(PYTHON) tools/offset_sigma.py $(BUILD)/signoff/whamult.sim.calibrate/spec/values.csv ss_cold
+
+# datasheet curves from the last signoff run (needs matplotlib)
+plots:
+	$(PYTHON) tools/plot_datasheet.py $(BUILD)/signoff/whamult/spec/transfer/tt tt
+	$(PYTHON) tools/plot_datasheet.py $(BUILD)/signoff/whamult/spec/transfer/ss_cold ss_cold
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -79,3 +79,17 @@ Calibration runs at every release of RST_N and takes 14 cycles of CLK:
 
 The 10 µs hold time covers the settling that the powerup bench measures
 from the end of the supply ramp and from the rising edge of EN (section 5).
+
+5. Transfer curves
+==================
+
+The DC transfer curves below are from the transfer bench on the schematic,
+in the ``signoff run`` of signoff/whamult.toml whose figures the README
+lists with the other rows. They are drawn by ``make plots``.
+
+.. image:: plots/transfer_tt.png
+
+At ss_cold the curves bend at the ends of the range, where the linearity
+rows are still open.
+
+.. image:: plots/transfer_ss_cold.png

@@ -70,7 +70,7 @@ and where that test stands. Figures are from the schematic, from the
      - calibrate at every corner with the pins at the datasheet values; a
        run calibrating with a live 50 Hz sine; a run stepping the pin common
        modes by 30 mV.
-     - residual_offset met (1.40 % FS worst of 32 samples). The second
+     - residual_offset met (1.33 % FS worst of 32 samples). The second
        calibration runs with the inputs held at full scale and returns the
        same code. The live-sine and common-mode-step runs are not built
        (pending r4_live_input).
@@ -113,7 +113,8 @@ and where that test stands. Figures are from the schematic, from the
      - Faults aim at rows without samples.
      - the total time printed at the end of .ci/run.
      - The planted fault (comparator inputs swapped) aims at
-       function_typical and is caught in 129 s.
+       function_typical and is caught in 143 s; the whole of .ci/run took
+       829 s on 8 cores.
    * - R9
      - The model had no dynamics, so the model's calibration records could
        not see settling.

@@ -1,0 +1,66 @@
+# ---------------------------------------------------------------------------
+# test_offset_sigma.py  tests of the untrimmed offset spread
+# ---------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from tools.offset_sigma import offset_spread, untrimmed_offsets
+from tools.whamult_measure import MeasureError
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def write(tmp_path, lines):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + "".join(lines))
+    return path
+
+
+def samples(corner, values, row="untrimmed_offset"):
+    return [f"{row},{corner} sample {index + 1},{value},% FS,schematic\n"
+            for index, value in enumerate(values)]
+
+
+def test_known_rms(tmp_path):
+    # eight samples of 3 and 4 in turn: RMS is sqrt(12.5)
+    path = write(tmp_path, samples("ss_cold", [3, 4] * 4) + samples("tt", [40] * 8))
+    figures = offset_spread(untrimmed_offsets(path, "ss_cold"))
+    assert figures["samples"] == 8
+    assert figures["untrimmed_rms_pct"] == pytest.approx(math.sqrt(12.5))
+    assert figures["untrimmed_max_pct"] == 4
+
+
+def test_largest_in_either_order(tmp_path):
+    for values in ([9, 1, 1, 1, 1, 1, 1, 2], [2, 1, 1, 1, 1, 1, 1, 9]):
+        path = write(tmp_path, samples("ff_hot", values))
+        assert offset_spread(untrimmed_offsets(path, "ff_hot"))["untrimmed_max_pct"] == 9
+
+
+def test_other_rows_and_nominal_ignored(tmp_path):
+    lines = samples("tt", [1] * 8) + samples("tt", [50] * 8, row="residual_offset")
+    lines.append("untrimmed_offset,tt,70,% FS,schematic\n")
+    path = write(tmp_path, lines)
+    assert offset_spread(untrimmed_offsets(path, "tt"))["untrimmed_rms_pct"] == pytest.approx(1)
+
+
+@pytest.mark.parametrize("lines", [
+    [],
+    samples("tt", [1] * 7),
+    samples("tt", [1] * 7) + ["untrimmed_offset,tt sample 8,nan,% FS,schematic\n"],
+    samples("tt", [1] * 7) + ["untrimmed_offset,tt sample 8,abc,% FS,schematic\n"],
+    samples("tt", [1] * 7) + ["untrimmed_offset,tt sample 8,-1,% FS,schematic\n"],
+])
+def test_short_or_garbled_fails(tmp_path, lines):
+    with pytest.raises(MeasureError):
+        untrimmed_offsets(write(tmp_path, lines), "tt")
+
+
+def test_missing_file_and_header_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        untrimmed_offsets(tmp_path / "none.csv", "tt")
+    path = tmp_path / "values.csv"
+    path.write_text("a,b\n1,2\n")
+    with pytest.raises(MeasureError):
+        untrimmed_offsets(path, "tt")

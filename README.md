@@ -57,7 +57,7 @@ worst of 8 fixed-seed samples at each corner.
 | Row | Limit | Result | Bench, corner |
 |---|---|---|---|
 | Full scale | ≥ 400 mV | 418 mV (ss_hot) to 937 mV (ss_cold), 771 mV at tt | transfer, all corners |
-| Residual offset | ≤ 1.5 % FS | 1.40 % FS worst | calibrate, ff_hot sample 1 |
+| Residual offset | ≤ 1.5 % FS | 1.33 % FS worst | calibrate, ff_hot sample 7 |
 | Untrimmed offset (printed) | none | 12.8 % FS worst | calibrate, all samples |
 | Linearity, x | ≤ 2 % FS | 0.69 % at tt; **3.09 % at ss_cold (not met)** | transfer |
 | Linearity, y | ≤ 2 % FS | 1.21 % at tt; **5.79 % at ss_cold, 2.55 % at ff_hot (not met)** | transfer |
@@ -93,4 +93,6 @@ configuration in signoff/):
     make test
 
 .ci/run does the same from a clean build with an empty HOME, prints
-signoff/pending and its own run time.
+signoff/pending and its own run time (829 s on 8 cores for the run above).
+`make plots` (with matplotlib) redraws the datasheet curves, and
+`make offset-sigma` runs 50 mismatch samples of the calibration at ss_cold.
