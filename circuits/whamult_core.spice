@@ -20,7 +20,7 @@ XM4 DB GXP SB VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=8 nf=1 AD=2.03 AS=2.03 PD=14
 * follower 15 uA: VGS 0.69 V puts the sources near 0.31 V
 XPFA FA VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=2 nf=1 AD=3.48 AS=3.48 PD=24.58 PS=24.58
 XMFA FA GYN SA VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-* shunt carries 15 uA plus up to 55 uA of quad current with VDSAT near 0.1 V
+* shunt carries 15 uA plus up to 70 uA of quad current with VDSAT near 0.1 V
 XMSA SA FA VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=1 nf=2 AD=4.4 AS=4.4 PD=31 PS=31
 XPFB FB VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=2 nf=1 AD=3.48 AS=3.48 PD=24.58 PS=24.58
 XMFB FB GYP SB VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
