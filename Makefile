@@ -23,9 +23,10 @@ calibrate: rtl
 	signoff sim signoff/whamult.toml calibrate --corner tt
 
 # untrimmed offset spread over 50 mismatch samples at ss_cold (about
-# 150 CPU minutes); the result is recorded in doc/design_review.rst
+# 150 CPU minutes). A missed row does not stop the spread; a run that
+# gave no figures makes offset_sigma.py fail.
 offset-sigma: rtl
-	signoff sim signoff/whamult.toml calibrate --corner ss_cold --samples 50
+	-signoff sim signoff/whamult.toml calibrate --corner ss_cold --samples 50
 	$(PYTHON) tools/offset_sigma.py $(BUILD)/signoff/whamult.sim.calibrate/spec/values.csv ss_cold
 
 # datasheet curves from the last signoff run (needs matplotlib)

@@ -17,17 +17,19 @@ XM3 DA GXN SB VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=8 nf=1 AD=2.03 AS=2.03 PD=14
 XM4 DB GXP SB VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=8 nf=1 AD=2.03 AS=2.03 PD=14.58 PS=14.58
 
 * flipped voltage followers, SB follows GYP and SA follows GYN
-* follower 15 uA: VGS 0.69 V puts the sources near 0.31 V
+* follower 15 uA: VGS near 0.69 V puts the sources near 0.31 V; 64 um2
+* keeps the pair offset, which sets the x feedthrough, near 1 mV sigma
 XPFA FA VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=2 nf=1 AD=3.48 AS=3.48 PD=24.58 PS=24.58
-XMFA FA GYN SA VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+XMFA FA GYN SA VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=2 AD=2.6 AS=2.6 PD=19 PS=19
 * shunt carries 15 uA plus up to 70 uA of quad current with VDSAT near 0.1 V
 XMSA SA FA VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=1 nf=2 AD=4.4 AS=4.4 PD=31 PS=31
 XPFB FB VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=2 nf=1 AD=3.48 AS=3.48 PD=24.58 PS=24.58
-XMFB FB GYP SB VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+XMFB FB GYP SB VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=2 AD=2.6 AS=2.6 PD=19 PS=19
 XMSB SB FB VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=1 nf=2 AD=4.4 AS=4.4 PD=31 PS=31
-* loop compensation at the high-impedance follower drains
-XCFA FA VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1
-XCFB FB VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1
+* loop compensation at the high-impedance follower drains; 1.8 pF holds
+* the loop near 30 MHz, below the pole of the follower sources
+XCFA FA VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1
+XCFB FB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1
 
 * drain cascodes
 * W/L 40/0.5 at 30 uA: near weak inversion, gm 0.8 mS against 160 uS of quad
@@ -47,9 +49,9 @@ XPCOB OUTN VBPC YB VDD sky130_fd_pr__pfet_01v8_lvt W=50 L=0.5 nf=4 AD=8 AS=8 PD=
 
 * replica follower from the y averager
 XPFR FR VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=2 nf=1 AD=3.48 AS=3.48 PD=24.58 PS=24.58
-XMFR FR YMID SR VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+XMFR FR YMID SR VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=2 AD=2.6 AS=2.6 PD=19 PS=19
 XMSR SR FR VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=1 nf=2 AD=4.4 AS=4.4 PD=31 PS=31
-XCFR FR VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1
+XCFR FR VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1
 
 * VCN replica
 * 5 uA through R0 sets VDS0 = 0.15 V above the replica source

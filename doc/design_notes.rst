@@ -104,3 +104,19 @@ None closes the corner, so the rows stay open. The remedy has to lower the
 swing that ss_cold asks for (the K spread from −40 to 125 C is 2.3 to 1 at
 a fixed R) or lift the mirror's compliance, for example with the NMOS
 follower that the plan names as the alternative to lvt mirrors.
+
+9. x feedthrough over 50 samples at ss_cold
+===========================================
+
+The 8 fixed-seed samples of the calibrate bench met the 2 % feedthrough
+limit, but the 50-sample run of ``make offset-sigma`` at ss_cold put 13 of
+50 samples above it, the worst at 5.6 % of FS. The x feedthrough is the
+follower pair's offset against 250 mV of y, and the followers were drawn at
+W/L 4/1, which gives about 3.9 mV of pair offset sigma, 1.6 % of FS. The
+followers (and the replica follower) are now W/L 16/4, about 1 mV sigma.
+
+The larger follower loads the follower source with about 0.35 pF more, which
+brought the source pole down to the loop's unity-gain frequency and took the
+follower phase margin to -6 deg at tt. The compensation capacitor at each
+follower drain was raised from 50 fF to 1.8 pF, which puts the unity gain
+near 30 MHz with 58 to 64 deg of margin at the four corners.
