@@ -119,4 +119,6 @@ The larger follower loads the follower source with about 0.35 pF more, which
 brought the source pole down to the loop's unity-gain frequency and took the
 follower phase margin to -6 deg at tt. The compensation capacitor at each
 follower drain was raised from 50 fF to 1.8 pF, which puts the unity gain
-near 30 MHz with 58 to 64 deg of margin at the four corners.
+near 30 MHz with 58 to 64 deg of margin at the four corners. The same
+50-sample run then gave 1.60 % of FS worst for the x feedthrough, with
+every sample inside the limit.

@@ -93,8 +93,9 @@ and where that test stands. Figures are from the schematic, from the
      - calibrate prints trim_code; project row trim_code_inside fails
        000000 and 111111; a 50-sample make target.
      - trim_code_inside met (codes 16 to 46 over 32 samples; untrimmed
-       offset up to 12.8 % FS). The 50-sample target is not built (pending
-       r6_offset_sigma).
+       offset up to 12.8 % FS). ``make offset-sigma`` (50 samples at ss_cold,
+       schematic) gives an untrimmed RMS of 4.56 % FS, a largest value of
+       9.7 % and codes 15 to 48, so the range covers about 4.4 sigma.
    * - R7
      - Releasing RST_N at the end of the supply ramp decides the MSB before
        the output has settled; a short reset after a full-scale point
@@ -159,9 +160,10 @@ as written.
      - With VDSAT of 0.1 V in the mirrors and sinks, their mismatch is 7.9 %
        of FS at ss_cold, so ±20 % covers only 2.5 sigma.
      - Size the mirrors and sinks for 5.7 % of FS at ss_cold.
-     - Still open: the untrimmed offset of 8 samples at ss_cold reaches
-       9.6 % of FS, but the sigma needs the 50-sample run (pending
-       c3_ss_cold_mismatch).
+     - Did not hold for the circuit as built: ``make offset-sigma`` (50
+       samples at ss_cold, schematic) gives an untrimmed RMS of 4.56 % FS,
+       under the 5.7 % asked for, with the mirrors and sinks at the plan's
+       size. The same run found the x feedthrough case of design note 9.
 
 3. Changes to the plan since the review
 =======================================
