@@ -78,8 +78,9 @@ The parameter is now bracketed and the two codes agree within one step.
 8. Linearity at ss_cold and ff_hot
 ==================================
 
-The transfer bench misses the 2 % linearity limit at two corners: y gives
-5.79 % and x 3.09 % at ss_cold, and y gives 2.55 % at ff_hot. At ss_cold
+The transfer bench misses the 2 % linearity limit at two corners. Before
+the follower change of item 9, y gave 5.79 % and x 3.09 % at ss_cold, and
+y gave 2.55 % at ff_hot. At ss_cold
 the full scale is 0.94 V, so each output swings 0.47 V about a common mode
 that the CMFB holds 80 mV above VOCM. A DC sweep of the core alone shows
 that the quad's difference current is linear within 0.2 %, and that the
@@ -121,4 +122,6 @@ follower phase margin to -6 deg at tt. The compensation capacitor at each
 follower drain was raised from 50 fF to 1.8 pF, which puts the unity gain
 near 30 MHz with 58 to 64 deg of margin at the four corners. The same
 50-sample run then gave 1.60 % of FS worst for the x feedthrough, with
-every sample inside the limit.
+every sample inside the limit. The longer follower has more body effect,
+so Af fell from 0.75 to 0.71 at ff_hot, and the y linearity there from
+2.55 % to 3.00 %.

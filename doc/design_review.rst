@@ -35,8 +35,8 @@ and where that test stands. Figures are from the schematic, from the
        sized for about 70 uA.
      - transfer prints af_min and follower_min_ua at every corner;
        linearity_y; follower_stability.
-     - Af 0.75 to 0.85 and follower current 14.1 to 14.7 uA at the four
-       corners; follower phase margin 49.8 deg worst (ff_hot). linearity_y
+     - Af 0.71 to 0.85 and follower current 14.1 to 14.7 uA at the four
+       corners; follower phase margin 58.0 deg worst (ss_cold). linearity_y
        open at ss_cold and ff_hot, for other causes (design notes, item 8).
    * - R2
      - pfet_01v8 |VT| of 1.05 to 1.18 V puts a plain mirror input below the
@@ -46,7 +46,7 @@ and where that test stands. Figures are from the schematic, from the
      - transfer prints headroom_min_mv, the smallest VDS - VDSAT of the
        cascodes, mirror outputs and sinks at the four quadrant points; the
        crossing runs.
-     - Open: 39 mV at tt, 74 mV at ss_hot, -17 mV at ss_cold and -108 mV at
+     - Open: 46 mV at tt, 68 mV at ss_hot, -10 mV at ss_cold and -112 mV at
        ff_hot. The crossing runs are not made yet. Both are listed in
        signoff/pending.
    * - R3
@@ -57,9 +57,9 @@ and where that test stands. Figures are from the schematic, from the
        widened to W/L 7/8 because Af·Lc came out at 0.62.
      - fullscale at ss_hot, bandwidth at every corner, linearity at ss_cold,
        transfer prints out_max_v and out_min_v.
-     - fullscale met (418 mV at ss_hot), bandwidth met (867 kHz worst on the
-       schematic). Outputs span 0.47 to 1.41 V at ss_cold, where linearity
-       is open.
+     - fullscale met (412 mV worst, ff_hot), bandwidth met (862 kHz worst
+       on the schematic). Outputs span 0.42 to 1.43 V at ss_cold, where
+       linearity is open.
    * - R4
      - Calibrating on internal copies of the common modes moves the trimmed
        offset by 1.0 to 1.3 % of FS at the corners.
@@ -70,7 +70,7 @@ and where that test stands. Figures are from the schematic, from the
      - calibrate at every corner with the pins at the datasheet values; a
        run calibrating with a live 50 Hz sine; a run stepping the pin common
        modes by 30 mV.
-     - residual_offset met (1.33 % FS worst of 32 samples). The second
+     - residual_offset met (1.36 % FS worst of 32 samples). The second
        calibration runs with the inputs held at full scale and returns the
        same code. The live-sine and common-mode-step runs are not built
        (pending r4_live_input).
@@ -92,8 +92,8 @@ and where that test stands. Figures are from the schematic, from the
        mirrors of 400 um2, sinks of 100 um2.
      - calibrate prints trim_code; project row trim_code_inside fails
        000000 and 111111; a 50-sample make target.
-     - trim_code_inside met (codes 16 to 46 over 32 samples; untrimmed
-       offset up to 12.8 % FS). ``make offset-sigma`` (50 samples at ss_cold,
+     - trim_code_inside met (codes 15 to 46 over 32 samples; untrimmed
+       offset up to 12.9 % FS). ``make offset-sigma`` (50 samples at ss_cold,
        schematic) gives an untrimmed RMS of 4.56 % FS, a largest value of
        9.7 % and codes 15 to 48, so the range covers about 4.4 sigma.
    * - R7
@@ -107,15 +107,15 @@ and where that test stands. Figures are from the schematic, from the
        it, and restarts by a short reset after the full-scale point;
        restart and restart_mismatch.
      - Met: restart change 0 LSB at every corner and sample; power-up
-       settling 4.6 us worst.
+       settling 4.9 us worst.
    * - R8
      - A fault aimed at a mismatch row reruns 32 calibrations.
      - breaks the 30-minute CI aim
      - Faults aim at rows without samples.
      - the total time printed at the end of .ci/run.
      - The planted fault (comparator inputs swapped) aims at
-       function_typical and is caught in 143 s; the whole of .ci/run took
-       829 s on 8 cores.
+       function_typical and is caught in 129 s; the whole of .ci/run took
+       800 s on 8 cores.
    * - R9
      - The model had no dynamics, so the model's calibration records could
        not see settling.
@@ -145,7 +145,7 @@ as written.
      - The datasheet holds RST_N low for 10 us after every rising edge of
        EN. powerup measures settling from the rising edge of EN with VDD up,
        and calibrate makes a third calibration after an EN restart.
-     - Fixed: settling after EN is 3.6 us worst (ss_cold); the third code
+     - Fixed: settling after EN is 3.8 us worst (ss_cold); the third code
        equals the first at every corner and sample.
    * - C2
      - A DAC unit biased from IBIAS follows IBIAS while K moves from 206 to
@@ -154,8 +154,8 @@ as written.
      - A replica of one quad device in whamult_core, at the quad's gate
        (XMID from the calibration switch), source and drain levels, sets the
        DAC reference VBPD and the CMFB tail bias VBPT.
-     - Fixed: the step is 0.64 % of FS at ss_cold, 0.73 % at tt, 0.83 % at
-       ss_hot and 1.09 % at ff_hot, and the range covers every sample.
+     - Fixed: the step is 0.58 % of FS at ss_cold, 0.67 % at tt, 0.79 % at
+       ss_hot and 1.08 % at ff_hot, and the range covers every sample.
    * - C3
      - With VDSAT of 0.1 V in the mirrors and sinks, their mismatch is 7.9 %
        of FS at ss_cold, so ±20 % covers only 2.5 sigma.

@@ -56,21 +56,21 @@ worst of 8 fixed-seed samples at each corner.
 
 | Row | Limit | Result | Bench, corner |
 |---|---|---|---|
-| Full scale | ≥ 400 mV | 418 mV (ss_hot) to 937 mV (ss_cold), 771 mV at tt | transfer, all corners |
-| Residual offset | ≤ 1.5 % FS | 1.33 % FS worst | calibrate, ff_hot sample 7 |
-| Untrimmed offset (printed) | none | 12.8 % FS worst | calibrate, all samples |
-| Linearity, x | ≤ 2 % FS | 0.69 % at tt; **3.09 % at ss_cold (not met)** | transfer |
-| Linearity, y | ≤ 2 % FS | 1.21 % at tt; **5.79 % at ss_cold, 2.55 % at ff_hot (not met)** | transfer |
-| Feedthrough, x | ≤ 2 % FS | 1.87 % FS worst | calibrate, ss_cold sample 1 |
-| Feedthrough, y | ≤ 2 % FS | 1.47 % FS worst | calibrate, ff_hot sample 2 |
-| Bandwidth, 2 pF | ≥ 500 kHz | 867 kHz worst (schematic, not yet extracted) | bandwidth, ff_hot |
+| Full scale | ≥ 400 mV | 412 mV (ff_hot) to 1009 mV (ss_cold), 794 mV at tt | transfer, all corners |
+| Residual offset | ≤ 1.5 % FS | 1.36 % FS worst | calibrate, ff_hot sample 7 |
+| Untrimmed offset (printed) | none | 12.9 % FS worst | calibrate, ff_hot sample 5 |
+| Linearity, x | ≤ 2 % FS | 0.71 % at tt; **3.80 % at ss_cold (not met)** | transfer |
+| Linearity, y | ≤ 2 % FS | 1.22 % at tt; **6.06 % at ss_cold, 3.00 % at ff_hot (not met)** | transfer |
+| Feedthrough, x | ≤ 2 % FS | 0.95 % FS worst | calibrate, ff_hot sample 5 |
+| Feedthrough, y | ≤ 2 % FS | 1.51 % FS worst | calibrate, ff_hot sample 2 |
+| Bandwidth, 2 pF | ≥ 500 kHz | 862 kHz worst (schematic, not yet extracted) | bandwidth, ff_hot |
 | Calibration latency | ≤ 16 cycles | 14 cycles | calibrate, all corners |
-| Supply current | ≤ 400 µA | 231 µA | calibrate, tt |
-| Total error, 8 points | ≤ 5 % FS | 0.69 % at tt, 1.08 % worst | calibrate, ff_hot |
+| Supply current | ≤ 400 µA | 219 µA | calibrate, tt |
+| Total error, 8 points | ≤ 5 % FS | 0.64 % at tt, 1.07 % worst | calibrate, ff_hot |
 | Restart code change | 0 LSB | 0 LSB | calibrate, all corners and samples |
 | CMFB phase margin | ≥ 45 deg | 62.5 deg | cmfb_loop, ss_hot |
-| Follower phase margin | ≥ 45 deg | 49.8 deg | follower_loop, ff_hot |
-| Power-up settling | ≤ 10 µs | 4.6 µs | powerup, ss_cold |
+| Follower phase margin | ≥ 45 deg | 58.0 deg | follower_loop, ss_cold |
+| Power-up settling | ≤ 10 µs | 4.9 µs | powerup, ss_cold |
 
 Rows not yet met or not yet built (the model, the logic bench, the flow,
 the core layout and three planted faults) are listed with their reasons in
@@ -93,6 +93,6 @@ configuration in signoff/):
     make test
 
 .ci/run does the same from a clean build with an empty HOME, prints
-signoff/pending and its own run time (829 s on 8 cores for the run above).
+signoff/pending and its own run time (800 s on 8 cores for the run above).
 `make plots` (with matplotlib) redraws the datasheet curves, and
 `make offset-sigma` runs 50 mismatch samples of the calibration at ss_cold.
