@@ -49,8 +49,8 @@ plan and doc/design_notes.rst the design failures met so far.
 ## 2. Results
 
 All figures below come from the schematic (no layout is drawn yet), from
-one `signoff run` of signoff/whamult.toml on 2026-12-23. The bench and corner
-of each figure are named. The calibrate bench runs the whole circuit on
+the `signoff run` of signoff/whamult.toml that .ci/run made on a fresh clone
+on 2026-12-23. The bench and corner of each figure are named. The calibrate bench runs the whole circuit on
 transistors with the logic in d_cosim (Icarus). Mismatch figures are the
 worst of 8 fixed-seed samples at each corner.
 
@@ -58,19 +58,22 @@ worst of 8 fixed-seed samples at each corner.
 |---|---|---|---|
 | Full scale | ≥ 400 mV | 412 mV (ff_hot) to 1009 mV (ss_cold), 794 mV at tt | transfer, all corners |
 | Residual offset | ≤ 1.5 % FS | 1.36 % FS worst | calibrate, ff_hot sample 7 |
-| Untrimmed offset (printed) | none | 12.9 % FS worst | calibrate, ff_hot sample 5 |
+| Untrimmed offset (printed, at the reset code 100000, half a step above the DAC centre) | none | 12.9 % FS worst | calibrate, ff_hot sample 5 |
 | Linearity, x | ≤ 2 % FS | 0.71 % at tt; **3.80 % at ss_cold (not met)** | transfer |
 | Linearity, y | ≤ 2 % FS | 1.22 % at tt; **6.06 % at ss_cold, 3.00 % at ff_hot (not met)** | transfer |
 | Feedthrough, x | ≤ 2 % FS | 0.95 % FS worst | calibrate, ff_hot sample 5 |
 | Feedthrough, y | ≤ 2 % FS | 1.51 % FS worst | calibrate, ff_hot sample 2 |
 | Bandwidth, 2 pF | ≥ 500 kHz | 862 kHz worst (schematic, not yet extracted) | bandwidth, ff_hot |
 | Calibration latency | ≤ 16 cycles | 14 cycles | calibrate, all corners |
-| Supply current | ≤ 400 µA | 219 µA | calibrate, tt |
+| Supply current (VDD only; the 10 µA of IBIAS comes from its own bench rail) | ≤ 400 µA | 219 µA | calibrate, tt |
 | Total error, 8 points | ≤ 5 % FS | 0.64 % at tt, 1.07 % worst | calibrate, ff_hot |
 | Restart code change | 0 LSB | 0 LSB | calibrate, all corners and samples |
 | CMFB phase margin | ≥ 45 deg | 62.5 deg | cmfb_loop, ss_hot |
 | Follower phase margin | ≥ 45 deg | 58.0 deg | follower_loop, ss_cold |
 | Power-up settling | ≤ 10 µs | 4.9 µs | powerup, ss_cold |
+
+A 50-sample run at ss_cold (`make offset-sigma`, schematic) gives an
+untrimmed RMS offset of 4.56 % FS and an x feedthrough of 1.60 % FS worst.
 
 Rows not yet met or not yet built (the model, the logic bench, the flow,
 the core layout and three planted faults) are listed with their reasons in
