@@ -114,8 +114,8 @@ and where that test stands. Figures are from the schematic, from the
      - Faults aim at rows without samples.
      - the total time printed at the end of .ci/run.
      - The planted fault (comparator inputs swapped) aims at
-       function_typical and is caught in 129 s; the whole of .ci/run took
-       800 s on 8 cores.
+       function_typical and is caught in 109 s; the whole of .ci/run took
+       697 s on 8 cores.
    * - R9
      - The model had no dynamics, so the model's calibration records could
        not see settling.

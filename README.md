@@ -96,6 +96,6 @@ configuration in signoff/):
     make test
 
 .ci/run does the same from a clean build with an empty HOME, prints
-signoff/pending and its own run time (800 s on 8 cores for the run above).
+signoff/pending and its own run time (697 s on 8 cores for the run above).
 `make plots` (with matplotlib) redraws the datasheet curves, and
 `make offset-sigma` runs 50 mismatch samples of the calibration at ss_cold.
