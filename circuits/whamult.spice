@@ -6,10 +6,10 @@
 + TRIM3 TRIM2 TRIM1 TRIM0 CAL
 
 XSW VDD VSS XP XN YP YN GXP GXN GYP GYN YMID XMID CAL whamult_cal_switch
-XCORE VDD VSS GXP GXN GYP GYN YMID XMID OUTP OUTN VBP VBPC VBPD VBPT
+XCORE VDD VSS GXP GXN GYP GYN YMID XMID OUTP OUTN VBP VBPC VBPT
 + whamult_core
 XLOAD VDD VSS OUTP OUTN VOCM VBPT whamult_load
-XDAC VDD VSS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN VBPD whamult_trim_dac
+XDAC VDD VSS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN VBPT whamult_trim_dac
 XPRE VDD VSS OUTP OUTN PO PN VBN CAL whamult_preamp
 XLAT VDD VSS PO PN CLK COMP CAL whamult_latch
 XBIAS VDD VSS IBIAS EN VBN VBP VBPC VOCM whamult_bias
@@ -24,6 +24,5 @@ CwOUTN OUTN VSS 40f
 CwPO PO VSS 10f
 CwPN PN VSS 10f
 CwVBPT VBPT VSS 30f
-CwVBPD VBPD VSS 30f
 CwVOCM VOCM VSS 20f
 .ends whamult

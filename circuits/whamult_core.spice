@@ -3,10 +3,10 @@
 * ---------------------------------------------------------------------------
 * Drain A carries M1 + M3 and is mirrored to OUTP, so OUTP - OUTN grows with
 * x*y. The K replica (MK) sees the quad's gate, source and drain levels, so
-* VBPT and VBPD scale with the quad's DC current over process and temperature.
+* VBPT scales with the quad's DC current over process and temperature.
 
 .subckt whamult_core VDD VSS GXP GXN GYP GYN YMID XMID OUTP OUTN VBP VBPC
-+ VBPD VBPT
++ VBPT
 
 * triode quad
 * W/L 7/8: K near 230 uA/V2 at tt keeps FS above 400 mV at ss_hot with
@@ -67,21 +67,6 @@ XMCK VBPT VCN KD VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2 AD=3.2 AS=3.2 P
 * VBPT feeds the load's CMFB tails, W 40 each, so each tail carries a
 * quarter of drain A; low density leaves the tails 0.15 V at ss_cold
 XPK VBPT VBPT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=2 nf=8 AD=12.8 AS=12.8 PD=85 PS=85
-
-* DAC reference
-* 3/80 of the replica, then 3/8 of that: 0.2 uA at tt, 25 nA per DAC unit
-XPKD KN VBPT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=2 nf=1 AD=0.87 AS=0.87 PD=6.58 PS=6.58
-XNKD KN KN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XNKM VBPD KN VSS VSS sky130_fd_pr__nfet_01v8 W=0.75 L=4 nf=1 AD=0.2175 AS=0.2175 PD=2.08 PS=2.08
-* eight units, matching the DAC's unit source
-XPD1 VBPD VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XPD2 VBPD VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XPD3 VBPD VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XPD4 VBPD VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XPD5 VBPD VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XPD6 VBPD VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XPD7 VBPD VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XPD8 VBPD VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 
 * wire loads (estimate)
 CwDA DA VSS 20f

@@ -2,7 +2,22 @@
 * whamult_trim_dac.spice  6-bit current-steering trim DAC
 * ---------------------------------------------------------------------------
 
-.subckt whamult_trim_dac VDD VSS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN VBPD
+.subckt whamult_trim_dac VDD VSS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN VBPT
+
+* ---------------------------------------------------------------- reference
+* 3/80 of the replica, then 3/8 of that: 0.2 uA at tt, 25 nA per DAC unit
+XPKD KN VBPT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=2 nf=1 AD=0.87 AS=0.87 PD=6.58 PS=6.58
+XNKD KN KN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XNKM VBPD KN VSS VSS sky130_fd_pr__nfet_01v8 W=0.75 L=4 nf=1 AD=0.2175 AS=0.2175 PD=2.08 PS=2.08
+* eight units, matching the DAC's unit source
+XPD1 VBPD VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XPD2 VBPD VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XPD3 VBPD VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XPD4 VBPD VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XPD5 VBPD VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XPD6 VBPD VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XPD7 VBPD VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XPD8 VBPD VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 
 * ---------------------------------------------------------------- bit drivers
 * The first inverter drives the OUTP switch, and a high TRIM bit steers its current to OUTP.
@@ -140,7 +155,7 @@ XU0_01   common0   VBPD      VDD       VDD  sky130_fd_pr__pfet_01v8  W=1    L=8 
 * ---------------------------------------------------------------- wire loads (estimate)
 CwOUTP     OUTP     VSS 5f
 CwOUTN     OUTN     VSS 5f
-CwVBPD     VBPD     VSS 10f
+CwVBPD     VBPD     VSS 40f
 Cwcommon5  common5  VSS 6f
 Cwcommon4  common4  VSS 3f
 Cwcommon3  common3  VSS 2f
