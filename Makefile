@@ -2,13 +2,14 @@
 # Makefile  build, whole-circuit calibration at tt, tests
 # ---------------------------------------------------------------------------
 
-PYTHON  ?= python3
-BUILD   := build
-VVP     := $(BUILD)/rtl/whamult_cal_cosim.vvp
-RTL     := rtl/whamult_cal.sv rtl/whamult_cal_cosim.sv
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
+BUILD    := build
+VVP      := $(BUILD)/rtl/whamult_cal_cosim.vvp
+RTL      := rtl/whamult_cal.sv rtl/whamult_cal_cosim.sv
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl calibrate offset-sigma plots pytest test clean
+.PHONY: all rtl layout calibrate offset-sigma plots pytest test clean
 
 all: rtl
 
@@ -17,6 +18,13 @@ rtl: $(VVP)
 $(VVP): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s whamult_cal_cosim -o $@ $(RTL)
+
+# drawn core, GDS and .mag cells in build/layout
+layout:
+	mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    layout/whamult_core.tcl > $(BUILD)/layout/magic.log 2>&1
+	@test -s $(BUILD)/layout/whamult_core.gds || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
 
 # whole circuit from power-up at the typical corner, figures on stdout
 calibrate: rtl
@@ -37,7 +45,7 @@ plots:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: rtl pytest
+test: rtl layout pytest
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \

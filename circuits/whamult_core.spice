@@ -68,14 +68,4 @@ XMCK VBPT VCN KD VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2 AD=3.2 AS=3.2 P
 * quarter of drain A; low density leaves the tails 0.15 V at ss_cold
 XPK VBPT VBPT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=2 nf=8 AD=12.8 AS=12.8 PD=85 PS=85
 
-* wire loads (estimate)
-CwDA DA VSS 20f
-CwDB DB VSS 20f
-CwSA SA VSS 25f
-CwSB SB VSS 25f
-CwPA PA VSS 30f
-CwPB PB VSS 30f
-CwOUTP OUTP VSS 20f
-CwOUTN OUTN VSS 20f
-CwVCN VCN VSS 15f
 .ends whamult_core
