@@ -1,39 +1,43 @@
 * ---------------------------------------------------------------------------
 * whamult_load.spice  resistive loads, common-mode feedback and sinks
 * ---------------------------------------------------------------------------
-* The sink gates carry about 1.2 pF, so the CMFB pair is degenerated to keep
-* the loop's unity gain below the pole at NG. The tails come from the core's
-* K replica (VBPT), so the pair sits balanced at every corner and the
-* degeneration costs no common-mode accuracy.
+* The pair is not degenerated. Its tails copy the core's K replica, but the
+* quad's common-mode current still grows with y squared (about 5 uA at
+* ss_cold), and a degenerated pair left 60 to 90 mV of common-mode error at
+* the ends of the swing. The NG pole is held above the loop's unity gain by
+* keeping the sinks at L = 5.
 
 .subckt whamult_load VDD VSS OUTP OUTN VOCM VBPT
 
 * loads and mid-point sense
-* 100k sets FS and keeps the 2 pF output pole above 500 kHz
-XRLP OUTP VMID VSS sky130_fd_pr__res_high_po_0p69 l=210 mult=1
-XRLN OUTN VMID VSS sky130_fd_pr__res_high_po_0p69 l=210 mult=1
+* 96k sets FS above 400 mV at ss_hot and the 2 pF output pole above 500 kHz
+XRLP OUTP VMID VSS sky130_fd_pr__res_high_po_0p69 l=190 mult=1
+XRLN OUTN VMID VSS sky130_fd_pr__res_high_po_0p69 l=190 mult=1
+* sense bypass, moves the VMID pole out of the common-mode loop
+XCBP OUTP VMID sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=1
+XCBN OUTN VMID sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=1
 
-* CMFB pair, split tails
-* each tail is half the replica diode, a quarter of drain A
-XPT1 S1 VBPT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=4 AD=6.4 AS=6.4 PD=42 PS=42
-XPT2 S2 VBPT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=4 AD=6.4 AS=6.4 PD=42 PS=42
-* 30k between the sources cuts the pair's gm about three times
-XRDG S1 S2 VSS sky130_fd_pr__res_high_po_0p35 l=29.2 mult=1
+* CMFB pair
+* each tail copies the replica diode 1:1
+XPT1 S1 VBPT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=2 nf=8 AD=11.6 AS=13.1 PD=87  PS=98
+XPT2 S1 VBPT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=2 nf=8 AD=11.6 AS=13.1 PD=87  PS=98
 * weak inversion, VSG close to VT at 0.8 V input
-XP1 D1 VMID S1 VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=4 AD=6.4 AS=6.4 PD=42 PS=42
-XP2 NG VOCM S2 VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=4 AD=6.4 AS=6.4 PD=42 PS=42
+XP1 D1 VMID S1 VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=4 AD=5.8  AS=8.7  PD=44  PS=65
+XP2 NG VOCM S1 VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=4 AD=5.8  AS=8.7  PD=44  PS=65
 * dummy diode keeps the two drains at one level
-XND1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2.5 nf=1 AD=2.9 AS=2.9 PD=20.58 PS=20.58
-XND2 NG NG VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2.5 nf=1 AD=2.9 AS=2.9 PD=20.58 PS=20.58
+XND1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=5 nf=10 AD=14.5 AS=17.4 PD=110 PS=130
+XND2 NG NG VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=5 nf=10 AD=14.5 AS=17.4 PD=110 PS=130
 
-* output sinks, 4:1 from NG
-* 100 um2 each for matching, VDSAT near 0.1 V for the output swing
-XNSP OUTP NG VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2.5 nf=4 AD=6.4 AS=6.4 PD=42 PS=42
-XNSN OUTN NG VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2.5 nf=4 AD=6.4 AS=6.4 PD=42 PS=42
+* output sinks, 0.7:1 from NG
+* The sinks carry only the mirror's remaining DC current (about 10 uA at
+* ss_cold). W/L 14 keeps VDSAT near 0.07 V at the bottom of the swing.
+XNSP OUTP NG VSS VSS sky130_fd_pr__nfet_01v8 W=70 L=5 nf=5 AD=11.6 AS=11.6 PD=84 PS=84
+XNSN OUTN NG VSS VSS sky130_fd_pr__nfet_01v8 W=70 L=5 nf=5 AD=11.6 AS=11.6 PD=84 PS=84
 
 * wire loads (estimate)
 CwVMID VMID VSS 15f
-CwNG NG VSS 20f
-CwOUTP OUTP VSS 20f
-CwOUTN OUTN VSS 20f
+CwNG NG VSS 30f
+CwS1 S1 VSS 20f
+CwOUTP OUTP VSS 30f
+CwOUTN OUTN VSS 30f
 .ends whamult_load
