@@ -44,6 +44,45 @@ XDUT VDD 0 XP XN YP YN IBIAS CLK EN OUTP OUTN COMP TRIM5 TRIM4 TRIM3 TRIM2
 CLP OUTP 0 2p
 CLN OUTN 0 2p
 
+* probe copies of core devices for the headroom figures
+ECYA cya 0 xdut.xcore.ya 0 1
+ECYB cyb 0 xdut.xcore.yb 0 1
+ECPA cpa 0 xdut.xcore.pa 0 1
+ECPB cpb 0 xdut.xcore.pb 0 1
+ECOP cop 0 OUTP 0 1
+ECON con 0 OUTN 0 1
+ECBC cbc 0 xdut.vbpc 0 1
+ECBP cbp 0 xdut.vbp 0 1
+ECCN ccn 0 xdut.xcore.vcn 0 1
+ECDA cda 0 xdut.xcore.da 0 1
+ECDB cdb 0 xdut.xcore.db 0 1
+ECFA cfa 0 xdut.xcore.fa 0 1
+ECFB cfb 0 xdut.xcore.fb 0 1
+ECSA csa 0 xdut.xcore.sa 0 1
+ECSB csb 0 xdut.xcore.sb 0 1
+ECGA cga 0 xdut.xcore.ga 0 1
+ECGB cgb 0 xdut.xcore.gb 0 1
+ECXP cxp 0 xdut.gxp 0 1
+ECXN cxn 0 xdut.gxn 0 1
+ECYP cyp 0 xdut.gyp 0 1
+ECYN cyn 0 xdut.gyn 0 1
+XQPOA  cya cpa VDD VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=2 nf=10
+XQPOB  cyb cpb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=2 nf=10
+XQPCOA cop cbc cya VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=8
+XQPCOB con cbc cyb VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=8
+XQPFA  cfa cbp VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=2 nf=1
+XQPFB  cfb cbp VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=2 nf=1
+XQMCA  cpa ccn cda 0 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=4
+XQMCB  cpb ccn cdb 0 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=4
+XQMFA  cfa cyn csa 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=2
+XQMFB  cfb cyp csb 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=2
+XQMSA  csa cga 0 0 sky130_fd_pr__nfet_01v8 W=30 L=1 nf=2
+XQMSB  csb cgb 0 0 sky130_fd_pr__nfet_01v8 W=30 L=1 nf=2
+XQM1   cda cxp csa 0 sky130_fd_pr__nfet_01v8_lvt W=7 L=8 nf=1
+XQM2   cdb cxn csa 0 sky130_fd_pr__nfet_01v8_lvt W=7 L=8 nf=1
+XQM3   cda cxn csb 0 sky130_fd_pr__nfet_01v8_lvt W=7 L=8 nf=1
+XQM4   cdb cxp csb 0 sky130_fd_pr__nfet_01v8_lvt W=7 L=8 nf=1
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -106,10 +145,14 @@ foreach xv 0.25 -0.25
 end
 
 * headroom at the four quadrant points
+* Core devices are read through probe copies in the bench, biased at the
+* core's node voltages by unity-gain copies, because the drawn core's own
+* devices carry extractor names. The load's devices are read directly.
 set afmin = 10
 set ifmin = 1
 set satmin = 10
 set trimin = 10
+set cmmax = 0
 foreach xv 0.25 -0.25
   foreach yv 0.25 -0.25
     alter VX dc=$xv
@@ -120,67 +163,95 @@ foreach xv 0.25 -0.25
     if item < $afmin
       set afmin = "$&item"
     end
-    let item = @m.xdut.xcore.xmfa.msky130_fd_pr__nfet_01v8_lvt[id]
+    let item = abs((v(outp) + v(outn)) / 2 - v(xdut.vocm))
+    if item > $cmmax
+      set cmmax = "$&item"
+    end
+    let item = @m.xqmfa.msky130_fd_pr__nfet_01v8_lvt[id]
     if item < $ifmin
       set ifmin = "$&item"
     end
-    let item = @m.xdut.xcore.xmfb.msky130_fd_pr__nfet_01v8_lvt[id]
+    let item = @m.xqmfb.msky130_fd_pr__nfet_01v8_lvt[id]
     if item < $ifmin
       set ifmin = "$&item"
     end
-    let item = (@m.xdut.xcore.xmca.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    let item = abs(@m.xqpoa.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xqpoa.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     if item < $satmin
       set satmin = "$&item"
     end
-    let item = (@m.xdut.xcore.xmcb.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xmcb.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    let item = abs(@m.xqpob.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xqpob.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     if item < $satmin
       set satmin = "$&item"
     end
-    let item = (abs(@m.xdut.xcore.xpca.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xpca.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+    let item = abs(@m.xqpcoa.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xqpcoa.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     if item < $satmin
       set satmin = "$&item"
     end
-    let item = (abs(@m.xdut.xcore.xpcb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xpcb.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+    let item = abs(@m.xqpcob.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xqpcob.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     if item < $satmin
       set satmin = "$&item"
     end
-    let item = (abs(@m.xdut.xcore.xpoa.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xpoa.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+    let item = abs(@m.xdut.xload.xpt1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xload.xpt1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     if item < $satmin
       set satmin = "$&item"
     end
-    let item = (abs(@m.xdut.xcore.xpob.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xpob.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+    let item = abs(@m.xdut.xload.xpt2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xload.xpt2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     if item < $satmin
       set satmin = "$&item"
     end
-    let item = (abs(@m.xdut.xcore.xpcoa.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xpcoa.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+    let item = abs(@m.xqpfa.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xqpfa.msky130_fd_pr__pfet_01v8[vdsat])
     if item < $satmin
       set satmin = "$&item"
     end
-    let item = (abs(@m.xdut.xcore.xpcob.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xpcob.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+    let item = abs(@m.xqpfb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xqpfb.msky130_fd_pr__pfet_01v8[vdsat])
     if item < $satmin
       set satmin = "$&item"
     end
-    let item = (@m.xdut.xload.xnsp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xload.xnsp.msky130_fd_pr__nfet_01v8[vdsat])
+    let item = @m.xqmca.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xqmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     if item < $satmin
       set satmin = "$&item"
     end
-    let item = (@m.xdut.xload.xnsn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xload.xnsn.msky130_fd_pr__nfet_01v8[vdsat])
+    let item = @m.xqmcb.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xqmcb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     if item < $satmin
       set satmin = "$&item"
     end
-    let item = (@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vth])
+    let item = @m.xqmfa.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xqmfa.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    if item < $satmin
+      set satmin = "$&item"
+    end
+    let item = @m.xqmfb.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xqmfb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    if item < $satmin
+      set satmin = "$&item"
+    end
+    let item = @m.xqmsa.msky130_fd_pr__nfet_01v8[vds] - @m.xqmsa.msky130_fd_pr__nfet_01v8[vdsat]
+    if item < $satmin
+      set satmin = "$&item"
+    end
+    let item = @m.xqmsb.msky130_fd_pr__nfet_01v8[vds] - @m.xqmsb.msky130_fd_pr__nfet_01v8[vdsat]
+    if item < $satmin
+      set satmin = "$&item"
+    end
+    let item = @m.xdut.xload.xnsp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xload.xnsp.msky130_fd_pr__nfet_01v8[vdsat]
+    if item < $satmin
+      set satmin = "$&item"
+    end
+    let item = @m.xdut.xload.xnsn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xload.xnsn.msky130_fd_pr__nfet_01v8[vdsat]
+    if item < $satmin
+      set satmin = "$&item"
+    end
+    let item = @m.xqm1.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xqm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xqm1.msky130_fd_pr__nfet_01v8_lvt[vth]
     if item < $trimin
       set trimin = "$&item"
     end
-    let item = (@m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vth])
+    let item = @m.xqm2.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xqm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xqm2.msky130_fd_pr__nfet_01v8_lvt[vth]
     if item < $trimin
       set trimin = "$&item"
     end
-    let item = (@m.xdut.xcore.xm3.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xdut.xcore.xm3.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xm3.msky130_fd_pr__nfet_01v8_lvt[vth])
+    let item = @m.xqm3.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xqm3.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xqm3.msky130_fd_pr__nfet_01v8_lvt[vth]
     if item < $trimin
       set trimin = "$&item"
     end
-    let item = (@m.xdut.xcore.xm4.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xdut.xcore.xm4.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xm4.msky130_fd_pr__nfet_01v8_lvt[vth])
+    let item = @m.xqm4.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xqm4.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xqm4.msky130_fd_pr__nfet_01v8_lvt[vth]
     if item < $trimin
       set trimin = "$&item"
     end
@@ -191,12 +262,14 @@ let af_min = $afmin
 let follower_min_ua = $ifmin * 1e6
 let headroom_min_mv = $satmin * 1000
 let triode_margin_mv = $trimin * 1000
+let cm_error_mv = $cmmax * 1000
 let out_max_v = $outmax
 let out_min_v = $outmin
 echo "af_min = $&af_min"
 echo "follower_min_ua = $&follower_min_ua"
 echo "headroom_min_mv = $&headroom_min_mv"
 echo "triode_margin_mv = $&triode_margin_mv"
+echo "cm_error_mv = $&cm_error_mv"
 echo "out_max_v = $&out_max_v"
 echo "out_min_v = $&out_min_v"
 .endc

@@ -13,7 +13,7 @@
 
 * triode quad
 * W/L 7/8: K near 230 uA/V2 at tt keeps FS above 400 mV at ss_hot with
-* R = 96k; long L for matching
+* R = 97k; long L for matching
 XM1 DA GXP SA VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=8 nf=1 AD=2.03 AS=2.03 PD=14.58 PS=14.58
 XM2 DB GXN SA VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=8 nf=1 AD=2.03 AS=2.03 PD=14.58 PS=14.58
 XM3 DA GXN SB VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=8 nf=1 AD=2.03 AS=2.03 PD=14.58 PS=14.58
@@ -64,8 +64,8 @@ XPCOB OUTN VBPC YB VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=8 AD=14.5 AS=1
 
 * DC return to the mirror inputs
 * 1.5 times the K replica diode: about 70 % of each drain's DC current
-XPXA PA VBPT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=120 L=2 nf=12 AD=17.4 AS=20.3 PD=130 PS=145
-XPXB PB VBPT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=120 L=2 nf=12 AD=17.4 AS=20.3 PD=130 PS=145
+XPXA PA VBPT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=240 L=2 nf=24 AD=34.8 AS=37.7 PD=260 PS=275
+XPXB PB VBPT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=240 L=2 nf=24 AD=34.8 AS=37.7 PD=260 PS=275
 
 * replica follower from the y averager
 XPFR FR VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=2 nf=1 AD=3.48 AS=3.48 PD=24.58 PS=24.58
@@ -88,6 +88,7 @@ XR0 RD SR VSS sky130_fd_pr__res_high_po_0p35 l=29.2 mult=1
 XMK KD XMID SR VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=8 nf=1 AD=2.03 AS=2.03 PD=14.58 PS=14.58
 XMCK VBPT VCN KD VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2 AD=3.2 AS=3.2 PD=22 PS=22
 * VBPT feeds the DC return sources here and the load's CMFB tails
-XPK VBPT VBPT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=2 nf=8 AD=12.8 AS=12.8 PD=85 PS=85
+* low density keeps the copies' VDSAT near 0.09 V at ss_cold
+XPK VBPT VBPT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=160 L=2 nf=16 AD=23.2 AS=26.1 PD=174 PS=189
 
 .ends whamult_core
