@@ -13,7 +13,7 @@
 
 * triode quad
 * W/L 7/8: K near 230 uA/V2 at tt keeps FS above 400 mV at ss_hot with
-* R = 97k; long L for matching
+* R = 91k; long L for matching
 XM1 DA GXP SA VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=8 nf=1 AD=2.03 AS=2.03 PD=14.58 PS=14.58
 XM2 DB GXN SA VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=8 nf=1 AD=2.03 AS=2.03 PD=14.58 PS=14.58
 XM3 DA GXN SB VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=8 nf=1 AD=2.03 AS=2.03 PD=14.58 PS=14.58

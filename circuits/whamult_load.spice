@@ -10,7 +10,7 @@
 .subckt whamult_load VDD VSS OUTP OUTN VOCM VBPT
 
 * loads and mid-point sense
-* 97k sets FS above 400 mV at ss_hot and the 2 pF output pole above 500 kHz
+* 91k sets FS above 400 mV at ss_hot and the 2 pF output pole above 500 kHz
 XRLP OUTP VMID VSS sky130_fd_pr__res_high_po_0p69 l=192 mult=1
 XRLN OUTN VMID VSS sky130_fd_pr__res_high_po_0p69 l=192 mult=1
 * sense bypass, moves the VMID pole out of the common-mode loop
