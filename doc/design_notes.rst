@@ -93,13 +93,13 @@ the top of its swing. The mirror cascodes also leave saturation there,
 because the lvt |VT| falls to 0.17 V. Three changes were tried on the schematic and
 taken back:
 
-=====  ==========================================  =======================================
-Try    Change                                      Result
-=====  ==========================================  =======================================
-1      mirror cascodes W/L 50/0.5 to 100/1         ss_cold y 5.43 %, x 3.57 %; tt y 1.03 %
-2      VBPC diode W/L 2/1 to 1/1 (more mirror VSD)  ss_cold y 7.0 % (core alone); tt 0.55 %
-3      sinks W/L 40/2.5 to 64/4                    ss_cold y 5.85 % (core alone); CMFB 53 deg
-=====  ==========================================  =======================================
+=====  ============================================  ===========================================
+Try    Change                                        Result
+=====  ============================================  ===========================================
+1      mirror cascodes W/L 50/0.5 to 100/1           ss_cold y 5.43 %, x 3.57 %; tt y 1.03 %
+2      VBPC diode W/L 2/1 to 1/1 (more mirror VSD)   ss_cold y 7.0 % (core alone); tt 0.55 %
+3      sinks W/L 40/2.5 to 64/4                      ss_cold y 5.85 % (core alone); CMFB 53 deg
+=====  ============================================  ===========================================
 
 None closes the corner, so the rows stay open. The remedy has to lower the
 swing that ss_cold asks for (the K spread from −40 to 125 C is 2.3 to 1 at

@@ -39,7 +39,7 @@ and where that test stands. Figures are from the schematic, from the
        corners; follower phase margin 58.0 deg worst (ss_cold). linearity_y
        open at ss_cold and ff_hot, for other causes (design notes, item 8).
    * - R2
-     - pfet_01v8 |VT| of 1.05 to 1.18 V puts a plain mirror input below the
+     - pfet_01v8 \|VT\| of 1.05 to 1.18 V puts a plain mirror input below the
        drains, so the cascodes leave saturation.
      - blocks fullscale at ss_hot, linearity at ss_cold
      - pfet_01v8_lvt mirrors with wide-swing cascodes.
