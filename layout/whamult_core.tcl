@@ -14,13 +14,14 @@ set source $root/circuits/$cell.spice
 # row is split into n equal units, by fingers where nf allows and by width
 # otherwise. A "-" is a one-finger dummy of its nearest unit, tied to the rail.
 set rows {
-    {quad     {- XMK XM1 XM2 XM3 XM4 XM4 XM3 XM2 XM1 XMK -}}
-    {follower {- XMFA XMFB XMFR XMFR XMFB XMFA - - XMSA XMSB XMSR XMSR XMSB XMSA -
-               - XMCA XMCB XMCB XMCA XMCK XMCN -}}
-    {source   {- XPFA XPFB XPFR XPCN - - XPCA XPCOA XPCB XPCOB XPCOB XPCB XPCOA XPCA -
-               - XPK -}}
-    {mirror   {- XPA XPOA XPB XPOB XPOB XPB XPOA XPA -}}
-    {passive  {XCFA XCFB XCFR XR0}}
+    {quad         {- XMK XM1 XM2 XM3 XM4 XM4 XM3 XM2 XM1 XMK -}}
+    {follower     {- XMFA XMFB XMFR XMFR XMFB XMFA - - XMSA XMSB XMSR XMSR XMSB XMSA -
+                   - XMCA XMCB XMCB XMCA XMCK XMCN -}}
+    {source       {- XPFA XPFB XPFR XPCN - - XPCOA XPCOB XPCOB XPCOA -}}
+    {return       {- XPXA XPXB XPK XPK XPXB XPXA -}}
+    {mirror       {- XPA XPOA XPB XPOB XPOB XPB XPOA XPA -}}
+    {shift        {XCLA XCLB XCLR XRUA XRUB XRUR XRLA XRLB XRLR XR0}}
+    {compensation {XCFA XCFB XCFR}}
 }
 
 set rail(nfet) VSS
@@ -39,7 +40,9 @@ set track_width  0.4
 set channel_edge 0.8
 set spine_pitch  1.2
 set spine_width  0.4
-set stripe_wide  0.29
+set stripe_width 0.29
+set segment_max  30.0
+set segment_step 2.0
 
 # ============================================================================
 # Netlist
@@ -161,13 +164,15 @@ proc add_pin {net x y kind direction} {
 # gates joined on metal1 along the top, sources on a metal2 bar near the
 # bottom, drains on a metal2 bar near the top
 proc mos_unit {kind w l nf x y gate drain source} {
-    global stripe_wide
+    global stripe_width
+
+    # stripe and gate-pad offsets of the generator (topc 1, botc 0)
     if {$kind eq "nfet"} {
         set offset -0.155; set pad_low 0.16; set pad_high 0.39
     } else {
         set offset -0.18;  set pad_low 0.205; set pad_high 0.435
     }
-    set pitch  [expr {$l + $stripe_wide}]
+    set pitch  [expr {$l + $stripe_width}]
     set bottom [expr {$y - $w / 2.0 + $offset}]
     set top    [expr {$y + $w / 2.0 + $offset}]
     set first  [expr {$x - $nf * $pitch / 2.0}]
@@ -202,17 +207,33 @@ proc mos_unit {kind w l nf x y gate drain source} {
 }
 
 # MIM capacitor: top plate and the bottom-plate strip are both on metal4
-proc mim_unit {x y top bottom} {
-    add_pin $top    [expr {$x - 10.0}] [expr {$y - 14.5}] m4 down
-    add_pin $bottom [expr {$x + 15.67}] [expr {$y - 14.9}] m4 down
+proc mim_unit {x y w l top bottom} {
+    add_pin $top    [expr {$x - $w / 2.0 + 5.0}] [expr {$y - $l / 2.0 + 0.5}] m4 down
+    add_pin $bottom [expr {$x + $w / 2.0 + 0.67}] [expr {$y - $l / 2.0 + 0.1}] m4 down
 }
 
-proc resistor_unit {x y end_a end_b length} {
+# A long resistor is drawn as straight segments in series, joined
+# alternately at the top and bottom by metal1.
+proc resistor_chain {def x y length segments end_a end_b} {
+    global segment_step
     set reach [expr {$length / 2.0 + 1.0}]
-    rect metal1 [expr {$x - 0.125}] [expr {$y + $reach - 0.16}] \
-        [expr {$x + 1.36}] [expr {$y + $reach + 0.16}]
-    add_pin $end_a [expr {$x + 1.2}] [expr {$y + $reach}] m1 down
-    add_pin $end_b $x [expr {$y - $reach}] m1 down
+    for {set i 0} {$i < $segments} {incr i} {
+        set sx [expr {$x + $i * $segment_step}]
+        place $def $sx $y
+        if {$i > 0} {
+            set jy [expr {$i % 2 ? $y + $reach : $y - $reach}]
+            rect metal1 [expr {$sx - $segment_step - 0.125}] [expr {$jy - 0.16}] \
+                [expr {$sx + 0.125}] [expr {$jy + 0.16}]
+        }
+    }
+    add_pin $end_a $x [expr {$y - $reach}] m1 down
+    if {$segments % 2} {
+        rect metal1 [expr {$sx - 0.125}] [expr {$y + $reach - 0.16}] \
+            [expr {$sx + 1.36}] [expr {$y + $reach + 0.16}]
+        add_pin $end_b [expr {$sx + 1.2}] [expr {$y + $reach}] m1 down
+    } else {
+        add_pin $end_b $sx [expr {$y - $reach}] m1 down
+    }
 }
 
 # ============================================================================
@@ -338,8 +359,13 @@ foreach row $rows {
             passive {
                 if {[string match cap_mim* $model]} {
                     lassign [device_cell $model w $w l $l] def bbox
+                    set nf 1
+                    set span 0.0
                 } else {
+                    set nf [expr {int(ceil($l / $segment_max))}]
+                    set l [grid [expr {double($l) / $nf}]]
                     lassign [device_cell $model w $w l $l guard 0] def bbox
+                    set span [expr {($nf - 1) * $segment_step}]
                 }
             }
             default {
@@ -348,9 +374,11 @@ foreach row $rows {
                     set nets [lrepeat 4 $rail($kind)]
                 }
                 lassign [device_cell $model w $w l $l nf $nf guard 0 topc 1 botc 0] def bbox
+                set span 0.0
             }
         }
         lassign $bbox bx1 by1 bx2 by2
+        set bx2 [expr {$bx2 + $span}]
         set height [expr {max($height, $by2 - $by1)}]
         lappend placed [list $kind $model $w $l $nf $nets $def $bx1 $by1 $bx2 $by2]
     }
@@ -363,16 +391,17 @@ foreach row $rows {
         lassign $unit kind model w l nf nets def bx1 by1 bx2 by2
         set ox [grid [expr {$x - $bx1}]]
         set oy [grid [expr {$base - $by1}]]
-        place $def $ox $oy
         if {$kind eq "passive"} {
             lassign $nets end_a end_b
             if {[string match cap_mim* $model]} {
-                mim_unit $ox $oy $end_a $end_b
+                place $def $ox $oy
+                mim_unit $ox $oy $w $l $end_a $end_b
             } else {
-                resistor_unit $ox $oy $end_a $end_b $l
+                resistor_chain $def $ox $oy $l $nf $end_a $end_b
             }
             set gap $passive_gap
         } else {
+            place $def $ox $oy
             lassign $nets drain gate src
             mos_unit $kind $w $l $nf $ox $oy $gate $drain $src
             set gap $unit_gap
