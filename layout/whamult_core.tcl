@@ -430,7 +430,6 @@ foreach row $rows {
     set channel_base($row_index) $y
     set y [expr {$y + [channel_height $row_index]}]
 }
-set height_total $y
 
 # ============================================================================
 # Routing
@@ -452,9 +451,7 @@ foreach pin $pins {
     lassign $pin net x y kind direction row
     set channel [expr {$direction eq "up" ? $row + 1 : $row}]
     set ty [track_y $channel $direction $net]
-    switch $kind {
-        m1 { via1 $x $y }
-    }
+    if {$kind eq "m1"} { via1 $x $y }
     if {$kind eq "m4"} {
         rect metal4 [expr {$x - 0.22}] $y [expr {$x + 0.22}] $ty
         via3 $x $ty
