@@ -19,6 +19,7 @@ set rows {
                    - XMCA XMCB XMCB XMCA XMCK XMCN -}}
     {source       {- XPFA XPFB XPFR XPCN - - XPCOA XPCOB XPCOB XPCOA -}}
     {return       {- XPXA XPXB XPK XPK XPXB XPXA -}}
+    {return_cross {- XPXB XPXA XPK XPK XPXA XPXB -}}
     {mirror       {- XPA XPOA XPB XPOB XPOB XPB XPOA XPA -}}
     {shift        {XCLA XCLB XCLR XRUA XRUB XRUR XRLA XRLB XRLR XR0}}
     {compensation {XCFA XCFB XCFR}}
@@ -461,33 +462,47 @@ foreach pin $pins {
     }
     set key "$channel $direction $net"
     if {![info exists reach($key)] || $x > $reach($key)} { set reach($key) $x }
+    if {![info exists start($key)] || $x < $start($key)} { set start($key) $x }
     lappend net_tracks($net) $ty
 }
 
-# one metal2 spine for each net on the left, joined to its tracks
+# A net on more than one track gets a metal2 spine on the left; a net on
+# one track keeps it short and is labelled there.
 set net_order $ports
 foreach net [lsort [array names net_tracks]] {
     if {$net ni $net_order} { lappend net_order $net }
 }
 set spine_x -4.0
 foreach net $net_order {
-    set spine($net) [grid $spine_x]
-    set spine_x [expr {$spine_x - $spine_pitch}]
+    if {![info exists net_tracks($net)]} { error "port $net has no connection" }
+    set net_tracks($net) [lsort -unique -real $net_tracks($net)]
+    if {[llength $net_tracks($net)] > 1} {
+        set spine($net) [grid $spine_x]
+        set spine_x [expr {$spine_x - $spine_pitch}]
+    }
 }
+
+set half [expr {$track_width / 2}]
 foreach key [array names reach] {
     lassign $key channel direction net
     set ty [track_y $channel $direction $net]
-    set half [expr {$track_width / 2}]
-    rect metal3 $spine($net) [expr {$ty - $half}] [expr {$reach($key) + 0.2}] [expr {$ty + $half}]
-    via2 $spine($net) $ty
+    if {[info exists spine($net)]} {
+        rect metal3 $spine($net) [expr {$ty - $half}] [expr {$reach($key) + 0.2}] [expr {$ty + $half}]
+        via2 $spine($net) $ty
+    } else {
+        rect metal3 [expr {$start($key) - 0.2}] [expr {$ty - $half}] \
+            [expr {$reach($key) + 0.2}] [expr {$ty + $half}]
+        set label_at($net) [list $start($key) $ty metal3]
+    }
 }
-foreach net $net_order {
-    if {![info exists net_tracks($net)]} { error "port $net has no connection" }
-    set low  [tcl::mathfunc::min {*}$net_tracks($net)]
-    set high [tcl::mathfunc::max {*}$net_tracks($net)]
-    set half [expr {$spine_width / 2}]
+
+set half [expr {$spine_width / 2}]
+foreach net [array names spine] {
+    set low  [lindex $net_tracks($net) 0]
+    set high [lindex $net_tracks($net) end]
     rect metal2 [expr {$spine($net) - $half}] [expr {$low - $half}] \
         [expr {$spine($net) + $half}] [expr {$high + $half}]
+    set label_at($net) [list $spine($net) $low metal2]
 }
 
 # ============================================================================
@@ -496,9 +511,9 @@ foreach net $net_order {
 
 set index 1
 foreach net $net_order {
-    set ly [tcl::mathfunc::min {*}$net_tracks($net)]
-    square metal2 $spine($net) $ly 0.2
-    label $net FreeSans 0.3 0 0 0 c metal2
+    lassign $label_at($net) lx ly layer
+    square $layer $lx $ly 0.2
+    label $net FreeSans 0.3 0 0 0 c $layer
     if {$net in $ports} {
         port make $index
         incr index
