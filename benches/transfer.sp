@@ -78,10 +78,10 @@ XQMFA  cfa cyn csa 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=2
 XQMFB  cfb cyp csb 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=2
 XQMSA  csa cga 0 0 sky130_fd_pr__nfet_01v8 W=30 L=1 nf=2
 XQMSB  csb cgb 0 0 sky130_fd_pr__nfet_01v8 W=30 L=1 nf=2
-XQM1   cda cxp csa 0 sky130_fd_pr__nfet_01v8_lvt W=7 L=8 nf=1
-XQM2   cdb cxn csa 0 sky130_fd_pr__nfet_01v8_lvt W=7 L=8 nf=1
-XQM3   cda cxn csb 0 sky130_fd_pr__nfet_01v8_lvt W=7 L=8 nf=1
-XQM4   cdb cxp csb 0 sky130_fd_pr__nfet_01v8_lvt W=7 L=8 nf=1
+XQM1   cda cxp csa 0 sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1
+XQM2   cdb cxn csa 0 sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1
+XQM3   cda cxn csb 0 sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1
+XQM4   cdb cxp csb 0 sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1
 
 .control
 set wr_singlescale

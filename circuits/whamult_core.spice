@@ -12,12 +12,17 @@
 + VBPT
 
 * triode quad
-* W/L 7/8: K near 230 uA/V2 at tt keeps FS above 400 mV at ss_hot with
-* R = 91k; long L for matching
-XM1 DA GXP SA VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=8 nf=1 AD=2.03 AS=2.03 PD=14.58 PS=14.58
-XM2 DB GXN SA VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=8 nf=1 AD=2.03 AS=2.03 PD=14.58 PS=14.58
-XM3 DA GXN SB VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=8 nf=1 AD=2.03 AS=2.03 PD=14.58 PS=14.58
-XM4 DB GXP SB VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=8 nf=1 AD=2.03 AS=2.03 PD=14.58 PS=14.58
+* W/L 7/8 a device, drawn as two 3.5 um halves for the common-centroid
+* quad: K near 230 uA/V2 at tt keeps FS above 400 mV at ss_hot with
+* R = 93k; long L for matching
+XM1A DA GXP SA VSS sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1 AD=1.015 AS=1.015 PD=7.58 PS=7.58
+XM1B DA GXP SA VSS sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1 AD=1.015 AS=1.015 PD=7.58 PS=7.58
+XM2A DB GXN SA VSS sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1 AD=1.015 AS=1.015 PD=7.58 PS=7.58
+XM2B DB GXN SA VSS sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1 AD=1.015 AS=1.015 PD=7.58 PS=7.58
+XM3A DA GXN SB VSS sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1 AD=1.015 AS=1.015 PD=7.58 PS=7.58
+XM3B DA GXN SB VSS sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1 AD=1.015 AS=1.015 PD=7.58 PS=7.58
+XM4A DB GXP SB VSS sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1 AD=1.015 AS=1.015 PD=7.58 PS=7.58
+XM4B DB GXP SB VSS sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1 AD=1.015 AS=1.015 PD=7.58 PS=7.58
 
 * flipped voltage followers, SB follows GYP and SA follows GYN
 * follower 11 uA (15 uA less the level-shift divider): sources near 0.3 V;
@@ -84,8 +89,9 @@ XMCN VCN VCN RD VSS sky130_fd_pr__nfet_01v8_lvt W=6.7 L=0.5 nf=1 AD=1.943 AS=1.9
 XR0 RD SR VSS sky130_fd_pr__res_high_po_0p35 l=29.2 mult=1
 
 * K replica
-* a copy of one quad device at the quad's levels carries half of drain A
-XMK KD XMID SR VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=8 nf=1 AD=2.03 AS=2.03 PD=14.58 PS=14.58
+* a copy of one quad device, in the same two halves, at the quad's levels
+XMKA KD XMID SR VSS sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1 AD=1.015 AS=1.015 PD=7.58 PS=7.58
+XMKB KD XMID SR VSS sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1 AD=1.015 AS=1.015 PD=7.58 PS=7.58
 XMCK VBPT VCN KD VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2 AD=3.2 AS=3.2 PD=22 PS=22
 * VBPT feeds the DC return sources here and the load's CMFB tails
 * low density keeps the copies' VDSAT near 0.09 V at ss_cold

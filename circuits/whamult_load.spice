@@ -10,9 +10,9 @@
 .subckt whamult_load VDD VSS OUTP OUTN VOCM VBPT
 
 * loads and mid-point sense
-* 91k sets FS above 400 mV at ss_hot and the 2 pF output pole above 500 kHz
-XRLP OUTP VMID VSS sky130_fd_pr__res_high_po_0p69 l=192 mult=1
-XRLN OUTN VMID VSS sky130_fd_pr__res_high_po_0p69 l=192 mult=1
+* 93k sets FS above 400 mV at ss_hot and the 2 pF output pole above 500 kHz
+XRLP OUTP VMID VSS sky130_fd_pr__res_high_po_0p69 l=196 mult=1
+XRLN OUTN VMID VSS sky130_fd_pr__res_high_po_0p69 l=196 mult=1
 * sense bypass, moves the VMID pole out of the common-mode loop
 XCBP OUTP VMID sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=1
 XCBN OUTN VMID sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=1

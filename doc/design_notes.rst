@@ -154,7 +154,11 @@ Try    Change                                           Result (x / y linearity,
        loads 91 kOhm                                    corner; CMFB phase margin 50 deg worst
 =====  ===============================================  ================================================
 
-Try 3 is in the sources. The linearity limit is met at every corner, but the
+Try 3 is in the sources, with one later change. The drawn quad is made of
+two 3.5 um halves a device, and the kit's model gives those about 2 % less
+current than one 7 um device, so the extracted core lost 2 % of full scale
+(411 to 402 mV at ss_hot). The schematic now lists the halves as the layout
+draws them, and the loads were raised to 93 kOhm. The linearity limit is met at every corner, but the
 y error at ss_cold (1.90 %) is above the 1.5 % aimed at. At ss_cold the
 output mirror gives 0.91 of its input current at the bottom of the swing and
 0.88 at the top, where the output device and its cascode share 0.29 V, and
