@@ -90,7 +90,7 @@ VSD. At ff_hot the followers themselves compress: SB - SA is 2.55 %
 non-linear in y. The shunt's VGS, which sets the follower's drain, is
 lowest at ff_hot, so the follower's VDS runs out as its source rises to
 the top of its swing. The mirror cascodes also leave saturation there,
-because the lvt |VT| falls to 0.17 V. Three changes were tried on the schematic and
+because the lvt \|VT\| falls to 0.17 V. Three changes were tried on the schematic and
 taken back:
 
 =====  ============================================  ===========================================
