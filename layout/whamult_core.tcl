@@ -6,6 +6,11 @@ set out    $root/build/layout
 set cell   whamult_core
 set source $root/circuits/$cell.spice
 
+# Clear the last run's cells first: load would read them back, and a script
+# that stops early must leave no GDS behind.
+file mkdir $out
+file delete {*}[glob -nocomplain -directory $out *.mag *.gds]
+
 # ============================================================================
 # Placement
 # ============================================================================
@@ -14,7 +19,7 @@ set source $root/circuits/$cell.spice
 # row is split into n equal units, by fingers where nf allows and by width
 # otherwise. A "-" is a one-finger dummy of its nearest unit, tied to the rail.
 set rows {
-    {quad         {- XMK XM1 XM2 XM3 XM4 XM4 XM3 XM2 XM1 XMK -}}
+    {quad         {- XMKA XM1A XM2A XM3A XM4A XM4B XM3B XM2B XM1B XMKB -}}
     {follower     {- XMFA XMFB XMFR XMFR XMFB XMFA - - XMSA XMSB XMSR XMSR XMSB XMSA -
                    - XMCA XMCB XMCB XMCA XMCK XMCN -}}
     {source       {- XPFA XPFB XPFR XPCN - - XPCOA XPCOB XPCOB XPCOA -}}
@@ -330,9 +335,6 @@ proc channel_height {c} {
 # Rows
 # ============================================================================
 
-# Clear the last run's cells first, because load would read them back.
-file mkdir $out
-file delete {*}[glob -nocomplain -directory $out *.mag *.gds]
 cd $out
 units microns
 load $cell
