@@ -9,7 +9,7 @@ VVP      := $(BUILD)/rtl/whamult_cal_cosim.vvp
 RTL      := rtl/whamult_cal.sv rtl/whamult_cal_cosim.sv
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout calibrate offset-sigma plots pytest test clean
+.PHONY: all rtl layout calibrate offset-sigma live-input cm-step crossings plots pytest test clean
 
 all: rtl
 
@@ -36,6 +36,25 @@ calibrate: rtl
 offset-sigma: rtl
 	-signoff sim signoff/whamult.toml calibrate --corner ss_cold --samples 50
 	$(PYTHON) tools/offset_sigma.py $(BUILD)/signoff/whamult.sim.calibrate/spec/values.csv ss_cold
+
+# recorded runs outside CI, one folder a run, four runs at a time; a run
+# that misses a row is kept and reported, never retried
+RECORDED  := runs/recorded.toml
+CROSSINGS := ff_low_hot ff_low_cold ss_high_hot
+BENCHES   := transfer bandwidth cmfb_loop follower_loop powerup calibrate
+
+live-input: rtl layout
+	printf '%s\n' tt ss_cold | xargs -P 4 -I{} sh -c \
+	    'signoff sim $(RECORDED) live_input --corner {} --out $(BUILD)/recorded/live_input_{} > $(BUILD)/recorded_live_input_{}.log 2>&1; tail -n 3 $(BUILD)/recorded_live_input_{}.log'
+
+cm-step: rtl layout
+	printf '%s\n' tt ss_cold ss_hot ff_hot | xargs -P 4 -I{} sh -c \
+	    'signoff sim $(RECORDED) cm_step --corner {} --out $(BUILD)/recorded/cm_step_{} > $(BUILD)/recorded_cm_step_{}.log 2>&1; tail -n 3 $(BUILD)/recorded_cm_step_{}.log'
+
+crossings: rtl layout
+	for bench in $(BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
+	    xargs -P 4 -L 1 sh -c \
+	    'signoff sim $(RECORDED) $$0 --corner $$1 --out $(BUILD)/recorded/$$0_$$1 > $(BUILD)/recorded_$$0_$$1.log 2>&1; grep -E "^(row|$$0 )" $(BUILD)/recorded_$$0_$$1.log'
 
 # datasheet curves from the last signoff run (needs matplotlib)
 plots:
