@@ -81,18 +81,33 @@ ACAL [DCOMP DEN DRSTN DCLK] [DDONE DCAL DT5 DT4 DT3 DT2 DT1 DT0] search
 AOUT [DT0 DT1 DT2 DT3 DT4 DT5 DCAL DDONE] [TD0 TD1 TD2 TD3 TD4 TD5 CALD
 + CAL_DONE] fromlogic
 .model fromlogic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2}
-+ t_rise=1n t_fall=1n)
++ t_rise=2n t_fall=2n)
 
 * static trim sweep: code 0 for 3 us, then one code a microsecond
+* Each bit is a pulse train with 2 ns edges, and the bench selector blends it
+* with the logic output. Both reach the pins through 1 kOhm, as from a logic
+* output, so the DAC's gate decoders see real edges and source impedance.
 VSEL SEL 0 PWL(0 0 {tsweep} 0 {tsweep + 10n} 1)
-BCODE CODE 0 V = time < ({tsweep + 3u}) ? 0 : min(floor((time - ({tsweep + 2u}))/1u), 63)
-BT5 TRIM5 0 V = V(SEL) > 0.5 ? {vdd}*(floor(V(CODE)/32 + 1e-3) - 2*floor(V(CODE)/64 + 1e-3)) : V(TD5)
-BT4 TRIM4 0 V = V(SEL) > 0.5 ? {vdd}*(floor(V(CODE)/16 + 1e-3) - 2*floor(V(CODE)/32 + 1e-3)) : V(TD4)
-BT3 TRIM3 0 V = V(SEL) > 0.5 ? {vdd}*(floor(V(CODE)/8 + 1e-3) - 2*floor(V(CODE)/16 + 1e-3)) : V(TD3)
-BT2 TRIM2 0 V = V(SEL) > 0.5 ? {vdd}*(floor(V(CODE)/4 + 1e-3) - 2*floor(V(CODE)/8 + 1e-3)) : V(TD2)
-BT1 TRIM1 0 V = V(SEL) > 0.5 ? {vdd}*(floor(V(CODE)/2 + 1e-3) - 2*floor(V(CODE)/4 + 1e-3)) : V(TD1)
-BT0 TRIM0 0 V = V(SEL) > 0.5 ? {vdd}*(floor(V(CODE) + 1e-3) - 2*floor(V(CODE)/2 + 1e-3)) : V(TD0)
-BCAL CAL 0 V = V(SEL) > 0.5 ? {vdd} : V(CALD)
+VS5 SW5 0 PULSE(0 {vdd} {tsweep + 34u} 2n 2n {32u - 2n} 64u)
+VS4 SW4 0 PULSE(0 {vdd} {tsweep + 18u} 2n 2n {16u - 2n} 32u)
+VS3 SW3 0 PULSE(0 {vdd} {tsweep + 10u} 2n 2n {8u - 2n} 16u)
+VS2 SW2 0 PULSE(0 {vdd} {tsweep + 6u} 2n 2n {4u - 2n} 8u)
+VS1 SW1 0 PULSE(0 {vdd} {tsweep + 4u} 2n 2n {2u - 2n} 4u)
+VS0 SW0 0 PULSE(0 {vdd} {tsweep + 3u} 2n 2n {1u - 2n} 2u)
+BT5 TS5 0 V = V(SEL)*V(SW5) + (1 - V(SEL))*V(TD5)
+BT4 TS4 0 V = V(SEL)*V(SW4) + (1 - V(SEL))*V(TD4)
+BT3 TS3 0 V = V(SEL)*V(SW3) + (1 - V(SEL))*V(TD3)
+BT2 TS2 0 V = V(SEL)*V(SW2) + (1 - V(SEL))*V(TD2)
+BT1 TS1 0 V = V(SEL)*V(SW1) + (1 - V(SEL))*V(TD1)
+BT0 TS0 0 V = V(SEL)*V(SW0) + (1 - V(SEL))*V(TD0)
+BCAL CALS 0 V = V(SEL)*{vdd} + (1 - V(SEL))*V(CALD)
+RT5 TS5 TRIM5 1k
+RT4 TS4 TRIM4 1k
+RT3 TS3 TRIM3 1k
+RT2 TS2 TRIM2 1k
+RT1 TS1 TRIM1 1k
+RT0 TS0 TRIM0 1k
+RCAL CALS CAL 1k
 
 .save v(outp) v(outn) v(rst_n) v(cal_done) v(cal) v(trim5) v(trim4) v(trim3)
 + v(trim2) v(trim1) v(trim0) i(vdd) v(comp)
