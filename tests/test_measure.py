@@ -243,8 +243,10 @@ BAD_CALIBRATIONS = {
     "no clock period": ("codes.txt", "clock_period 1E-06\n", ""),
     "time without code": ("codes.txt", "code third 30\n", ""),
     "unknown keyword": ("codes.txt", "clock_period", "clock_periods"),
-    "missing trim code": ("trim_sweep.txt", "\n50 0.08496\n", "\n"),
-    "duplicate trim code": ("trim_sweep.txt", "\n50 0.08496\n", "\n50 0.08496\n50 0.08496\n"),
+    "missing trim code": ("trim_sweep.txt", "\n50 0.08616\n", "\n"),
+    "duplicate trim code": ("trim_sweep.txt", "\n50 0.08616\n", "\n50 0.08616\n50 0.08616\n"),
+    "garbled trim value": ("trim_sweep.txt", "\n50 0.08616\n", "\n50 0.08x616\n"),
+    "truncated trim sweep": ("trim_sweep.txt", "\n50 0.08616\n", "\n50\n"),
 }
 
 
@@ -253,6 +255,57 @@ def test_bad_calibration_fails(tmp_path, case):
     folder = copy_case("calibrate", tmp_path)
     edit_case(folder, *BAD_CALIBRATIONS[case])
     with pytest.raises(MeasureError):
+        measure.calibration_figures(folder)
+
+
+def write_trim_sweep(folder, step, jumps=None):
+    jumps = jumps or {}
+    output = [step * (code - 31.5) + sum(extra for at, extra in jumps.items() if code >= at)
+              for code in range(64)]
+    (folder / "trim_sweep.txt").write_text("".join(f"{code} {value:.8f}\n" for code, value in enumerate(output)))
+
+
+def test_dac_step_known(tmp_path):
+    folder = copy_case("calibrate", tmp_path)
+    write_trim_sweep(folder, 0.0025)
+    figures = measure.calibration_figures(folder)
+    assert figures["dac_step_pct"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["dac_step_max_pct"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["residual_steps"] == pytest.approx(0.8, rel=1e-6)
+
+
+@pytest.mark.parametrize("step, residual", [(0.0025, -0.4), (-0.0025, 0.4)])
+def test_dac_step_signs(tmp_path, step, residual):
+    folder = copy_case("calibrate", tmp_path)
+    edit_case(folder, "points.txt", "point 0 0 0.002", "point 0 0 -0.001")
+    write_trim_sweep(folder, step)
+    figures = measure.calibration_figures(folder)
+    assert figures["dac_step_pct"] == pytest.approx(math.copysign(0.5, step), rel=1e-6)
+    assert figures["residual_steps"] == pytest.approx(residual, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", ["rising first", "falling first"])
+def test_dac_step_max_picks_largest(tmp_path, order):
+    folder = copy_case("calibrate", tmp_path)
+    jumps = {16: 0.002, 48: -0.0075} if order == "rising first" else {16: -0.0075, 48: 0.002}
+    write_trim_sweep(folder, 0.0025, jumps)
+    figures = measure.calibration_figures(folder)
+    assert figures["dac_step_max_pct"] == pytest.approx(0.005 / 0.5 * 100, rel=1e-6)
+    assert figures["dac_step_pct"] == pytest.approx((0.0025 * 63 - 0.0055) / 63 / 0.5 * 100, rel=1e-6)
+
+
+def test_static_code_after_half_unit(tmp_path):
+    folder = copy_case("calibrate", tmp_path)
+    write_trim_sweep(folder, 0.0025, {0: -0.000625})
+    figures = measure.calibration_figures(folder)
+    assert figures["static_code"] == 31
+    assert figures["search_static_diff_lsb"] == 2
+
+
+def test_flat_trim_sweep_fails(tmp_path):
+    folder = copy_case("calibrate", tmp_path)
+    write_trim_sweep(folder, 0.0)
+    with pytest.raises(MeasureError, match="does not move"):
         measure.calibration_figures(folder)
 
 

@@ -296,7 +296,16 @@ def calibration_figures(folder):
                 for name, (x, y) in TEST_POINTS.items() if name != "origin")
     cycles = max(math.ceil((done - release) / period - CYCLE_SLACK) for release, done in times.values())
     trim_code = codes["first"]
-    static_code = int(np.argmin(np.abs(trim_sweep)))
+
+    # DAC step from the static sweep
+    steps = np.diff(trim_sweep)
+    step = (trim_sweep[-1] - trim_sweep[0]) / (CODES - 1)
+    if step == 0:
+        raise MeasureError("the static trim sweep does not move")
+
+    # The sweep runs with CAL high, which holds the half unit on OUTN. Once CAL
+    # falls the output rises by half a step, so the best code is read there.
+    static_code = int(np.argmin(np.abs(trim_sweep + step / 2)))
 
     return {
         "residual_offset_pct": percent(origin),
@@ -310,6 +319,9 @@ def calibration_figures(folder):
         "restart_code_change": max(abs(code - trim_code) for which, code in codes.items() if which != "first"),
         "static_code": static_code,
         "search_static_diff_lsb": abs(trim_code - static_code),
+        "dac_step_pct": step / fullscale * 100,
+        "dac_step_max_pct": float(np.max(np.abs(steps))) / fullscale * 100,
+        "residual_steps": origin / step,
     }
 
 
