@@ -188,3 +188,49 @@ The sink gates then carried 25 pF with sinks of W/L 112/8, and the
 common-mode loop kept only 21 to 25 deg of margin. With sinks of W/L 70/5,
 tails at half the density and 0.3 pF across each sense resistor, the margin
 is 50 deg or more and the error 9 mV or less.
+
+13. Trim step drifting with the corner
+======================================
+
+The unit current of the first trim DAC came from a pfet_01v8_lvt W/L 3/2
+copy of the VBPT diode (80/2, eight fingers) and an NMOS mirror of W/L 2/4
+into 0.75/4. Its ratio to the replica current ran from 2047 ppm at ss_cold to
+2525 ppm at ff_hot in DC operating points of the whole circuit. Two causes
+add up. The kit shifts the threshold of a device with the total width of its
+instance, so mirrors of unequal instances drift with the process corner (an
+NMOS of nf = 2 against one of nf = 30 at equal VDS is 2 % off at ss_cold and
+ff_hot). The copy also sat at 0.3 to 1.1 V more VSD than its diode, and the
+lvt device at L = 2 um moves by about 8 % per volt.
+
+The reference now copies four identical fingers of the VBPT diode, with a
+cascode whose gate is held two diode drops below VDD, so the copy's drain
+follows VBPT. The NMOS division is made by instance count. The unit over
+replica ratio is now 2181 to 2325 ppm (DC operating points, schematic, with
+the core of 16 VBPT fingers). The step in the nominal calibrate runs is
+0.62 % of FS at ss_cold, 0.68 % at tt and 0.89 % at ff_hot, because the full
+scale itself falls against the replica current at 125 C.
+
+14. Unit gates too slow to charge
+=================================
+
+Units of 90 um2 (a stack of three pfet_01v8 W/L 1.5/20) bring the current
+sigma of a unit below 1 %, but together they load VBPD with about 45 pF. The
+gate node rises with VDD at power-up, and a diode-connected reference of
+eight units pulls it down with 0.3 uA, so in a transient of the whole
+circuit at tt the units were still off 45 us after the supply ramp. An NMOS
+follower now drives VBPD from the drain of the reference units, biased at
+about the replica current, and 2.9 pF at that drain sets the loop's dominant
+pole. Half of that capacitance goes to VDD, so the drain starts near
+mid-rail. VBPD settles within 10 us of the ramp at tt, ss_hot and ff_hot,
+and within 7 us after an EN restart.
+
+15. Cascode bias stuck at zero current
+======================================
+
+The cascode gate of the reference copy comes from a stack of two lvt diodes.
+Fed only from the NMOS reference, the stack has a stable state with no
+current anywhere, and the power-up transient found it at tt: the copy carried
+nothing and VBPD sat at the supply. A 1 MOhm res_high_po leak from the
+cascode gate to VSS starts the loop. A resistor alone in place of the NMOS
+feed was tried first, and it left the ratio of item 13 spread by 8.6 %,
+because its current does not follow the replica.
