@@ -53,6 +53,7 @@ IINN 0 OUTN dc 0 ac 1
 CBRK XDUT.XLOAD.NG 0 1e-21
 
 .control
+* at the quadrant point, then at rest (the calibration state)
 ac dec 40 100 1g
 let zcl = (v(outp) + v(outn)) / 2
 alter CBRK capacitance = 1
@@ -64,10 +65,36 @@ let loop_deg = 180 / pi * cph(loop)
 meas ac fc_hz when loop_db = 0 fall = 1
 meas ac loop_phase find loop_deg at = fc_hz
 meas ac dc_gain_db find loop_db at = 1k
-let phase_margin_deg = 180 + loop_phase
-let ugf_mhz = fc_hz / 1e6
+let margin_full = 180 + loop_phase
+let ugf_full = fc_hz / 1e6
+let gain_full = dc_gain_db
+set mfull = "$&margin_full"
+set ufull = "$&ugf_full"
+set gfull = "$&gain_full"
+
+alter VX dc = 0
+alter VY dc = 0
+alter CBRK capacitance = 1e-21
+ac dec 40 100 1g
+let zcl = (v(outp) + v(outn)) / 2
+alter CBRK capacitance = 1
+ac dec 40 100 1g
+let zol = (v(outp) + v(outn)) / 2
+let loop = zol / ac3.zcl - 1
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac fc_rest when loop_db = 0 fall = 1
+meas ac phase_rest find loop_deg at = fc_rest
+let margin_rest = 180 + phase_rest
+
+let phase_margin_deg = margin_rest
+if $mfull < margin_rest
+  let phase_margin_deg = $mfull
+end
 echo "phase_margin_deg = $&phase_margin_deg"
-echo "cmfb_ugf_mhz = $&ugf_mhz"
-echo "cmfb_gain_db = $&dc_gain_db"
+echo "cmfb_margin_full_deg = $mfull"
+echo "cmfb_margin_rest_deg = $&margin_rest"
+echo "cmfb_ugf_mhz = $ufull"
+echo "cmfb_gain_db = $gfull"
 .endc
 .end

@@ -50,8 +50,11 @@ CLN OUTN 0 2p
 * injection at the follower output, AC ground for the open-loop run
 IINS 0 XDUT.XCORE.SA dc 0 ac 1
 CBRK XDUT.XCORE.FA 0 1e-21
+IINR 0 XDUT.XCORE.SR dc 0 ac 0
+CBRR XDUT.XCORE.FR 0 1e-21
 
 .control
+* signal follower A
 ac dec 40 100 1g
 let zcl = v(xdut.xcore.sa)
 alter CBRK capacitance = 1
@@ -63,10 +66,36 @@ let loop_deg = 180 / pi * cph(loop)
 meas ac fc_hz when loop_db = 0 fall = 1
 meas ac loop_phase find loop_deg at = fc_hz
 meas ac dc_gain_db find loop_db at = 1k
-let phase_margin_deg = 180 + loop_phase
+let margin_signal = 180 + loop_phase
 let ugf_mhz = fc_hz / 1e6
+set msignal = "$&margin_signal"
+set ugf = "$&ugf_mhz"
+set gain = "$&dc_gain_db"
+
+* replica follower, which carries only the VCN and K replicas
+alter CBRK capacitance = 1e-21
+alter IINS ac = 0
+alter IINR ac = 1
+ac dec 40 100 1g
+let zcl = v(xdut.xcore.sr)
+alter CBRR capacitance = 1
+ac dec 40 100 1g
+let zol = v(xdut.xcore.sr)
+let loop = zol / ac3.zcl - 1
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac fc_replica when loop_db = 0 fall = 1
+meas ac phase_replica find loop_deg at = fc_replica
+let margin_replica = 180 + phase_replica
+
+let phase_margin_deg = margin_replica
+if $msignal < margin_replica
+  let phase_margin_deg = $msignal
+end
 echo "phase_margin_deg = $&phase_margin_deg"
-echo "follower_ugf_mhz = $&ugf_mhz"
-echo "follower_gain_db = $&dc_gain_db"
+echo "follower_margin_signal_deg = $msignal"
+echo "follower_margin_replica_deg = $&margin_replica"
+echo "follower_ugf_mhz = $ugf"
+echo "follower_gain_db = $gain"
 .endc
 .end

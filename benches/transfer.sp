@@ -53,6 +53,7 @@ ECOP cop 0 OUTP 0 1
 ECON con 0 OUTN 0 1
 ECBC cbc 0 xdut.vbpc 0 1
 ECBP cbp 0 xdut.vbp 0 1
+ECBT cbt 0 xdut.vbpt 0 1
 ECCN ccn 0 xdut.xcore.vcn 0 1
 ECDA cda 0 xdut.xcore.da 0 1
 ECDB cdb 0 xdut.xcore.db 0 1
@@ -68,6 +69,8 @@ ECYP cyp 0 xdut.gyp 0 1
 ECYN cyn 0 xdut.gyn 0 1
 XQPOA  cya cpa VDD VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=2 nf=10
 XQPOB  cyb cpb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=2 nf=10
+XQPXA  cpa cbt VDD VDD sky130_fd_pr__pfet_01v8_lvt W=240 L=2 nf=24
+XQPXB  cpb cbt VDD VDD sky130_fd_pr__pfet_01v8_lvt W=240 L=2 nf=24
 XQPCOA cop cbc cya VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=8
 XQPCOB con cbc cyb VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=8
 XQPFA  cfa cbp VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=2 nf=1
@@ -144,6 +147,16 @@ foreach xv 0.25 -0.25
   end
 end
 
+* common-mode error at rest, the calibration state
+alter VX dc=0
+alter VY dc=0
+op
+set cmmax = 0
+let item = abs((v(outp) + v(outn)) / 2 - v(xdut.vocm))
+if item > $cmmax
+  set cmmax = "$&item"
+end
+
 * headroom at the four quadrant points
 * Core devices are read through probe copies in the bench, biased at the
 * core's node voltages by unity-gain copies, because the drawn core's own
@@ -152,7 +165,6 @@ set afmin = 10
 set ifmin = 1
 set satmin = 10
 set trimin = 10
-set cmmax = 0
 foreach xv 0.25 -0.25
   foreach yv 0.25 -0.25
     alter VX dc=$xv
@@ -176,6 +188,14 @@ foreach xv 0.25 -0.25
       set ifmin = "$&item"
     end
     let item = abs(@m.xqpoa.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xqpoa.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    if item < $satmin
+      set satmin = "$&item"
+    end
+    let item = abs(@m.xqpxa.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xqpxa.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    if item < $satmin
+      set satmin = "$&item"
+    end
+    let item = abs(@m.xqpxb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xqpxb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     if item < $satmin
       set satmin = "$&item"
     end

@@ -76,7 +76,10 @@ XPXB PB VBPT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=240 L=2 nf=24 AD=34.8 AS=37.7
 XPFR FR VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=2 nf=1 AD=3.48 AS=3.48 PD=24.58 PS=24.58
 XMFR FR YMID SR VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=2 AD=2.6 AS=2.6 PD=19 PS=19
 XMSR SR GR VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=1 nf=2 AD=4.4 AS=4.4 PD=31 PS=31
+* the replica carries no quad current, so its shunt is slower and it needs
+* twice the capacitance for the same margin
 XCFR FR VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1
+XCFS FR VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1
 XRUR FR GR VSS sky130_fd_pr__res_high_po_0p35 l=88 mult=1
 XRLR GR VSS VSS sky130_fd_pr__res_high_po_0p35 l=205 mult=1
 XCLR FR GR sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=1

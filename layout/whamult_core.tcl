@@ -27,7 +27,7 @@ set rows {
     {return_cross {- XPXB XPXA XPK XPK XPXA XPXB -}}
     {mirror       {- XPA XPOA XPB XPOB XPOB XPB XPOA XPA -}}
     {shift        {XCLA XCLB XCLR XRUA XRUB XRUR XRLA XRLB XRLR XR0}}
-    {compensation {XCFA XCFB XCFR}}
+    {compensation {XCFA XCFB XCFR XCFS}}
 }
 
 set rail(nfet) VSS
