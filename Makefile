@@ -30,12 +30,14 @@ layout:
 calibrate: rtl
 	signoff sim signoff/whamult.toml calibrate --corner tt
 
-# untrimmed offset spread over 50 mismatch samples at ss_cold (about
-# 150 CPU minutes). A missed row does not stop the spread; a run that
-# gave no figures makes offset_sigma.py fail.
-offset-sigma: rtl
-	-signoff sim signoff/whamult.toml calibrate --corner ss_cold --samples 50
-	$(PYTHON) tools/offset_sigma.py $(BUILD)/signoff/whamult.sim.calibrate/spec/values.csv ss_cold
+# offset and trim spread over 50 mismatch samples at ff_hot, the corner
+# with the largest step (about 200 CPU minutes). A missed row does not stop
+# the spread; a run that gave no figures makes offset_sigma.py fail.
+SIGMA_CORNER := ff_hot
+offset-sigma: rtl layout
+	-signoff sim signoff/whamult.toml calibrate --corner $(SIGMA_CORNER) --samples 50 \
+	    --out $(BUILD)/recorded/offset_sigma
+	$(PYTHON) tools/offset_sigma.py $(BUILD)/recorded/offset_sigma/spec/values.csv $(SIGMA_CORNER)
 
 # recorded runs outside CI, one folder a run, four runs at a time; a run
 # that misses a row is kept and reported, never retried

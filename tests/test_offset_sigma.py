@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from tools.offset_sigma import offset_spread, untrimmed_offsets
+from tools.offset_sigma import offset_spread, sample_report, untrimmed_offsets
 from tools.whamult_measure import MeasureError
 
 HEADER = "row,where,value,unit,netlist\n"
@@ -64,3 +64,38 @@ def test_missing_file_and_header_fail(tmp_path):
     path.write_text("a,b\n1,2\n")
     with pytest.raises(MeasureError):
         untrimmed_offsets(path, "tt")
+
+
+def report_lines(corner, count=8, **overrides):
+    rows = {"untrimmed_offset": [3, 4] * (count // 2), "residual_offset": [0.2] * count,
+            "feedthrough_x": [0.5] * count, "feedthrough_y": [0.7] * count,
+            "trim_code_inside": [30] * count, "dac_step_largest": [0.8] * count}
+    rows.update(overrides)
+    return [line for row, values in rows.items() for line in samples(corner, values, row)]
+
+
+def test_report_known_answer(tmp_path):
+    path = write(tmp_path, report_lines("ff_hot", residual_offset=[0.1] * 7 + [0.6],
+                                        trim_code_inside=[20, 40] + [30] * 6))
+    figures = sample_report(path, "ff_hot")
+    assert figures["untrimmed_rms_pct"] == pytest.approx(math.sqrt(12.5))
+    assert figures["residual_max_pct"] == pytest.approx(0.6)
+    assert figures["feedthrough_x_max_pct"] == pytest.approx(0.5)
+    assert figures["feedthrough_y_max_pct"] == pytest.approx(0.7)
+    assert figures["dac_step_max_pct"] == pytest.approx(0.8)
+    assert (figures["code_min"], figures["code_max"]) == (20, 40)
+
+
+def test_report_extremes_in_either_order(tmp_path):
+    for codes in ([12, 50] + [30] * 6, [30] * 6 + [50, 12]):
+        figures = sample_report(write(tmp_path, report_lines("tt", trim_code_inside=codes)), "tt")
+        assert (figures["code_min"], figures["code_max"]) == (12, 50)
+
+
+def test_report_missing_row_or_sample_fails(tmp_path):
+    lines = [line for line in report_lines("tt") if not line.startswith("dac_step_largest")]
+    with pytest.raises(MeasureError):
+        sample_report(write(tmp_path, lines), "tt")
+    lines = report_lines("tt", count=10, feedthrough_x=[0.5] * 9)
+    with pytest.raises(MeasureError):
+        sample_report(write(tmp_path, lines), "tt")

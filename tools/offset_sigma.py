@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# offset_sigma.py  untrimmed offset spread of a mismatch run
+# offset_sigma.py  offset and trim spread of a mismatch run
 # ---------------------------------------------------------------------------
 """Usage: offset_sigma.py VALUES_CSV CORNER
 
-Reads the untrimmed_offset row of every mismatch sample of CORNER from a
-signoff values.csv and prints the sample count, the RMS and the largest
-value, in % FS.
+Reads every mismatch sample of CORNER from a signoff values.csv and prints
+the sample count, the RMS and largest untrimmed offset, the largest residual
+and feedthroughs (% FS), the largest DAC step (% FS) and the trim code range.
 """
 
 import csv
@@ -22,6 +22,10 @@ MINIMUM_SAMPLES = 8
 
 
 def untrimmed_offsets(path, corner):
+    return sample_values(path, corner, ROW)
+
+
+def sample_values(path, corner, row):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: missing")
@@ -31,7 +35,7 @@ def untrimmed_offsets(path, corner):
             raise MeasureError(f"{path}: no row, where and value columns")
         values = []
         for record in reader:
-            if record["row"] != ROW or not record["where"].startswith(f"{corner} sample "):
+            if record["row"] != row or not record["where"].startswith(f"{corner} sample "):
                 continue
             try:
                 value = float(record["value"])
@@ -41,7 +45,7 @@ def untrimmed_offsets(path, corner):
                 raise MeasureError(f"{path}: {record['where']}: value {value!r}")
             values.append(value)
     if len(values) < MINIMUM_SAMPLES:
-        raise MeasureError(f"{path}: {len(values)} samples of {ROW} at {corner}, "
+        raise MeasureError(f"{path}: {len(values)} samples of {row} at {corner}, "
                            f"at least {MINIMUM_SAMPLES} needed")
     return values
 
@@ -53,11 +57,31 @@ def offset_spread(values):
             "untrimmed_max_pct": max(values)}
 
 
+# Every row must hold the same samples, so a run that lost some is refused.
+def sample_report(path, corner):
+    rows = {name: sample_values(path, corner, name) for name in
+            ("untrimmed_offset", "residual_offset", "feedthrough_x", "feedthrough_y",
+             "trim_code_inside", "dac_step_largest")}
+    counts = {name: len(values) for name, values in rows.items()}
+    if len(set(counts.values())) != 1:
+        raise MeasureError(f"{path}: unequal sample counts at {corner}: {counts}")
+    figures = offset_spread(rows["untrimmed_offset"])
+    figures.update({
+        "residual_max_pct": max(rows["residual_offset"]),
+        "feedthrough_x_max_pct": max(rows["feedthrough_x"]),
+        "feedthrough_y_max_pct": max(rows["feedthrough_y"]),
+        "dac_step_max_pct": max(rows["dac_step_largest"]),
+        "code_min": min(rows["trim_code_inside"]),
+        "code_max": max(rows["trim_code_inside"]),
+    })
+    return figures
+
+
 def main(argv):
     if len(argv) != 3:
         sys.exit(__doc__)
     try:
-        figures = offset_spread(untrimmed_offsets(argv[1], argv[2]))
+        figures = sample_report(argv[1], argv[2])
     except MeasureError as error:
         sys.exit(f"offset_sigma: {error}")
     for name, value in figures.items():
