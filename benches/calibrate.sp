@@ -37,7 +37,10 @@ VIBS IBS 0 {vdd}
 IBIAS IBS IBIAS 10u
 
 * 1 MHz clock, rising edges at 0.5 us + k us
-VCLKS CLKS 0 PULSE(0 {vdd} 0.5u 5n 5n 495n 1u)
+* The clock stops, while low, when the static sweep starts: the sweep needs
+* no decisions, and each edge would cost the solver a cluster of short steps.
+VCLKR CLKR 0 PULSE(0 {vdd} 0.5u 5n 5n 495n 1u)
+BCLKS CLKS 0 V = V(CLKR) * (time < {tsweep} ? 1 : 0)
 RCLK CLKS CLK 1k
 
 * reset: released after the hold time, a short pulse after the last test
