@@ -34,28 +34,29 @@ calibrate: rtl
 # with the largest step (about 200 CPU minutes). A missed row does not stop
 # the spread; a run that gave no figures makes offset_sigma.py fail.
 SIGMA_CORNER := ff_hot
+JOBS         ?= 8
 offset-sigma: rtl layout
-	-signoff sim signoff/whamult.toml calibrate --corner $(SIGMA_CORNER) --samples 50 \
+	-signoff sim signoff/whamult.toml calibrate --corner $(SIGMA_CORNER) --samples 50 -j $(JOBS) \
 	    --out $(BUILD)/recorded/offset_sigma
 	$(PYTHON) tools/offset_sigma.py $(BUILD)/recorded/offset_sigma/spec/values.csv $(SIGMA_CORNER)
 
-# recorded runs outside CI, one folder a run, four runs at a time; a run
+# recorded runs outside CI, one folder a run, JOBS runs at a time; a run
 # that misses a row is kept and reported, never retried
 RECORDED  := runs/recorded.toml
 CROSSINGS := ff_low_hot ff_low_cold ss_high_hot
 BENCHES   := transfer bandwidth cmfb_loop follower_loop powerup calibrate
 
 live-input: rtl layout
-	printf '%s\n' tt ss_cold | xargs -P 4 -I{} sh -c \
+	printf '%s\n' tt ss_cold | xargs -P $(JOBS) -I{} sh -c \
 	    'signoff sim $(RECORDED) live_input --corner {} --out $(BUILD)/recorded/live_input_{} > $(BUILD)/recorded_live_input_{}.log 2>&1; tail -n 3 $(BUILD)/recorded_live_input_{}.log'
 
 cm-step: rtl layout
-	printf '%s\n' tt ss_cold ss_hot ff_hot | xargs -P 4 -I{} sh -c \
+	printf '%s\n' tt ss_cold ss_hot ff_hot | xargs -P $(JOBS) -I{} sh -c \
 	    'signoff sim $(RECORDED) cm_step --corner {} --out $(BUILD)/recorded/cm_step_{} > $(BUILD)/recorded_cm_step_{}.log 2>&1; tail -n 3 $(BUILD)/recorded_cm_step_{}.log'
 
 crossings: rtl layout
 	for bench in $(BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
-	    xargs -P 4 -L 1 sh -c \
+	    xargs -P $(JOBS) -L 1 sh -c \
 	    'signoff sim $(RECORDED) $$0 --corner $$1 --out $(BUILD)/recorded/$$0_$$1 > $(BUILD)/recorded_$$0_$$1.log 2>&1; grep -E "^(row|$$0 )" $(BUILD)/recorded_$$0_$$1.log'
 
 # datasheet curves from the last signoff run (needs matplotlib)
