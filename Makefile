@@ -20,11 +20,15 @@ $(VVP): $(RTL)
 	iverilog -g2012 -s whamult_cal_cosim -o $@ $(RTL)
 
 # drawn core, GDS and .mag cells in build/layout
-layout:
+GDS := $(BUILD)/layout/whamult_core.gds
+
+layout: $(GDS)
+
+$(GDS): layout/whamult_core.tcl circuits/whamult_core.spice
 	mkdir -p $(BUILD)/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	    layout/whamult_core.tcl > $(BUILD)/layout/magic.log 2>&1
-	@test -s $(BUILD)/layout/whamult_core.gds || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	@test -s $@ || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
 
 # whole circuit from power-up at the typical corner, figures on stdout
 calibrate: rtl
