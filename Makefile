@@ -61,7 +61,7 @@ cm-step: rtl layout
 crossings: rtl layout
 	for bench in $(BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
 	    xargs -P $(JOBS) -L 1 sh -c \
-	    'signoff sim $(RECORDED) $$0 --corner $$1 --out $(BUILD)/recorded/$$0_$$1 > $(BUILD)/recorded_$$0_$$1.log 2>&1; grep -E "^(row|$$0 )" $(BUILD)/recorded_$$0_$$1.log'
+	    'signoff sim $(RECORDED) $$0 --corner $$1 --samples 0 --out $(BUILD)/recorded/$$0_$$1 > $(BUILD)/recorded_$$0_$$1.log 2>&1; grep -E "^(row|$$0 )" $(BUILD)/recorded_$$0_$$1.log'
 
 # datasheet curves from the last signoff run (needs matplotlib)
 plots:
