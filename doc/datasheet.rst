@@ -14,11 +14,15 @@ whamult forms the product of two fully differential voltages, x and y, each
 up to ±250 mV, and gives a differential output voltage proportional to x·y.
 Four triode nfet_01v8_lvt devices carry x on their gates. Flipped voltage
 followers driven by y set their sources, NMOS cascodes hold their drains,
-and the difference of the two drain currents is mirrored into two 100 kΩ
-res_high_po loads whose mid-point is held at VOCM by common-mode feedback.
-At start-up the inputs are shorted to their own common modes and a 6-bit
-successive-approximation search trims the output offset with a
-current-steering DAC. The supply is 1.7 to 1.9 V and the temperature range
+and PMOS sources copied from a replica of one quad device return about
+70 % of each drain's standing current. The rest, with the difference of the
+two drain currents, is mirrored into two 93 kΩ res_high_po loads whose
+mid-point is held at VOCM by common-mode feedback. At start-up the inputs
+are shorted to their own common modes and a 6-bit successive-approximation
+search trims the output offset with a segmented current-steering DAC whose
+unit is a fixed fraction of the replica current. A half-weight unit moves
+across when calibration ends, so the search's end point is centred on the
+null. The supply is 1.7 to 1.9 V and the temperature range
 is −40 to 125 C.
 
 2. Pins
@@ -48,17 +52,22 @@ CAL_DONE       output     high once the trim code is latched (logic only)
 ===================
 
 The pin common modes are applied unchanged at every corner. The internal
-levels below are from the transfer bench on the schematic at tt.
+levels below are DC operating points of the schematic at x = y = 0, at tt
+(ss_cold and ff_hot in brackets).
 
-======================  ===========  =======================================
-Node                    Value        Set by
-======================  ===========  =======================================
-x common mode           1.30 V       pins; averager mid-point during CAL
-y common mode           1.00 V       pins; averager mid-point during CAL
-triode sources          0.31 V       flipped voltage followers
-triode drains           0.47 V       NMOS cascodes, gate from the VCN replica
-output common mode      0.47·VDD     CMFB against the VOCM divider
-======================  ===========  =======================================
+======================  =======================  ==========================================
+Node                    Value                    Set by
+======================  =======================  ==========================================
+x common mode           1.30 V                   pins; averager mid-point during CAL
+y common mode           1.00 V                   pins; averager mid-point during CAL
+triode sources          0.36 V (0.33, 0.40)      flipped voltage followers
+triode drains           0.53 V (0.49, 0.58)      NMOS cascodes, gate from the VCN replica
+mirror inputs           1.34 V (1.01, 1.72)      lvt diodes
+output common mode      0.81 V (0.77, 0.86)      CMFB against VOCM = 0.47·VDD
+======================  =======================  ==========================================
+
+The common mode sits 20 to 30 mV below VOCM at rest and within 13 mV of it
+at the ends of the swing, where the output window is tightest.
 
 4. Calibration procedure
 ========================
@@ -70,7 +79,10 @@ Calibration runs at every release of RST_N and takes 14 cycles of CLK:
    edge of EN, because EN low powers the bias down.
 2. Release RST_N while CLK is low, so the release meets the logic's
    recovery time before the next rising edge. CAL is high, the inputs are shorted to their averagers and
-   TRIM starts at 100000. The inputs may carry a live signal.
+   TRIM starts at 100000. The inputs may carry a live signal: with x and y
+   held at any of the four ±250 mV points, or carrying a 100 kHz, 250 mV
+   sine, the search returns the quiet-input code (``make live-input``, tt and
+   ss_cold, extracted core, nominal).
 3. After one settling cycle each bit takes two cycles. The code changes on a
    rising edge of CLK, the comparator decides on the falling edge 1.5 µs
    later, and the bit is kept or cleared on the next rising edge.
@@ -83,13 +95,25 @@ from the end of the supply ramp and from the rising edge of EN (section 5).
 5. Transfer curves
 ==================
 
-The DC transfer curves below are from the transfer bench on the schematic,
-in the ``signoff run`` of signoff/whamult.toml whose figures the README
-lists with the other rows. They are drawn by ``make plots``.
+The DC transfer curves below are from the transfer bench with the core
+extracted, in the ``signoff run`` of signoff/whamult.toml whose figures the
+README lists with the other rows. They are drawn by ``make plots``.
 
 .. image:: plots/transfer_tt.png
 
-At ss_cold the curves bend at the ends of the range, where the linearity
-rows are still open.
+At ss_cold each output swings about ±0.6 V on 1.7 V, and the error of
+1.3 to 1.7 % of FS is made at the ends of the swing.
 
 .. image:: plots/transfer_ss_cold.png
+
+6. Layout
+=========
+
+The core (quad, followers, cascodes, replicas, mirrors and DC return
+sources) is drawn by layout/whamult_core.tcl from the PDK's device
+generators and is 172.5 × 251.5 µm. The quad and its replica form one
+common-centroid row with dummies at both ends, and the followers, shunts,
+cascodes, mirrors and return sources are common-centroid or interdigitated
+groups with dummies. Every other cell is simulated from its schematic.
+
+.. image:: plots/whamult_core_layout.png

@@ -168,14 +168,158 @@ as written.
 3. Changes to the plan since the review
 =======================================
 
-The ports below differ from the plan. They have not had an independent
-review yet (pending review_port_changes).
+The ports below differ from the plan. They were reviewed with the output
+stage of section 5 (section 6).
 
 =====================  ==================================================
 Cell                   Change
 =====================  ==================================================
-whamult_core           adds XMID in, VBPD and VBPT out (K replica)
+whamult_core           adds XMID in and VBPT out (K replica); drops VBPD
 whamult_load           takes VBPT in place of VBN for its CMFB tails
 whamult_cal_switch     adds XMID out, the x averager mid-point
-whamult_bias           no longer makes the DAC reference VBPD
+whamult_bias           no longer makes a DAC reference
+whamult_trim_dac       takes VBPT and CAL; holds its own reference
 =====================  ==================================================
+
+4. Findings of the second review
+================================
+
+The second review read the circuit as first built and found the output
+window and the residual budget short at the corners. The table gives each
+finding with its fix, the run that covers it and where it stands. Figures are
+from the runs named, with the core extracted unless the entry says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 30 20 20
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - F1
+     - The search ends one code below the crossing, so the residual spends
+       up to a whole step.
+     - A half-weight unit in the DAC goes to OUTN while CAL is high and to
+       OUTP after it, which centres the end point.
+     - calibrate prints residual_steps; residual_offset at every corner and
+       sample; ``make offset-sigma``.
+     - Fixed: residual_steps −0.24 to −0.25 in the nominal runs (schematic);
+       residual figures in the README.
+   * - F2
+     - The step runs 0.58 to 1.08 % of FS over the corners.
+     - The unit is I_K/480, copied from the K replica by identical devices
+       and instance counts, so unit over replica holds within ±3 %.
+     - calibrate prints dac_step_pct.
+     - Partly fixed: 0.62 % at ss_cold, 0.68 % at tt, 0.81 % at ss_hot and
+       0.89 % at ff_hot (nominal, schematic). Full scale itself falls against
+       the replica current at 125 C, because the replica current follows
+       K·(Vov − VDS0/2)·VDS0 and not K alone. Listed in signoff/pending.
+   * - F3
+     - The MSB carry of 32 single units against 31 spreads the MSB step
+       from 0.49 to 1.61 % of FS.
+     - Bits 5 and 4 drive three unary segments of 16 units; each unit is a
+       stack of three pfet_01v8 W/L 1.5/20 (0.6 % current sigma).
+     - calibrate prints dac_step_max_pct; the project's stretch row
+       dac_step_largest; ``make offset-sigma`` at ff_hot.
+     - Fixed: see the largest step of the 50-sample run in the README.
+   * - F4
+     - The CMFB tails sit in triode at ss_cold and the output common mode
+       sits 87 mV high.
+     - Tails at half the current density of a wider K replica diode, an
+       undegenerated pair, and the quad's DC current returned to the mirror
+       inputs (design notes 10 and 12).
+     - transfer prints cm_error_mv (rest and quadrant points) and counts the
+       tails in headroom_min_mv.
+     - Fixed: common-mode error 13 mV or less at the quadrant points and 20
+       to 30 mV below VOCM at rest; headroom of the tails above 50 mV.
+   * - F5
+     - The outputs swing 0.42 to 1.43 V at ss_cold with the mirrors at the
+       edge of saturation.
+     - DC return to the mirror inputs, long sinks, wide output cascodes and
+       a cascode bias from a replica (design note 10).
+     - linearity_x, linearity_y, the project row headroom (50 mV).
+     - Fixed at the four corners (linearity 1.90 % worst). The crossing at
+       ff, 1.7 V, −40 C misses (section 6, signoff/pending).
+   * - F6
+     - The fixed VBPC diode puts the mirrors in triode at ff_hot.
+     - VBPC from a cascode replica 0.14 V below VDD (whamult_bias); the
+       mirror input is a plain diode (design note 11).
+     - headroom at ff_hot and at ff, 1.7 V, 125 C.
+     - Fixed: 51 mV at ff_hot (the DC return sources) and 54 mV at the
+       crossing.
+   * - F7
+     - The follower runs out of VDS at the top of the y swing at ff_hot.
+     - The shunt gate takes 0.7 of the follower drain through a bypassed
+       res_high_po divider.
+     - af_min in transfer; linearity_y at ff_hot and at ff, 1.7 V, 125 C.
+     - Fixed: Af 0.83 at ff_hot; linearity_y 1.00 % at ff_hot and 0.85 % at
+       the crossing.
+   * - F8
+     - The calibrate bench drove TRIM and CAL with no source impedance.
+     - Logic outputs and the sweep sources reach TRIM and CAL through
+       1 kOhm with 2 ns edges.
+     - the calibrate bench.
+     - Fixed.
+   * - F9
+     - The datasheet claimed live-input calibration with no run to show it.
+     - ``make live-input``.
+     - codes at the four quadrant points and with a 100 kHz sine against the
+       quiet code, tt and ss_cold.
+     - Shown: the same code (31) in all six calibrations at both corners
+       (nominal, no mismatch samples).
+
+5. Findings on the changed design
+=================================
+
+The changed output stage and ports were reviewed by one reviewer who had no
+part in them, with the specification, the plan, both earlier reviews and the
+project. The reviewer ran transfer, bandwidth and own operating-point,
+start-up, loop and mismatch decks (30 seeds at four corners). Calibrate,
+powerup, live_input and cm_step were not run in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Status
+   * - G1
+     - At ff, 1.7 V, −40 C with high resistors full scale is 1321 mV and
+       the outputs swing 0.14 to 1.46 V. Linearity is 2.66 % (x) and
+       3.23 % (y), headroom 17 mV. Wider cascodes, sinks and a lower VOCM
+       brought it no lower than 2.25 / 2.72 %.
+     - None found within the window of 1.7 V. The full-scale spread of the
+       K replica over temperature and the resistor corner sets the swing.
+     - Open, listed in signoff/pending (crossings_ff_low_cold).
+   * - G2
+     - The K replica current follows K·(Vov − VDS0/2)·VDS0, so the step
+       over FS spreads 1.37 times over the corners.
+     - A unit from the difference of two replica currents at gate levels a
+       fixed voltage apart would cancel VT.
+     - Open, with F2.
+   * - G3
+     - The headroom figure left out the DC return sources, which hold
+       51.5 mV at ff_hot, x = y = 250 mV.
+     - Probe copies of XPXA and XPXB in transfer.
+     - Fixed.
+   * - G4
+     - The common-mode error and the CMFB margin were read only at the
+       quadrant point. At rest the common mode sits 20 to 31 mV low and the
+       margin is 47.6 to 48.9 deg.
+     - transfer adds the rest point to cm_error_mv; cmfb_loop reports the
+       smaller margin of the two points.
+     - Fixed in the benches; the margin at rest stays above 45 deg.
+   * - G5
+     - No bench covered the replica follower's loop: 46.5 to 51.1 deg.
+     - The bench reports both followers; the replica got a second 1.8 pF
+       capacitor (design note 16).
+     - Fixed: 57.6 deg worst.
+
+The reviewer found no wrong start-up state of VBPT, the DC return, the CMFB,
+the followers or VBPC after supply ramps and EN toggles at four corners, no
+starved mirror input (2.86 uA lowest over 120 samples), and an untrimmed RMS
+of 2.8 to 3.3 % of FS over 30 samples at each corner, well inside the range.

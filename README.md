@@ -11,9 +11,12 @@ and a current-channel input y, each fully differential up to ±250 mV, as a
 differential output voltage. The multiplying element is a Type I
 linear-region quad: four triode nfet_01v8_lvt devices carry x on their gates,
 flipped voltage followers move their sources by ±y/2, and NMOS cascodes hold
-their drains. At start-up a 6-bit successive-approximation search in
-SystemVerilog drives a current-steering trim DAC until a comparator sees the
-output offset nulled.
+their drains. PMOS sources copied from a replica of one quad device return
+most of the quad's standing current before the output mirrors, so the
+mirrors and sinks keep their saturation margin over the full output swing.
+At start-up a 6-bit successive-approximation search in SystemVerilog drives
+a segmented current-steering trim DAC until a comparator sees the output
+offset nulled.
 
 ## 1. Block diagram
 
@@ -23,18 +26,19 @@ output offset nulled.
  YP YN ──┬─ series gates ──► flipped voltage followers ─► quad sources
          └─ averager (YMID) ─ shunt gates, VCN replica          │
                                  NMOS cascodes hold the drains ▼
-        K replica ─► VBPT (CMFB tails), VBPD (DAC unit)   PMOS mirrors 1:1
-        100k loads to the sensed mid-point, CMFB, NMOS sinks ──► OUTP OUTN
-        6-bit trim DAC steers 63 units between OUTP and OUTN ────▲
+        K replica ─► VBPT ─► DC return sources   PMOS mirrors 1:1, cascoded out
+                        └──► CMFB tails, DAC reference (I_K/480 a unit)
+        93k loads to the sensed mid-point, CMFB, NMOS sinks ───► OUTP OUTN
+        trim DAC: 3 segments of 16 units, 8-4-2-1 units, half unit ──▲
  OUTP OUTN ─► preamplifier ─► StrongARM latch ─► COMP ─► SAR logic (rtl/)
  SAR logic ─► TRIM[5:0], CAL, CAL_DONE          IBIAS ─► bias block
 ```
 
 | Cell | File | Contents |
 |---|---|---|
-| whamult_core | circuits/whamult_core.spice | quad, followers, cascodes, VCN and K replicas, PMOS mirrors |
+| whamult_core (drawn, layout/whamult_core.tcl) | circuits/whamult_core.spice | quad, level-shifted followers, cascodes, VCN and K replicas, DC return sources, PMOS mirrors |
 | whamult_load | circuits/whamult_load.spice | res_high_po loads, CMFB amplifier, NMOS sinks |
-| whamult_trim_dac | circuits/whamult_trim_dac.spice | 63 unit PMOS sources with steering switches |
+| whamult_trim_dac | circuits/whamult_trim_dac.spice | reference from VBPT, segment decoder, 63 units and a half unit with steering switches |
 | whamult_preamp | circuits/whamult_preamp.spice | resistively loaded preamplifier |
 | whamult_latch | circuits/whamult_latch.spice | StrongARM latch and SR latch |
 | whamult_cal_switch | circuits/whamult_cal_switch.spice | series gates, averagers, shunt gates |
@@ -42,9 +46,10 @@ output offset nulled.
 | whamult (top) | circuits/whamult.spice | instances of the cells above |
 | whamult_cal | rtl/whamult_cal.sv | successive-approximation search |
 
-The datasheet (doc/datasheet.rst) gives the pins, the operating levels and
-the calibration procedure. doc/design_review.rst holds the review of the
-plan and doc/design_notes.rst the design failures met so far.
+The datasheet (doc/datasheet.rst) gives the pins, the operating levels, the
+calibration procedure and the layout. doc/design_review.rst holds the
+reviews of the plan and of the design, and doc/design_notes.rst the design
+failures met so far, with the recorded runs of section 3.
 
 ## 2. Results
 
