@@ -35,9 +35,10 @@ and where that test stands. Figures are from the schematic, from the
        sized for about 70 uA.
      - transfer prints af_min and follower_min_ua at every corner;
        linearity_y; follower_stability.
-     - Af 0.71 to 0.85 and follower current 14.1 to 14.7 uA at the four
-       corners; follower phase margin 58.0 deg worst (ss_cold). linearity_y
-       open at ss_cold and ff_hot, for other causes (design notes, item 8).
+     - Af 0.82 to 0.84 and follower current 10.5 to 11.4 uA at the four
+       corners (the level shift of design note 10 takes about 3.5 uA);
+       follower margin 57.6 deg worst, the replica follower at ss_cold.
+       linearity_y met at the four corners.
    * - R2
      - pfet_01v8 \|VT\| of 1.05 to 1.18 V puts a plain mirror input below the
        drains, so the cascodes leave saturation.
@@ -46,8 +47,9 @@ and where that test stands. Figures are from the schematic, from the
      - transfer prints headroom_min_mv, the smallest VDS - VDSAT of the
        cascodes, mirror outputs and sinks at the four quadrant points; the
        crossing runs.
-     - Open: 46 mV at tt, 68 mV at ss_hot, -10 mV at ss_cold and -112 mV at
-       ff_hot. The crossing runs are not made yet. Both are listed in
+     - Met at the four corners: the project row headroom holds 50 mV with
+       the tails, followers and DC return sources counted (51 mV worst, ff_hot).
+       Missed at the ff_low_cold crossing (17 mV), listed in
        signoff/pending.
    * - R3
      - The full-scale window does not close: FS spans 3.2 to 1 over the
@@ -57,9 +59,9 @@ and where that test stands. Figures are from the schematic, from the
        widened to W/L 7/8 because Af·Lc came out at 0.62.
      - fullscale at ss_hot, bandwidth at every corner, linearity at ss_cold,
        transfer prints out_max_v and out_min_v.
-     - fullscale met (412 mV worst, ff_hot), bandwidth met (862 kHz worst
-       on the schematic). Outputs span 0.42 to 1.43 V at ss_cold, where
-       linearity is open.
+     - fullscale met (410 mV worst, ss_hot), bandwidth met on the extracted
+       core (README). The full-scale spread stays, so the ff_low_cold
+       crossing misses linearity (section 5, G1).
    * - R4
      - Calibrating on internal copies of the common modes moves the trimmed
        offset by 1.0 to 1.3 % of FS at the corners.
@@ -70,10 +72,10 @@ and where that test stands. Figures are from the schematic, from the
      - calibrate at every corner with the pins at the datasheet values; a
        run calibrating with a live 50 Hz sine; a run stepping the pin common
        modes by 30 mV.
-     - residual_offset met (1.36 % FS worst of 32 samples). The second
-       calibration runs with the inputs held at full scale and returns the
-       same code. The live-sine and common-mode-step runs are not built
-       (pending r4_live_input).
+     - residual_offset met (README). ``make live-input`` returns the quiet
+       code with the inputs at the four quadrant points and with a 100 kHz
+       sine, and ``make cm-step`` moves the residual by 0.028 % of FS at
+       most (doc/recorded_runs.rst).
    * - R5
      - A decision 400 ns after the code change leaves 2.3 to 4.5 LSB of the
        previous step, which a binary search cannot undo.
@@ -88,14 +90,13 @@ and where that test stands. Figures are from the schematic, from the
      - A DAC range of ±10 % of FS is about one sigma of the untrimmed
        offset.
      - blocks residual_offset
-     - Range ±20 % of FS (63 units of 25 nA at tt, a step of 0.65 % of FS),
-       mirrors of 400 um2, sinks of 100 um2.
+     - Range about ±20 % of FS (63 units of I_K/480, a step of 0.62 to
+       0.89 % of FS), mirrors of 400 um2; the DC return leaves the mirrors
+       and sinks a quarter of the standing current.
      - calibrate prints trim_code; project row trim_code_inside fails
        000000 and 111111; a 50-sample make target.
-     - trim_code_inside met (codes 15 to 46 over 32 samples; untrimmed
-       offset up to 12.9 % FS). ``make offset-sigma`` (50 samples at ss_cold,
-       schematic) gives an untrimmed RMS of 4.56 % FS, a largest value of
-       9.7 % and codes 15 to 48, so the range covers about 4.4 sigma.
+     - trim_code_inside met (README). ``make offset-sigma`` (50 samples at
+       ff_hot) is in doc/recorded_runs.rst.
    * - R7
      - Releasing RST_N at the end of the supply ramp decides the MSB before
        the output has settled; a short reset after a full-scale point
@@ -106,16 +107,17 @@ and where that test stands. Figures are from the schematic, from the
      - calibrate starts from a supply ramp with RST_N released 10 us after
        it, and restarts by a short reset after the full-scale point;
        restart and restart_mismatch.
-     - Met: restart change 0 LSB at every corner and sample; power-up
-       settling 4.9 us worst.
+     - Met: restart change 0 LSB at every corner and sample. Power-up
+       settling rose to 8.6 us (ss_cold, after EN) because the DAC's VBPD
+       node now carries the gates of 63 large units (design note 14).
    * - R8
      - A fault aimed at a mismatch row reruns 32 calibrations.
      - breaks the 30-minute CI aim
      - Faults aim at rows without samples.
      - the total time printed at the end of .ci/run.
-     - The planted fault (comparator inputs swapped) aims at
-       function_typical and is caught in 109 s; the whole of .ci/run took
-       697 s on 8 cores.
+     - The planted faults aim at function_typical (comparator inputs
+       swapped) and at lvs of the drawn core (dummy gates on signal nets).
+       The time of .ci/run is in the README.
    * - R9
      - The model had no dynamics, so the model's calibration records could
        not see settling.
@@ -152,10 +154,10 @@ as written.
        78 uA/V2, so no single setting covers both ends of the temperature
        range.
      - A replica of one quad device in whamult_core, at the quad's gate
-       (XMID from the calibration switch), source and drain levels, sets the
-       DAC reference VBPD and the CMFB tail bias VBPT.
-     - Fixed: the step is 0.58 % of FS at ss_cold, 0.67 % at tt, 0.79 % at
-       ss_hot and 1.08 % at ff_hot, and the range covers every sample.
+       (XMID from the calibration switch), source and drain levels, sets
+       VBPT, from which the DAC cell derives its unit.
+     - Fixed, with a residual spread of the step over the corners (F2 of
+       section 4).
    * - C3
      - With VDSAT of 0.1 V in the mirrors and sinks, their mismatch is 7.9 %
        of FS at ss_cold, so ±20 % covers only 2.5 sigma.
