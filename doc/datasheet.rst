@@ -96,13 +96,14 @@ from the end of the supply ramp and from the rising edge of EN (section 5).
 ==================
 
 The DC transfer curves below are from the transfer bench with the core
-extracted, in the ``signoff run`` of signoff/whamult.toml whose figures the
-README lists with the other rows. They are drawn by ``make plots``.
+extracted (``signoff sim signoff/whamult.toml transfer --corner
+tt,ss_cold``, the run that the README's figures come from had the same
+sources). They are drawn by ``make plots`` from the last ``signoff run``.
 
 .. image:: plots/transfer_tt.png
 
 At ss_cold each output swings about ±0.6 V on 1.7 V, and the error of
-1.3 to 1.7 % of FS is made at the ends of the swing.
+1.4 to 1.8 % of FS is made at the ends of the swing.
 
 .. image:: plots/transfer_ss_cold.png
 

@@ -34,7 +34,7 @@ def main(folder, corner):
         axis.grid(True, linewidth=0.3)
         axis.legend(fontsize=7)
 
-    figure.suptitle(f"DC transfer, schematic, {corner}", fontsize=9)
+    figure.suptitle(f"DC transfer, extracted core, {corner}", fontsize=9)
     figure.tight_layout()
     out = Path(__file__).resolve().parent.parent / "doc" / "plots" / f"transfer_{corner}.png"
     figure.savefig(out)
