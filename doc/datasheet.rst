@@ -96,9 +96,9 @@ from the end of the supply ramp and from the rising edge of EN (section 5).
 ==================
 
 The DC transfer curves below are from the transfer bench with the core
-extracted (``signoff sim signoff/whamult.toml transfer --corner
-tt,ss_cold``, the run that the README's figures come from had the same
-sources). They are drawn by ``make plots`` from the last ``signoff run``.
+extracted, in a ``signoff sim`` of signoff/whamult.toml at tt and ss_cold
+made with the sources whose figures the README lists. ``make plots``
+redraws them from the last ``signoff run``.
 
 .. image:: plots/transfer_tt.png
 
