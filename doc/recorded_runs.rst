@@ -83,4 +83,33 @@ the outputs swing 0.14 to 1.46 V on 1.7 V, so the output cascodes hold
 ``make offset-sigma`` runs the calibrate bench over 50 fixed-seed mismatch
 samples at ff_hot, the corner with the largest trim step.
 
-OFFSET_SIGMA_TABLE
+The table gives the spread over the 50 samples (tools/offset_sigma.py on the
+run's values.csv).
+
+===============================  ==============
+Figure                           50 samples
+===============================  ==============
+untrimmed offset, RMS            3.08 % FS
+untrimmed offset, largest        6.79 % FS
+residual offset, largest         0.69 % FS
+feedthrough of x, largest        **2.09 % FS**
+feedthrough of y, largest        1.51 % FS
+largest step of the sweep        1.01 % FS
+trim codes                       24 to 37
+===============================  ==============
+
+The range of ±20 % of FS covers about 6.5 sigma of the untrimmed offset,
+and the largest step of any sample is 1.01 % of FS, so the residual stays
+under 0.7 % of FS. Three samples miss a limit, and the eight samples of CI
+contain none of them:
+
+- sample 31: feedthrough of x 2.09 % of FS, against the 2 % limit. It is
+  the follower pair's offset against 250 mV of y (design note 9).
+- sample 39: the first calibration ended on code 32 and the two restarts on
+  31. The first code left +0.48 steps, so the output at the last trial was
+  within 0.02 of a step of zero, and the later calibrations decided that
+  trial the other way. The restart row's 0 LSB has no margin for such a
+  part. Its cause (settling after power-up against settling after a reset)
+  was not investigated further.
+- samples 20 and 40: residual of 0.69 and 0.59 % of FS, above the 0.5 %
+  stretch row, which gates nothing.
