@@ -3,9 +3,9 @@
    recorded_runs.rst  runs kept out of CI and their results
    ---------------------------------------------------------------------------
 
-====================
+=====================
 whamult recorded runs
-====================
+=====================
 
 The runs below are too long for CI or lie outside its corners. Each is a
 make target over runs/recorded.toml or signoff/whamult.toml, with the core
