@@ -53,43 +53,55 @@ failures met so far, with the recorded runs of section 3.
 
 ## 2. Results
 
-All figures below come from the schematic (no layout is drawn yet), from
-the `signoff run` of signoff/whamult.toml that .ci/run made on a fresh clone
-on 2026-12-23. The bench and corner of each figure are named. The calibrate bench runs the whole circuit on
-transistors with the logic in d_cosim (Icarus). Mismatch figures are the
-worst of 8 fixed-seed samples at each corner.
+The figures below come from the `signoff run` of each configuration that
+.ci/run made on a fresh clone on 2026-12-24 (1924 s on 8 cores). In every
+bench the core is the netlist extracted from layout/whamult_core.tcl
+(capacitance only) and every other cell is its schematic. The calibrate
+bench runs the whole circuit on transistors with the logic in d_cosim
+(Icarus). Mismatch figures are the worst of 8 fixed-seed samples at each of
+the four corners.
 
 | Row | Limit | Result | Bench, corner |
 |---|---|---|---|
-| Full scale | ≥ 400 mV | 412 mV (ff_hot) to 1009 mV (ss_cold), 794 mV at tt | transfer, all corners |
-| Residual offset | ≤ 1.5 % FS | 1.36 % FS worst | calibrate, ff_hot sample 7 |
-| Untrimmed offset (printed, at the reset code 100000, half a step above the DAC centre) | none | 12.9 % FS worst | calibrate, ff_hot sample 5 |
-| Linearity, x | ≤ 2 % FS | 0.71 % at tt; **3.80 % at ss_cold (not met)** | transfer |
-| Linearity, y | ≤ 2 % FS | 1.22 % at tt; **6.06 % at ss_cold, 3.00 % at ff_hot (not met)** | transfer |
-| Feedthrough, x | ≤ 2 % FS | 0.95 % FS worst | calibrate, ff_hot sample 5 |
-| Feedthrough, y | ≤ 2 % FS | 1.51 % FS worst | calibrate, ff_hot sample 2 |
-| Bandwidth, 2 pF | ≥ 500 kHz | 862 kHz worst (schematic, not yet extracted) | bandwidth, ff_hot |
+| Full scale | ≥ 400 mV | 410 mV (ss_hot) to 1187 mV (ss_cold), 789 mV at tt | transfer, all corners |
+| Residual offset | ≤ 1.5 % FS | 0.58 % FS worst | calibrate, tt sample 6 |
+| Untrimmed offset (printed, at the reset code 100000 with the half unit on OUTN) | none | 5.48 % FS worst | calibrate, ff_hot sample 2 |
+| Linearity, x | ≤ 2 % FS | 0.44 % at tt, 1.36 % worst | transfer, ss_cold |
+| Linearity, y | ≤ 2 % FS | 0.47 % at tt, 1.78 % worst | transfer, ss_cold |
+| Feedthrough, x | ≤ 2 % FS | 1.55 % FS worst | calibrate, ss_hot sample 7 |
+| Feedthrough, y | ≤ 2 % FS | 1.79 % FS worst | calibrate, ss_cold sample 2 |
+| Bandwidth, 2 pF (x, y) | ≥ 500 kHz | 652 / 651 kHz worst | bandwidth, ss_cold (both configurations) |
 | Calibration latency | ≤ 16 cycles | 14 cycles | calibrate, all corners |
-| Supply current (VDD only; the 10 µA of IBIAS comes from its own bench rail) | ≤ 400 µA | 219 µA | calibrate, tt |
-| Total error, 8 points | ≤ 5 % FS | 0.64 % at tt, 1.07 % worst | calibrate, ff_hot |
+| Supply current (VDD only; the 10 µA of IBIAS comes from its own bench rail) | ≤ 400 µA | 198 µA | calibrate, tt |
+| Total error, 8 points | ≤ 5 % FS | 0.34 % at tt, 0.44 % worst | calibrate, ff_hot |
 | Restart code change | 0 LSB | 0 LSB | calibrate, all corners and samples |
-| CMFB phase margin | ≥ 45 deg | 62.5 deg | cmfb_loop, ss_hot |
-| Follower phase margin | ≥ 45 deg | 58.0 deg | follower_loop, ss_cold |
-| Power-up settling | ≤ 10 µs | 4.9 µs | powerup, ss_cold |
+| CMFB phase margin (at rest and at the quadrant point) | ≥ 45 deg | 48.0 deg | cmfb_loop, tt |
+| Follower phase margin (signal and replica follower) | ≥ 45 deg | 57.6 deg | follower_loop, ss_cold |
+| Power-up settling | ≤ 10 µs | 8.6 µs | powerup, ss_cold |
+| Output headroom (project row) | ≥ 50 mV | 51.7 mV | transfer, ff_hot |
+| Residual offset, stretch | ≤ 0.5 % FS | 0.58 % FS worst (not met, gates nothing) | calibrate, tt sample 6 |
 
-A 50-sample run at ss_cold (`make offset-sigma`, schematic) gives an
-untrimmed RMS offset of 4.56 % FS and an x feedthrough of 1.60 % FS worst.
+The drawn core (172.5 × 251.5 µm) passes DRC in both decks and matches its
+schematic, and both planted faults are caught: the swapped comparator
+inputs by function_typical, and the dummies with their gates on signal
+nets by lvs.
 
-Rows not yet met or not yet built (the model, the logic bench, the flow,
-the core layout and three planted faults) are listed with their reasons in
-signoff/pending, which CI prints.
+The runs kept out of CI are in doc/recorded_runs.rst: calibration with live
+inputs returns the quiet code, a 30 mV common-mode step moves the residual
+by 0.03 % of FS at most, the crossings hold every row but linearity and
+headroom at ff, 1.7 V, −40 C, and 50 samples at ff_hot give an untrimmed RMS
+of 3.1 % of FS with two samples missing a limit. These misses, the trim
+step's spread over the corners, and the parts not yet built (the model, the
+logic bench, the reset test, the flow and their two faults) are listed with
+their reasons in signoff/pending, which CI prints.
 
 ## 3. Set-up
 
 The project needs the sign-off command `signoff`, installed on the machine.
 It is the project's sign-off: only a last line of SIGNOFF PASS is signed
-off. It also needs ngspice with XSPICE d_cosim, Icarus Verilog, Python 3
-with NumPy, and pytest (installed by .ci/run).
+off. It also needs Magic (with the PDK's sky130A.magicrc) for the core
+layout, ngspice with XSPICE d_cosim, Icarus Verilog, Python 3 with NumPy,
+and pytest (installed by .ci/run).
 
 The whole-circuit calibration at the typical corner, with its figures:
 
@@ -101,6 +113,8 @@ configuration in signoff/):
     make test
 
 .ci/run does the same from a clean build with an empty HOME, prints
-signoff/pending and its own run time (697 s on 8 cores for the run above).
-`make plots` (with matplotlib) redraws the datasheet curves, and
-`make offset-sigma` runs 50 mismatch samples of the calibration at ss_cold.
+signoff/pending and its own run time. `make layout` draws the core into
+build/layout. `make plots` (with matplotlib) redraws the datasheet curves.
+The recorded runs are `make live-input`, `make cm-step`, `make crossings`
+and `make offset-sigma` (50 mismatch samples at ff_hot); JOBS sets how many
+simulations run at once.
