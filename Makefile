@@ -9,7 +9,7 @@ VVP      := $(BUILD)/rtl/whamult_cal_cosim.vvp
 RTL      := rtl/whamult_cal.sv rtl/whamult_cal_cosim.sv
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout calibrate offset-sigma live-input cm-step crossings plots pytest test clean
+.PHONY: all rtl layout calibrate offset-sigma live-input cm-step crossings model logic flow flow-image plots table pytest test clean
 
 all: rtl
 
@@ -63,10 +63,38 @@ crossings: rtl layout
 	    xargs -P $(JOBS) -L 1 sh -c \
 	    'signoff sim $(RECORDED) $$0 --corner $$1 --samples 0 --out $(BUILD)/recorded/$$0_$$1 > $(BUILD)/recorded_$$0_$$1.log 2>&1; grep -E "^(row|$$0 )" $(BUILD)/recorded_$$0_$$1.log'
 
-# datasheet curves from the last signoff run (needs matplotlib)
+# model bench at the typical corner, figures on stdout
+model: layout
+	signoff sim signoff/whamult.toml model --corner tt
+
+# logic bench and reset test, figures on stdout
+logic:
+	signoff sim signoff/whamult.toml logic --out $(BUILD)/logic
+
+# calibration logic through ORFS, figures on stdout
+FLOW_RUN       := $(BUILD)/flow
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+flow:
+	signoff sim signoff/whamult.toml flow --out $(FLOW_RUN)
+
+# routed layout of the calibration logic, outside CI
+flow-image: flow
+	$(KLAYOUT_PYTHON) flow/layout_image.py $(FLOW_RUN)/spec/flow/tt
+
+# datasheet curves and table from the last signoff run (needs matplotlib)
+SPEC := $(BUILD)/signoff/whamult/spec
 plots:
-	$(PYTHON) tools/plot_datasheet.py $(BUILD)/signoff/whamult/spec/transfer/tt tt
-	$(PYTHON) tools/plot_datasheet.py $(BUILD)/signoff/whamult/spec/transfer/ss_cold ss_cold
+	$(PYTHON) tools/plot_datasheet.py transfer $(SPEC)/transfer/tt tt
+	$(PYTHON) tools/plot_datasheet.py transfer $(SPEC)/transfer/ss_cold ss_cold
+	$(PYTHON) tools/plot_datasheet.py timing $(SPEC)/calibrate/tt tt
+
+# electrical characteristics of the datasheet; RUN names the signoff run
+table:
+	@test -n "$(RUN)" || { echo "RUN must name the signoff run"; exit 1; }
+	$(PYTHON) tools/datasheet_table.py doc/electrical.rst "$(RUN)" \
+	    signoff/whamult.toml:$(SPEC)/values.csv \
+	    signoff/whamult_core.toml:$(BUILD)/signoff/whamult_core/spec/values.csv
 
 pytest:
 	$(PYTHON) -m pytest -q tests

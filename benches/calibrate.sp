@@ -113,7 +113,7 @@ RT0 TS0 TRIM0 1k
 RCAL CALS CAL 1k
 
 .save v(outp) v(outn) v(rst_n) v(cal_done) v(cal) v(trim5) v(trim4) v(trim3)
-+ v(trim2) v(trim1) v(trim0) i(vdd) v(comp)
++ v(trim2) v(trim1) v(trim0) i(vdd) v(comp) v(clk)
 
 .control
 tran 5n $&tstop_c 0 20n
@@ -188,5 +188,31 @@ while code < 64
   echo "$&code $&vcode" >> trim_sweep.txt
   let code = code + 1
 end
+
+* first calibration window for the datasheet's timing diagram
+* The window is copied into a plot of its own, because wrdata reads past
+* the end of a sliced vector that shares the transient's scale.
+let tfrom = trel_1 - 2u
+let tto = tdone_1 + 3u
+let ifrom = floor(mean(time lt tfrom) * length(time))
+let ito = floor(mean(time lt tto) * length(time))
+setplot new
+let time_window = tran1.time[tran1.ifrom, tran1.ito]
+let rst_n = tran1.v(rst_n)[tran1.ifrom, tran1.ito]
+let clk = tran1.v(clk)[tran1.ifrom, tran1.ito]
+let cal = tran1.v(cal)[tran1.ifrom, tran1.ito]
+let comp = tran1.v(comp)[tran1.ifrom, tran1.ito]
+let cal_done = tran1.v(cal_done)[tran1.ifrom, tran1.ito]
+let trim5 = tran1.v(trim5)[tran1.ifrom, tran1.ito]
+let trim4 = tran1.v(trim4)[tran1.ifrom, tran1.ito]
+let trim3 = tran1.v(trim3)[tran1.ifrom, tran1.ito]
+let trim2 = tran1.v(trim2)[tran1.ifrom, tran1.ito]
+let trim1 = tran1.v(trim1)[tran1.ifrom, tran1.ito]
+let trim0 = tran1.v(trim0)[tran1.ifrom, tran1.ito]
+let vout = tran1.vout[tran1.ifrom, tran1.ito]
+setscale time_window
+set wr_singlescale
+set wr_vecnames
+wrdata timing.txt rst_n clk cal comp cal_done trim5 trim4 trim3 trim2 trim1 trim0 vout
 .endc
 .end

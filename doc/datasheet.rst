@@ -25,7 +25,27 @@ across when calibration ends, so the search's end point is centred on the
 null. The supply is 1.7 to 1.9 V and the temperature range
 is −40 to 125 C.
 
-2. Pins
+2. Block diagram
+================
+
+The signal path and the calibration loop are shown below. Every analog cell
+is one SPICE subcircuit under circuits/, and the search is rtl/whamult_cal.sv.
+
+::
+
+   XP XN --+-- series gates ----------------> triode quad gates ---------+
+           +-- averager (XMID), shunt gates during CAL                   |
+   YP YN --+-- series gates --> flipped voltage followers --> quad sources
+           +-- averager (YMID), shunt gates, VCN replica                 |
+                                   NMOS cascodes hold the drains         v
+          K replica --> VBPT --> DC return sources    PMOS mirrors 1:1, cascoded
+                          +----> CMFB tails, DAC reference (I_K/480 a unit)
+          93 kOhm loads to the sensed mid-point, CMFB, NMOS sinks --> OUTP OUTN
+          trim DAC: 3 segments of 16 units, 8-4-2-1 units, half unit --^
+   OUTP OUTN --> preamplifier --> StrongARM latch --> COMP --> search logic
+   search logic --> TRIM[5:0], CAL, CAL_DONE        IBIAS --> bias cell
+
+3. Pins
 =======
 
 The pins of the top level (circuits/whamult.spice) and of the calibration
@@ -48,7 +68,30 @@ CAL            logic      high during calibration: inputs shorted, comparator on
 CAL_DONE       output     high once the trim code is latched (logic only)
 =============  =========  ==========================================================
 
-3. Operating levels
+4. Conditions
+=============
+
+Every figure of this datasheet is taken under the conditions below unless
+its row says otherwise.
+
+=========================  ==================================================
+Condition                  Value
+=========================  ==================================================
+VDD                        1.8 V (tt), 1.7 V (ss_cold, ss_hot), 1.9 V (ff_hot)
+Temperature                27 C (tt), −40 C (ss_cold), 125 C (ss_hot, ff_hot)
+Resistors and capacitors   typical (tt), high (ss_cold), low (ss_hot, ff_hot)
+Mismatch                   8 fixed-seed samples a corner where a row says so
+IBIAS                      10 µA into the pin
+Input common modes         x 1.30 V, y 1.00 V
+Source impedance           1 kΩ on every input pin
+Output load                2 pF on OUTP and on OUTN, plus the preamplifier
+CLK                        1 MHz, 5 ns edges, through 1 kΩ
+RST_N, EN                  10 ns edges, through 1 kΩ
+Core netlist               extracted from layout/whamult_core.tcl (C only)
+Other cells                schematic, with estimated wire loads
+=========================  ==================================================
+
+5. Operating levels
 ===================
 
 The pin common modes are applied unchanged at every corner. The internal
@@ -69,7 +112,7 @@ output common mode      0.81 V (0.77, 0.86)      CMFB against VOCM = 0.47·VDD
 The common mode sits 20 to 30 mV below VOCM at rest and within 13 mV of it
 at the ends of the swing, where the output window is tightest.
 
-4. Calibration procedure
+6. Calibration procedure
 ========================
 
 Calibration runs at every release of RST_N and takes 14 cycles of CLK:
@@ -90,9 +133,33 @@ Calibration runs at every release of RST_N and takes 14 cycles of CLK:
    rises. The output is valid about 2 µs later.
 
 The 10 µs hold time covers the settling that the powerup bench measures
-from the end of the supply ramp and from the rising edge of EN (section 5).
+from the end of the supply ramp and from the rising edge of EN (section 7).
 
-5. Transfer curves
+The diagram below is the first calibration after the supply ramp in the
+calibrate bench at tt (nominal devices, extracted core, logic in d_cosim).
+The nominal offset is small, so the search clears the MSB, sets every lower
+bit and ends at 011111. CAL_DONE rises on the 14th rising edge after the
+release of RST_N, and the output then moves by the half unit.
+
+.. image:: plots/calibration_timing_tt.png
+
+7. Electrical characteristics
+=============================
+
+The table below gives every row of the specification and of the project
+over the four corners of section 4. Typ is the tt figure of nominal
+devices. Min and Max are taken over the corners and, where a row has
+samples, over its mismatch samples too. A row judged on mismatch samples
+alone has no nominal figure, so its Typ is left blank. Source names what was simulated:
+the transistors with the core extracted, the extracted core alone, the
+real-number model fitted at each corner (section 10), the RTL in Icarus, or
+the routed calibration logic. The table is written by ``make table`` from
+the values of the named run.
+
+.. include:: electrical.rst
+
+
+8. Transfer curves
 ==================
 
 The DC transfer curves below are from the transfer bench with the core
@@ -107,7 +174,7 @@ At ss_cold each output swings about ±0.6 V on 1.7 V, and the error of
 
 .. image:: plots/transfer_ss_cold.png
 
-6. Layout
+9. Layout
 =========
 
 The core (quad, followers, cascodes, replicas, mirrors and DC return
@@ -118,3 +185,79 @@ cascodes, mirrors and return sources are common-centroid or interdigitated
 groups with dummies. Every other cell is simulated from its schematic.
 
 .. image:: plots/whamult_core_layout.png
+
+The calibration logic is placed and routed by flow/run_flow.tcl through the
+PDK's stock OpenROAD flow on sky130hd (18 flip-flops, 965 µm² of cells on an
+80 × 80 µm die). It routes with no DRC or antenna violation and meets setup
+and hold at the slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V)
+Liberty views with a 5 % derate on a 1 MHz clock. These are the PDK's
+nearest views to the operating range, because it has none at 125 C. The
+plot below is from ``make flow-image``.
+
+.. image:: plots/whamult_cal_layout.png
+
+10. Real-number model
+=====================
+
+model/whamult.sv (module whamult_model) models the analog part for system
+simulation and for the records that are too long for transistors. Its output
+is
+
+   out = G·x·y + C3x·x³·y + C3y·x·y³ + Cxy·x³·y³ + Fx·x + Fy·y + Vos + trim
+
+followed by a first-order pole of time constant TAU_NS, where trim is
+DAC_STEP·(TRIM − 32) plus DAC_HALF once CAL falls. While CAL is high both
+inputs read zero, as the shunt gates hold them at their common modes. COMP
+is set on the falling edge of CLK when out exceeds COMP_OFFSET and is
+cleared while CAL is low. The x³·y³ term is kept because the transistors'
+gain falls faster at the corners of the input square than along its edges
+(4.2 % at x = y = 250 mV at ss_cold).
+
+The model bench (model/run_model.tcl) fits the parameters at each corner
+from DC sweeps of the whole circuit (x and y lines at 0, ±125 and ±250 mV),
+one AC run from x to the output with the calibration load, and the static
+trim sweep, all with the core extracted. It then compares the four-quadrant
+gain of the model and of the transistors at 36 held-out points
+(\|x\|, \|y\| of 100, 150 and 200 mV). The fitted values of the nominal
+devices are listed below, from the model bench in the run named under the
+table of section 7. Fx and Fy fit to about 1e-10, because nominal devices have no
+mismatch, and Vos to 0.8 to 1.7 mV.
+
+========  =========  =======  =======  =======  ======  ========  ========
+Corner    G (V/V²)   C3x      C3y      Cxy      TAU_NS  DAC_STEP  DAC_HALF
+========  =========  =======  =======  =======  ======  ========  ========
+tt        12.76      −0.677   −0.762   −25.9    233.5   5.34 mV   2.66 mV
+ss_cold   19.76      −0.312   −3.40    −155     246.1   7.31 mV   3.61 mV
+ss_hot    6.50       −0.170   1.01     −5.75    218.0   3.28 mV   1.67 mV
+ff_hot    6.74       −0.643   4.08     −17.2    222.1   3.81 mV   1.94 mV
+========  =========  =======  =======  =======  ======  ========  ========
+
+C3x and C3y are in V/V⁴ and Cxy in V/V⁶. With these values the model gives
+the figures below. The gain error is against the transistors at the
+held-out points, and the grid linearity is taken over every x and y line of
+a 21 × 21 grid to ±250 mV. The residual is the worst after a calibration by
+rtl/whamult_cal.sv through the model's pole, with the untrimmed offset swept
+in quarter steps over the range that the DAC can null. THD is for x a 1 kHz,
+250 mV sine at y = 200 mV.
+
+========  ===============  ==================  ================  ========
+Corner    Gain error (%)   Grid linearity      Residual (% FS)   THD (dBc)
+                           (% FS)
+========  ===============  ==================  ================  ========
+tt        0.042            0.40                0.26              −53.5
+ss_cold   0.17             1.48                0.24              −45.5
+ss_hot    0.029            0.21                0.31              −60.4
+ff_hot    0.12             0.93                0.34              −50.3
+========  ===============  ==================  ================  ========
+
+The THD stretch row (below −50 dBc) is missed at ss_cold, where the
+compression of x at full scale gives the third harmonic. The model's
+residual has no comparator offset and no mismatch, so it shows the search
+and the settling alone. The calibrate bench gives the residual on
+transistors (section 7).
+
+To use the model, instantiate whamult_model with the parameters of the
+corner, drive x and y as differential volts and connect CLK, CAL and TRIM to
+rtl/whamult_cal.sv. STEP_NS (5 ns) is the update step of the pole.
+tb/whamult_cal_tb.sv is an example, with the pole at 320 ns.
+

@@ -249,3 +249,59 @@ nothing and VBPD sat at the supply. A 1 MOhm res_high_po leak from the
 cascode gate to VSS starts the loop. A resistor alone in place of the NMOS
 feed was tried first, and it left the ratio of item 13 spread by 8.6 %,
 because its current does not follow the replica.
+
+17. Model gain short of a cross term
+====================================
+
+The first model held the six terms of the plan (gain, two cubic terms, two
+feedthroughs and the offset) and was fitted to x and y lines at 0 and
+±250 mV. At the held-out points its four-quadrant gain was off by up to
+0.56 % at tt, 0.76 % at ff_hot and 2.0 % at ss_cold. The transistors' gain
+falls by 4.2 % at x = y = 250 mV at ss_cold, against 1.8 % for the drops at
+the two edges added together, and no sum of x³·y and x·y³ terms gives that.
+The model now has a Cxy·x³·y³ term, and lines at ±125 mV were added to the
+fit so that the cross term can be told from the two cubic terms. The gain
+error is 0.03 to 0.17 % over the corners (model bench, extracted core).
+
+18. Model sweeps falling back to gmin stepping
+==============================================
+
+Newton iteration rarely converged from one DC sweep point of the whole
+circuit to the next, so almost every point went through gmin stepping, and
+a model run took 2 min 16 s at tt. The model deck now sets
+``.option klu noopiter``. KLU gave the same outputs within 1 nV in about
+55 % of the time. A schematic core takes about ten times longer than the
+extracted one in the same deck, mostly in the trim sweep's operating points.
+
+19. Logic testbench on the older Icarus
+=======================================
+
+The machine carries Icarus 13 (/usr/local/bin) and Icarus 12 (/usr/bin),
+and the first logic testbench used array assignment patterns that Icarus 12
+rejects. The benches were rewritten without them and pass on both versions,
+so the result does not depend on which one PATH finds first.
+
+20. Timing window of the calibrate bench
+========================================
+
+The timing diagram of the datasheet needs the first calibration window of
+the calibrate transient, but the whole record of every run is about 10 MB.
+A slice of each vector written by wrdata while it shares the transient's
+scale gave garbage after the slice, because wrdata reads as many points as
+the scale holds. The slices are now copied into a plot of their own with
+their own time vector, and the bench writes timing.txt of about 1.2 MB.
+
+21. Run times
+=============
+
+The figures below are wall-clock times of single ``signoff sim`` runs on
+this machine, each ngspice run on one thread.
+
+=====================  =======================  ==================================
+Bench                  Time                     Notes
+=====================  =======================  ==================================
+model                  52 to 92 s a corner      extracted core, one core
+logic                  8 s                      both Icarus benches
+flow                   91 s                     ORFS to the final GDS, 2 threads
+calibrate              about 4.5 min a run      extracted core, one core
+=====================  =======================  ==================================

@@ -85,7 +85,10 @@ and where that test stands. Figures are from the schematic, from the
        every code (project row search_static, at most 1 LSB); cal_latency;
        a logic bench with a 320 ns pole.
      - search_static met (1 LSB worst, 0 in most samples); cal_latency 14.
-       The logic bench is not built (pending r5_logic_quarter_steps).
+       The logic bench (tb/whamult_cal_tb.sv) sweeps the untrimmed offset
+       in quarter steps over the DAC range and two steps past each end
+       through the model with a 320 ns pole, and restarts by RST_N and EN:
+       logic_bench met with no failure.
    * - R6
      - A DAC range of ±10 % of FS is about one sigma of the untrimmed
        offset.
@@ -116,15 +119,20 @@ and where that test stands. Figures are from the schematic, from the
      - Faults aim at rows without samples.
      - the total time printed at the end of .ci/run.
      - The planted faults aim at function_typical (comparator inputs
-       swapped) and at lvs of the drawn core (dummy gates on signal nets).
-       The time of .ci/run is in the README.
+       swapped), lvs of the drawn core (dummy gates on signal nets),
+       model_gain (a follower source at a quarter of its width) and
+       logic_bench (the last decision on the wrong comparator sense). The
+       time of .ci/run is in the README.
    * - R9
      - The model had no dynamics, so the model's calibration records could
        not see settling.
      - degrades margin
      - The model takes the output pole and the DAC step of its corner.
      - the logic bench of R5.
-     - Not built (pending model and r5_logic_quarter_steps).
+     - model/whamult.sv takes TAU_NS from an AC run and DAC_STEP and
+       DAC_HALF from the static trim sweep of its corner (model bench); the
+       logic bench and the model's residual sweep run through that pole.
+       Met.
 
 2. Cases from the second review
 ===============================

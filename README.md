@@ -45,21 +45,26 @@ offset nulled.
 | whamult_bias | circuits/whamult_bias.spice | bias lines and VOCM from IBIAS |
 | whamult (top) | circuits/whamult.spice | instances of the cells above |
 | whamult_cal | rtl/whamult_cal.sv | successive-approximation search |
+| whamult_model | model/whamult.sv | real-number model of the analog part |
 
-The datasheet (doc/datasheet.rst) gives the pins, the operating levels, the
-calibration procedure and the layout. doc/design_review.rst holds the
+The datasheet (doc/datasheet.rst) gives the pins, the conditions, the
+operating levels, the calibration procedure with its timing, the electrical
+characteristics over the corners, the layouts and the use of the
+real-number model (model/whamult.sv). doc/design_review.rst holds the
 reviews of the plan and of the design, and doc/design_notes.rst the design
 failures met so far, with the recorded runs of section 3.
 
 ## 2. Results
 
-The figures below come from the `signoff run` of each configuration that
-.ci/run made on a fresh clone on 2026-12-24 (1924 s on 8 cores). In every
-bench the core is the netlist extracted from layout/whamult_core.tcl
-(capacitance only) and every other cell is its schematic. The calibrate
-bench runs the whole circuit on transistors with the logic in d_cosim
-(Icarus). Mismatch figures are the worst of 8 fixed-seed samples at each of
-the four corners.
+The figures below come from `signoff run --release` of each configuration
+on the sources of this commit, made on 2026-12-24 (whamult.toml: spec 1495 s
+and faults 287 s on 8 cores). Both ended SIGNOFF PASS. In every bench the
+core is the netlist extracted from layout/whamult_core.tcl (capacitance
+only) and every other cell is its schematic. The calibrate bench runs the
+whole circuit on transistors with the logic in d_cosim (Icarus). Mismatch
+figures are the worst of 8 fixed-seed samples at each of the four corners.
+The model figures come from the real-number model fitted to the
+transistors at each corner.
 
 | Row | Limit | Result | Bench, corner |
 |---|---|---|---|
@@ -79,29 +84,38 @@ the four corners.
 | Follower phase margin (signal and replica follower) | ≥ 45 deg | 57.6 deg | follower_loop, ss_cold |
 | Power-up settling | ≤ 10 µs | 8.6 µs | powerup, ss_cold |
 | Output headroom (project row) | ≥ 50 mV | 51.7 mV | transfer, ff_hot |
+| Model gain against the transistors (36 held-out points) | ≤ 3 % | 0.17 % worst | model, ss_cold |
+| Model grid linearity (project row) | ≤ 2 % FS | 1.48 % FS worst | model, ss_cold |
+| Logic testbench failures | 0 | 0 | logic (Icarus, RTL) |
+| Unknown outputs after reset | 0 | 0 | logic (Icarus, RTL) |
+| Routing and antenna violations of the logic | 0 | 0 and 0 | flow (sky130hd) |
+| Setup / hold slack, slow view, 5 % derate | ≥ 0 ns | 9.04 / 0.74 ns | flow |
+| Setup / hold slack, fast view, 5 % derate | ≥ 0 ns | 9.62 / 0.18 ns | flow |
 | Residual offset, stretch | ≤ 0.5 % FS | 0.58 % FS worst (not met, gates nothing) | calibrate, tt sample 6 |
+| THD, stretch | ≤ −50 dBc | −45.5 dBc worst (not met, gates nothing) | model, ss_cold |
 
 The drawn core (172.5 × 251.5 µm) passes DRC in both decks and matches its
-schematic, and both planted faults are caught: the swapped comparator
-inputs by function_typical, and the dummies with their gates on signal
-nets by lvs.
+schematic. The four planted faults are caught: the swapped comparator inputs
+by function_typical, the dummies with their gates on signal nets by lvs, a
+follower current source at a quarter of its width by model_gain, and the
+last decision taken on the wrong comparator sense by logic_bench.
 
 The runs kept out of CI are in doc/recorded_runs.rst: calibration with live
 inputs returns the quiet code, a 30 mV common-mode step moves the residual
 by 0.03 % of FS at most, the crossings hold every row but linearity and
 headroom at ff, 1.7 V, −40 C, and 50 samples at ff_hot give an untrimmed RMS
 of 3.1 % of FS with two samples missing a limit. These misses, the trim
-step's spread over the corners, and the parts not yet built (the model, the
-logic bench, the reset test, the flow and their two faults) are listed with
-their reasons in signoff/pending, which CI prints.
+step's spread over the corners and the two missed stretch rows are listed
+with their reasons in signoff/pending, which CI prints.
 
 ## 3. Set-up
 
 The project needs the sign-off command `signoff`, installed on the machine.
 It is the project's sign-off: only a last line of SIGNOFF PASS is signed
 off. It also needs Magic (with the PDK's sky130A.magicrc) for the core
-layout, ngspice with XSPICE d_cosim, Icarus Verilog, Python 3 with NumPy,
-and pytest (installed by .ci/run).
+layout, ngspice with XSPICE d_cosim, Icarus Verilog, Tcl (tclsh), the
+OpenROAD flow scripts at $FLOW_HOME with Yosys and OpenROAD for the logic,
+Python 3 with NumPy, and pytest (installed by .ci/run).
 
 The whole-circuit calibration at the typical corner, with its figures:
 
@@ -114,7 +128,10 @@ configuration in signoff/):
 
 .ci/run does the same from a clean build with an empty HOME, prints
 signoff/pending and its own run time. `make layout` draws the core into
-build/layout. `make plots` (with matplotlib) redraws the datasheet curves.
+build/layout. `make model`, `make logic` and `make flow` run one bench each
+(the model at tt). `make plots` (with matplotlib) redraws the datasheet
+curves and `make table RUN=...` writes the datasheet's table from the last
+`signoff run`; `make flow-image` draws the routed logic with KLayout.
 The recorded runs are `make live-input`, `make cm-step`, `make crossings`
 and `make offset-sigma` (50 mismatch samples at ff_hot); JOBS sets how many
 simulations run at once.
