@@ -305,3 +305,13 @@ logic                  8 s                      both Icarus benches
 flow                   91 s                     ORFS to the final GDS, 2 threads
 calibrate              about 4.5 min a run      extracted core, one core
 =====================  =======================  ==================================
+
+22. Relative interpreter path in the model bench
+================================================
+
+The first CI run on a fresh clone failed the model bench at every corner:
+``.ci/run`` calls ``make test PYTHON=build/venv/bin/python``, and
+model/run_model.tcl ran that relative path after changing to the run folder,
+where it does not exist. The model rows and the follower fault then had no
+value. The script now resolves a relative PYTHON against the project root
+before it leaves it; the tt model bench gave the same figures afterwards.

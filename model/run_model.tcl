@@ -33,6 +33,11 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
 set root   [pwd]
 set top    [file join $root circuits whamult.spice]
 set python [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
+# A PYTHON given as a relative path (make test PYTHON=build/venv/bin/python)
+# names a file under the project; the runs below work in $SIGNOFF_DIR.
+if {[string first / $python] >= 0 && [file pathtype $python] eq "relative"} {
+    set python [file join $root $python]
+}
 if {![file readable $top]} {
     fail "$top cannot be read"
 }
