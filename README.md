@@ -56,43 +56,46 @@ failures met so far, with the recorded runs of section 3.
 
 ## 2. Results
 
-The figures below come from `signoff run --release` of each configuration
-on the sources of this commit, made on 2026-12-24 (whamult.toml: spec 1495 s
-and faults 287 s on 8 cores). Both ended SIGNOFF PASS. In every bench the
-core is the netlist extracted from layout/whamult_core.tcl (capacitance
-only) and every other cell is its schematic. The calibrate bench runs the
-whole circuit on transistors with the logic in d_cosim (Icarus). Mismatch
-figures are the worst of 8 fixed-seed samples at each of the four corners.
-The model figures come from the real-number model fitted to the
-transistors at each corner.
+The figures below come from the `signoff run` of `.ci/run` on a fresh
+clone of this commit, made on 2026-12-24 (whamult.toml: spec 1618 s and
+faults 327 s on 8 cores). Both configurations ended SIGNOFF PASS, and an
+earlier `signoff run --release` of the same circuits on the same day gave
+the same figures. The view column says what was simulated. In a bench
+marked extracted, the core is the netlist extracted from
+layout/whamult_core.tcl (capacitance only) and every other cell is its
+schematic. The calibrate bench runs the whole circuit on transistors with
+the logic in d_cosim (Icarus). Mismatch figures are the worst of 8
+fixed-seed samples at each of the four corners. Model figures come from
+the real-number model fitted to the transistors (extracted core) at each
+corner.
 
-| Row | Limit | Result | Bench, corner |
-|---|---|---|---|
-| Full scale | ≥ 400 mV | 410 mV (ss_hot) to 1187 mV (ss_cold), 789 mV at tt | transfer, all corners |
-| Residual offset | ≤ 1.5 % FS | 0.58 % FS worst | calibrate, tt sample 6 |
-| Untrimmed offset (printed, at the reset code 100000 with the half unit on OUTN) | none | 5.48 % FS worst | calibrate, ff_hot sample 2 |
-| Linearity, x | ≤ 2 % FS | 0.44 % at tt, 1.36 % worst | transfer, ss_cold |
-| Linearity, y | ≤ 2 % FS | 0.47 % at tt, 1.78 % worst | transfer, ss_cold |
-| Feedthrough, x | ≤ 2 % FS | 1.55 % FS worst | calibrate, ss_hot sample 7 |
-| Feedthrough, y | ≤ 2 % FS | 1.79 % FS worst | calibrate, ss_cold sample 2 |
-| Bandwidth, 2 pF (x, y) | ≥ 500 kHz | 652 / 651 kHz worst | bandwidth, ss_cold (both configurations) |
-| Calibration latency | ≤ 16 cycles | 14 cycles | calibrate, all corners |
-| Supply current (VDD only; the 10 µA of IBIAS comes from its own bench rail) | ≤ 400 µA | 198 µA | calibrate, tt |
-| Total error, 8 points | ≤ 5 % FS | 0.34 % at tt, 0.44 % worst | calibrate, ff_hot |
-| Restart code change | 0 LSB | 0 LSB | calibrate, all corners and samples |
-| CMFB phase margin (at rest and at the quadrant point) | ≥ 45 deg | 48.0 deg | cmfb_loop, tt |
-| Follower phase margin (signal and replica follower) | ≥ 45 deg | 57.6 deg | follower_loop, ss_cold |
-| Power-up settling | ≤ 10 µs | 8.6 µs | powerup, ss_cold |
-| Output headroom (project row) | ≥ 50 mV | 51.7 mV | transfer, ff_hot |
-| Model gain against the transistors (36 held-out points) | ≤ 3 % | 0.17 % worst | model, ss_cold |
-| Model grid linearity (project row) | ≤ 2 % FS | 1.48 % FS worst | model, ss_cold |
-| Logic testbench failures | 0 | 0 | logic (Icarus, RTL) |
-| Unknown outputs after reset | 0 | 0 | logic (Icarus, RTL) |
-| Routing and antenna violations of the logic | 0 | 0 and 0 | flow (sky130hd) |
-| Setup / hold slack, slow view, 5 % derate | ≥ 0 ns | 9.04 / 0.74 ns | flow |
-| Setup / hold slack, fast view, 5 % derate | ≥ 0 ns | 9.62 / 0.18 ns | flow |
-| Residual offset, stretch | ≤ 0.5 % FS | 0.58 % FS worst (not met, gates nothing) | calibrate, tt sample 6 |
-| THD, stretch | ≤ −50 dBc | −45.5 dBc worst (not met, gates nothing) | model, ss_cold |
+| Row | Limit | Result | Bench, corner | View |
+|---|---|---|---|---|
+| Full scale | ≥ 400 mV | 410 mV (ss_hot) to 1187 mV (ss_cold), 789 mV at tt | transfer, all corners | extracted |
+| Residual offset | ≤ 1.5 % FS | 0.58 % FS worst | calibrate, tt sample 6 | extracted |
+| Untrimmed offset (printed, at the reset code 100000 with the half unit on OUTN) | none | 5.48 % FS worst | calibrate, ff_hot sample 2 | extracted |
+| Linearity, x | ≤ 2 % FS | 0.44 % at tt, 1.36 % worst | transfer, ss_cold | extracted |
+| Linearity, y | ≤ 2 % FS | 0.47 % at tt, 1.78 % worst | transfer, ss_cold | extracted |
+| Feedthrough, x | ≤ 2 % FS | 1.55 % FS worst | calibrate, ss_hot sample 7 | extracted |
+| Feedthrough, y | ≤ 2 % FS | 1.79 % FS worst | calibrate, ss_cold sample 2 | extracted |
+| Bandwidth, 2 pF (x, y) | ≥ 500 kHz | 652 / 651 kHz worst | bandwidth, ss_cold (both configurations) | extracted |
+| Calibration latency | ≤ 16 cycles | 14 cycles | calibrate, all corners | extracted |
+| Supply current (VDD only; the 10 µA of IBIAS comes from its own bench rail) | ≤ 400 µA | 198 µA | calibrate, tt | extracted |
+| Total error, 8 points | ≤ 5 % FS | 0.34 % at tt, 0.44 % worst | calibrate, ff_hot | extracted |
+| Restart code change | 0 LSB | 0 LSB | calibrate, all corners and samples | extracted |
+| CMFB phase margin (at rest and at the quadrant point) | ≥ 45 deg | 48.0 deg | cmfb_loop, tt | extracted |
+| Follower phase margin (signal and replica follower) | ≥ 45 deg | 57.6 deg | follower_loop, ss_cold | extracted |
+| Power-up settling | ≤ 10 µs | 8.6 µs | powerup, ss_cold | extracted |
+| Output headroom (project row) | ≥ 50 mV | 51.7 mV | transfer, ff_hot | extracted |
+| Model gain against the transistors (36 held-out points) | ≤ 3 % | 0.17 % worst | model, ss_cold | model |
+| Model grid linearity (project row) | ≤ 2 % FS | 1.48 % FS worst | model, ss_cold | model |
+| Logic testbench failures | 0 | 0 | logic (Icarus, RTL) | RTL |
+| Unknown outputs after reset | 0 | 0 | logic (Icarus, RTL) | RTL |
+| Routing and antenna violations of the logic | 0 | 0 and 0 | flow (sky130hd) | routed logic |
+| Setup / hold slack, slow view, 5 % derate | ≥ 0 ns | 9.04 / 0.74 ns | flow | routed logic |
+| Setup / hold slack, fast view, 5 % derate | ≥ 0 ns | 9.62 / 0.18 ns | flow | routed logic |
+| Residual offset, stretch | ≤ 0.5 % FS | 0.58 % FS worst (not met, gates nothing) | calibrate, tt sample 6 | extracted |
+| THD, stretch | ≤ −50 dBc | −45.5 dBc worst (not met, gates nothing) | model, ss_cold | model |
 
 The drawn core (172.5 × 251.5 µm) passes DRC in both decks and matches its
 schematic. The four planted faults are caught: the swapped comparator inputs
