@@ -266,6 +266,18 @@ module whamult_cal_case #(
     // reset moves TRIM back to 100000
     localparam real TAIL_STEPS = 32.0 + DAC_HALF / DAC_STEP;
 
+    // restart after some rising edges of a running search
+    task automatic restart_search(input int edges, input real delay_ns,
+                                  input bit by_enable, input real length_ns);
+        RST_N = 1'b1;
+        repeat (edges) @(posedge CLK);
+        #(delay_ns);
+        hold_reset(by_enable, length_ns);
+        watch_search();
+        check_code(TAIL_STEPS);
+        check_same(settled_code());
+    endtask
+
     initial begin
         search   = 0;
         holding  = 1'b0;
@@ -283,25 +295,9 @@ module whamult_cal_case #(
                 check_code(0.0);
             end
 
-            1: begin
-                RST_N = 1'b1;
-                repeat (7) @(posedge CLK);
-                #(PERIOD_NS / 5.0);
-                hold_reset(1'b0, PULSE_NS);
-                watch_search();
-                check_code(TAIL_STEPS);
-                check_same(settled_code());
-            end
+            1: restart_search(7, PERIOD_NS / 5.0, 1'b0, PULSE_NS);
 
-            2: begin
-                RST_N = 1'b1;
-                repeat (12) @(posedge CLK);
-                #(PERIOD_NS - PULSE_NS / 2.0);
-                hold_reset(1'b0, PULSE_NS);
-                watch_search();
-                check_code(TAIL_STEPS);
-                check_same(settled_code());
-            end
+            2: restart_search(12, PERIOD_NS - PULSE_NS / 2.0, 1'b0, PULSE_NS);
 
             3, 5: begin
                 RST_N = 1'b1;
@@ -315,15 +311,7 @@ module whamult_cal_case #(
                 check_same(first_code);
             end
 
-            4: begin
-                RST_N = 1'b1;
-                repeat (5) @(posedge CLK);
-                #(PERIOD_NS / 5.0);
-                hold_reset(1'b1, ENABLE_NS);
-                watch_search();
-                check_code(TAIL_STEPS);
-                check_same(settled_code());
-            end
+            4: restart_search(5, PERIOD_NS / 5.0, 1'b1, ENABLE_NS);
 
             6: begin
                 RST_N = 1'b1;
