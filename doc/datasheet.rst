@@ -221,7 +221,10 @@ gain of the model and of the transistors at 36 held-out points
 (\|x\|, \|y\| of 100, 150 and 200 mV). The fitted values of the nominal
 devices are listed below, from the model bench in the run named under the
 table of section 7. Fx and Fy fit to about 1e-10, because nominal devices have no
-mismatch, and Vos to 0.8 to 1.7 mV.
+mismatch, and Vos to 0.8 to 1.7 mV. An input offset of either input
+appears at the output as feedthrough of the other (Fx = G·Vos,y and
+Fy = G·Vos,x), so the model carries the input offsets in Fx and Fy, and
+Vos holds what is left at x = y = 0.
 
 ========  =========  =======  =======  =======  ======  ========  ========
 Corner    G (V/V²)   C3x      C3y      Cxy      TAU_NS  DAC_STEP  DAC_HALF
