@@ -57,10 +57,10 @@ failures met so far, with the recorded runs of section 3.
 ## 2. Results
 
 The figures below come from the `signoff run` of `.ci/run` on a fresh
-clone of this commit, made on 2026-12-24 (whamult.toml: spec 1618 s and
-faults 327 s on 8 cores). Both configurations ended SIGNOFF PASS, and an
-earlier `signoff run --release` of the same circuits on the same day gave
-the same figures. The view column says what was simulated. In a bench
+clone, made on 2026-12-24 with the circuits, benches and logic of this
+commit (whamult.toml: spec 1681 s and faults 295 s on 8 cores). Both
+configurations ended SIGNOFF PASS, and an earlier `signoff run --release`
+of the same circuits on the same day gave the same figures. The view column says what was simulated. In a bench
 marked extracted, the core is the netlist extracted from
 layout/whamult_core.tcl (capacitance only) and every other cell is its
 schematic. The calibrate bench runs the whole circuit on transistors with
