@@ -9,7 +9,7 @@ VVP      := $(BUILD)/rtl/whamult_cal_cosim.vvp
 RTL      := rtl/whamult_cal.sv rtl/whamult_cal_cosim.sv
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout calibrate offset-sigma live-input cm-step crossings model logic flow flow-image plots table pytest test clean
+.PHONY: all rtl layout layout-image calibrate offset-sigma live-input cm-step crossings model logic flow flow-image plots table pytest test clean
 
 all: rtl
 
@@ -34,21 +34,28 @@ $(GDS): layout/whamult_core.tcl circuits/whamult_core.spice
 calibrate: rtl
 	signoff sim signoff/whamult.toml calibrate --corner tt
 
-# offset and trim spread over 50 mismatch samples at ff_hot, the corner
-# with the largest step (about 200 CPU minutes). A missed row does not stop
-# the spread; a run that gave no figures makes offset_sigma.py fail.
-SIGMA_CORNER := ff_hot
-JOBS         ?= 8
+# offset and trim spread over 50 mismatch samples at ss_cold and ff_hot,
+# the corners where the follower offset and the trim step are largest (about
+# 150 CPU minutes). A missed row does not stop the spread; a run that gave no
+# figures makes offset_sigma.py fail.
+SIGMA_CORNERS := ss_cold ff_hot
+JOBS          ?= 8
 offset-sigma: rtl layout
-	-signoff sim signoff/whamult.toml calibrate --corner $(SIGMA_CORNER) --samples 50 -j $(JOBS) \
-	    --out $(BUILD)/recorded/offset_sigma
-	$(PYTHON) tools/offset_sigma.py $(BUILD)/recorded/offset_sigma/spec/values.csv $(SIGMA_CORNER)
+	for corner in $(SIGMA_CORNERS); do \
+	    signoff sim signoff/whamult.toml calibrate --corner $$corner --samples 50 -j $(JOBS) \
+	        --out $(BUILD)/recorded/offset_sigma_$$corner > $(BUILD)/recorded_offset_sigma_$$corner.log 2>&1; \
+	    signoff sim signoff/whamult.toml trim_sweep --corner $$corner --samples 50 -j $(JOBS) \
+	        --out $(BUILD)/recorded/trim_sigma_$$corner > $(BUILD)/recorded_trim_sigma_$$corner.log 2>&1; \
+	    grep -E "^row " $(BUILD)/recorded_offset_sigma_$$corner.log $(BUILD)/recorded_trim_sigma_$$corner.log; \
+	    $(PYTHON) tools/offset_sigma.py $(BUILD)/recorded/offset_sigma_$$corner/spec/values.csv \
+	        $(BUILD)/recorded/trim_sigma_$$corner/spec/values.csv $$corner || exit 1; \
+	done
 
 # recorded runs outside CI, one folder a run, JOBS runs at a time; a run
 # that misses a row is kept and reported, never retried
 RECORDED  := runs/recorded.toml
-CROSSINGS := ff_low_hot ff_low_cold ss_high_hot
-BENCHES   := transfer bandwidth cmfb_loop follower_loop powerup calibrate
+CROSSINGS := ff_low_hot ss_high_hot tt_low_cold sf_low_cold fs_low_cold
+BENCHES   := transfer trim_sweep bandwidth cmfb_loop follower_loop powerup calibrate
 
 live-input: rtl layout
 	printf '%s\n' tt ss_cold | xargs -P $(JOBS) -I{} sh -c \
@@ -80,7 +87,14 @@ flow:
 
 # routed layout of the calibration logic, outside CI
 flow-image: flow
-	$(KLAYOUT_PYTHON) flow/layout_image.py $(FLOW_RUN)/spec/flow/tt
+	$(KLAYOUT_PYTHON) tools/layout_image.py \
+	    $(FLOW_RUN)/spec/flow/tt/orfs/results/sky130hd/whamult_cal/base/6_final.gds \
+	    $(FLOW_HOME)/platforms/sky130hd/sky130hd.lyp doc/plots/whamult_cal_layout.png
+
+# drawn core from the current GDS
+layout-image: layout
+	$(KLAYOUT_PYTHON) tools/layout_image.py $(GDS) \
+	    $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/plots/whamult_core_layout.png
 
 # datasheet curves and table from the last signoff run (needs matplotlib)
 SPEC := $(BUILD)/signoff/whamult/spec

@@ -1,22 +1,27 @@
 * ---------------------------------------------------------------------------
-* calibrate.sp  whole circuit from power-up, three calibrations, test points
+* calibrate.sp  whole circuit from power-up, calibrations and test points
 * ---------------------------------------------------------------------------
-* The logic runs in d_cosim (Icarus) behind bridges. After the third
-* calibration VSEL hands TRIM and CAL to bench sources for a static sweep of
-* every code with the inputs shorted, 1 us a code. d_cosim cannot run a
-* second analysis, so the sweep stays inside the one transient.
+* The logic runs in d_cosim (Icarus) behind bridges. After the second
+* calibration the bench steps TRIM to the codes on either side of the one in
+* use, so the search can be compared with its static neighbours. d_cosim
+* cannot run a second analysis, so the check stays inside the one transient.
+* Mismatch runs (MC_MM_SWITCH = 1) stop after that check, because the EN
+* restart and the third calibration feed only rows without samples.
 .csparam vdd_c = {vdd}
 .param thold = 10u
 .param trel1 = {2u + thold + 0.25u}
-.param trel2 = 51.25u
-.param tenlo = 65u
-.param tenhi = 67u
+.param tpulse = {MC_MM_SWITCH > 0.5 ? 43.5u : 50.5u}
+.param trel2 = {tpulse + 0.75u}
+.param tquiet = {trel2 + 13.75u}
+.param tcheck = {trel2 + 17u}
+.param tenlo = 72.5u
+.param tenhi = 74.5u
 .param trel3 = {tenhi + thold + 0.25u}
-.param tsweep = {trel3 + 14u}
-.param tstop = {tsweep + 66u}
+.param tstop = {MC_MM_SWITCH > 0.5 ? tcheck + 3.25u : trel3 + 14u}
 .csparam trel1_c = {trel1}
 .csparam tstop_c = {tstop}
-.csparam tsweep_c = {tsweep}
+.csparam tcheck_c = {tcheck}
+.csparam mismatch_c = {MC_MM_SWITCH}
 .include circuits/whamult_core.spice
 .include circuits/whamult_load.spice
 .include circuits/whamult_trim_dac.spice
@@ -37,25 +42,34 @@ VIBS IBS 0 {vdd}
 IBIAS IBS IBIAS 10u
 
 * 1 MHz clock, rising edges at 0.5 us + k us
-* The clock stops, while low, when the static sweep starts: the sweep needs
-* no decisions, and each edge would cost the solver a cluster of short steps.
+* The clock is held low through each reset hold and the neighbour check,
+* where the logic makes no decision, because every edge costs the solver a
+* cluster of short steps. It starts 2 us before each release.
 VCLKR CLKR 0 PULSE(0 {vdd} 0.5u 5n 5n 495n 1u)
-BCLKS CLKS 0 V = V(CLKR) * (time < {tsweep} ? 1 : 0)
+VCLKG CLKG 0 PWL(0 0 {trel1 - 2u} 0 {trel1 - 2u + 10n} 1 {tquiet + 0.2u} 1
++ {tquiet + 0.2u + 10n} 0 {trel3 - 2u} 0 {trel3 - 2u + 10n} 1)
+BCLKS CLKS 0 V = V(CLKR) * V(CLKG)
 RCLK CLKS CLK 1k
 
-* reset: released after the hold time, a short pulse after the last test
-* point, and held again through the EN restart
-VRSTS RSTS 0 PWL(0 0 {trel1} 0 {trel1 + 10n} {vdd} 50.5u {vdd} {50.5u + 10n} 0
+* reset: released after the hold time, a short pulse after the test points,
+* and held again through the EN restart
+VRSTS RSTS 0 PWL(0 0 {trel1} 0 {trel1 + 10n} {vdd} {tpulse} {vdd} {tpulse + 10n} 0
 + {trel2} 0 {trel2 + 10n} {vdd} {tenlo} {vdd} {tenlo + 10n} 0 {trel3} 0
 + {trel3 + 10n} {vdd})
 RRST RSTS RST_N 1k
 
-* test points, 2.5 us each from 28 us: origin, half axes, quadrants, FS last
+* test points, 2.5 us each from 28 us: origin, half axes, full scale, then
+* the other three quadrants, which mismatch runs skip by holding full scale.
+* Full scale stays on through the second calibration, drops to zero for the
+* neighbour check and returns for the EN restart.
+.func quadrant(level) {MC_MM_SWITCH > 0.5 ? 0.25 : level}
 VX XD 0 PWL(0 0 30.5u 0 30.6u 0.25 33u 0.25 33.1u -0.25 35.5u -0.25 35.6u 0
-+ 40.5u 0 40.6u -0.25 43u -0.25 43.1u 0.25 45.5u 0.25 45.6u -0.25 48u -0.25
-+ 48.1u 0.25)
-VY YD 0 PWL(0 0 35.5u 0 35.6u 0.25 38u 0.25 38.1u -0.25 45.5u -0.25
-+ 45.6u 0.25)
++ 40.5u 0 40.6u 0.25 43u 0.25 43.1u {quadrant(-0.25)} 45.5u {quadrant(-0.25)}
++ 45.6u 0.25 48u 0.25 48.1u {quadrant(-0.25)} 50.5u {quadrant(-0.25)} 50.6u 0.25
++ {tquiet} 0.25 {tquiet + 0.1u} 0 {tcheck + 3.2u} 0 {tcheck + 3.3u} 0.25)
+VY YD 0 PWL(0 0 35.5u 0 35.6u 0.25 38u 0.25 38.1u -0.25 40.5u -0.25 40.6u 0.25
++ 43u 0.25 43.1u {quadrant(-0.25)} 48u {quadrant(-0.25)} 48.1u 0.25
++ {tquiet} 0.25 {tquiet + 0.1u} 0 {tcheck + 3.2u} 0 {tcheck + 3.3u} 0.25)
 BXP XPS 0 V = 1.30 + V(XD)/2
 BXN XNS 0 V = 1.30 - V(XD)/2
 BYP YPS 0 V = 1.00 + V(YD)/2
@@ -86,37 +100,39 @@ AOUT [DT0 DT1 DT2 DT3 DT4 DT5 DCAL DDONE] [TD0 TD1 TD2 TD3 TD4 TD5 CALD
 .model fromlogic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise=2n t_fall=2n)
 
-* static trim sweep: code 0 for 3 us, then one code a microsecond
-* Each bit is a pulse train with 2 ns edges, and the bench selector blends it
-* with the logic output. Both reach the pins through 1 kOhm, as from a logic
-* output, so the DAC's gate decoders see real edges and source impedance.
-VSEL SEL 0 PWL(0 0 {tsweep} 0 {tsweep + 10n} 1)
-VS5 SW5 0 PULSE(0 {vdd} {tsweep + 34u} 2n 2n {32u - 2n} 64u)
-VS4 SW4 0 PULSE(0 {vdd} {tsweep + 18u} 2n 2n {16u - 2n} 32u)
-VS3 SW3 0 PULSE(0 {vdd} {tsweep + 10u} 2n 2n {8u - 2n} 16u)
-VS2 SW2 0 PULSE(0 {vdd} {tsweep + 6u} 2n 2n {4u - 2n} 8u)
-VS1 SW1 0 PULSE(0 {vdd} {tsweep + 4u} 2n 2n {2u - 2n} 4u)
-VS0 SW0 0 PULSE(0 {vdd} {tsweep + 3u} 2n 2n {1u - 2n} 2u)
-BT5 TS5 0 V = V(SEL)*V(SW5) + (1 - V(SEL))*V(TD5)
-BT4 TS4 0 V = V(SEL)*V(SW4) + (1 - V(SEL))*V(TD4)
-BT3 TS3 0 V = V(SEL)*V(SW3) + (1 - V(SEL))*V(TD3)
-BT2 TS2 0 V = V(SEL)*V(SW2) + (1 - V(SEL))*V(TD2)
-BT1 TS1 0 V = V(SEL)*V(SW1) + (1 - V(SEL))*V(TD1)
-BT0 TS0 0 V = V(SEL)*V(SW0) + (1 - V(SEL))*V(TD0)
-BCAL CALS 0 V = V(SEL)*{vdd} + (1 - V(SEL))*V(CALD)
+* neighbour check
+* The code in use is decoded from the logic's outputs. WM and WP blend in the
+* code one below and one above it with 2 ns edges, 1.5 us each, and are zero
+* everywhere else, so the logic alone drives TRIM. Both reach the pins through
+* 1 kOhm, as from a logic output.
+VWM WM 0 PWL(0 0 {tcheck} 0 {tcheck + 2n} 1 {tcheck + 1.5u} 1 {tcheck + 1.5u + 2n} 0)
+VWP WP 0 PWL(0 0 {tcheck + 1.5u} 0 {tcheck + 1.5u + 2n} 1 {tcheck + 3u} 1
++ {tcheck + 3u + 2n} 0)
+BCODE CODE 0 V = (V(TD5) > {vdd/2} ? 32 : 0) + (V(TD4) > {vdd/2} ? 16 : 0)
++ + (V(TD3) > {vdd/2} ? 8 : 0) + (V(TD2) > {vdd/2} ? 4 : 0)
++ + (V(TD1) > {vdd/2} ? 2 : 0) + (V(TD0) > {vdd/2} ? 1 : 0)
+BBELOW BELOW 0 V = max(V(CODE) - 1, 0)
+BABOVE ABOVE 0 V = min(V(CODE) + 1, 63)
+.func bit(code, weight) {floor(code / weight + 1e-3) - 2 * floor(code / (2 * weight) + 1e-3)}
+BT5 TS5 0 V = (1 - V(WM) - V(WP)) * V(TD5) + {vdd} * (V(WM) * bit(V(BELOW), 32) + V(WP) * bit(V(ABOVE), 32))
+BT4 TS4 0 V = (1 - V(WM) - V(WP)) * V(TD4) + {vdd} * (V(WM) * bit(V(BELOW), 16) + V(WP) * bit(V(ABOVE), 16))
+BT3 TS3 0 V = (1 - V(WM) - V(WP)) * V(TD3) + {vdd} * (V(WM) * bit(V(BELOW), 8) + V(WP) * bit(V(ABOVE), 8))
+BT2 TS2 0 V = (1 - V(WM) - V(WP)) * V(TD2) + {vdd} * (V(WM) * bit(V(BELOW), 4) + V(WP) * bit(V(ABOVE), 4))
+BT1 TS1 0 V = (1 - V(WM) - V(WP)) * V(TD1) + {vdd} * (V(WM) * bit(V(BELOW), 2) + V(WP) * bit(V(ABOVE), 2))
+BT0 TS0 0 V = (1 - V(WM) - V(WP)) * V(TD0) + {vdd} * (V(WM) * bit(V(BELOW), 1) + V(WP) * bit(V(ABOVE), 1))
 RT5 TS5 TRIM5 1k
 RT4 TS4 TRIM4 1k
 RT3 TS3 TRIM3 1k
 RT2 TS2 TRIM2 1k
 RT1 TS1 TRIM1 1k
 RT0 TS0 TRIM0 1k
-RCAL CALS CAL 1k
+RCAL CALD CAL 1k
 
 .save v(outp) v(outn) v(rst_n) v(cal_done) v(cal) v(trim5) v(trim4) v(trim3)
 + v(trim2) v(trim1) v(trim0) i(vdd) v(comp) v(clk)
 
 .control
-tran 5n $&tstop_c 0 20n
+tran 5n $&tstop_c 0 100n
 let vout = v(outp) - v(outn)
 let half = vdd_c / 2
 
@@ -125,12 +141,16 @@ let tuntrim = trel1_c - 50n
 meas tran vuntrim find vout at = $&tuntrim
 meas tran trel_1 when v(rst_n) = $&half rise = 1
 meas tran trel_2 when v(rst_n) = $&half rise = 2
-meas tran trel_3 when v(rst_n) = $&half rise = 3
 meas tran tdone_1 when v(cal_done) = $&half rise = 1
 meas tran tdone_2 when v(cal_done) = $&half rise = 2
-meas tran tdone_3 when v(cal_done) = $&half rise = 3
+if mismatch_c < 0.5
+  meas tran tdone_3 when v(cal_done) = $&half rise = 3
+  set runs = ( 1 2 3 )
+else
+  set runs = ( 1 2 )
+end
 echo "clock_period 1e-06" > codes.txt
-foreach n 1 2 3
+foreach n $runs
   let tread = tdone_$n + 200n
   let code = 0
   foreach bit 5 4 3 2 1 0
@@ -146,6 +166,7 @@ foreach n 1 2 3
     echo "calibration second $&trel_2 $&tdone_2" >> codes.txt
   end
   if $n = 3
+    meas tran trel_3 when v(rst_n) = $&half rise = 3
     echo "code third $&code" >> codes.txt
     echo "calibration third $&trel_3 $&tdone_3" >> codes.txt
   end
@@ -164,30 +185,31 @@ echo "point 0 0.25 $&vpoint" >> points.txt
 meas tran vpoint find vout at = 40.45u
 echo "point 0 -0.25 $&vpoint" >> points.txt
 meas tran vpoint find vout at = 42.95u
-echo "point -0.25 -0.25 $&vpoint" >> points.txt
-meas tran vpoint find vout at = 45.45u
-echo "point 0.25 -0.25 $&vpoint" >> points.txt
-meas tran vpoint find vout at = 47.95u
-echo "point -0.25 0.25 $&vpoint" >> points.txt
-meas tran vpoint find vout at = 50.45u
 echo "point 0.25 0.25 $&vpoint" >> points.txt
+if mismatch_c < 0.5
+  meas tran vpoint find vout at = 45.45u
+  echo "point -0.25 -0.25 $&vpoint" >> points.txt
+  meas tran vpoint find vout at = 47.95u
+  echo "point 0.25 -0.25 $&vpoint" >> points.txt
+  meas tran vpoint find vout at = 50.45u
+  echo "point -0.25 0.25 $&vpoint" >> points.txt
+end
 
 * supply current in normal operation, at the origin point
 meas tran iavg avg i(vdd) from = 28.5u to = 30.4u
 let supply_current_ua = -iavg * 1e6
 echo "supply_current_ua = $&supply_current_ua"
 
-* static sweep of every code, inputs shorted
-let tread = tsweep_c + 2.98u
-meas tran vcode find vout at = $&tread
-echo "0 $&vcode" > trim_sweep.txt
-let code = 1
-while code < 64
-  let tread = tsweep_c + 2.98u + code * 1u
-  meas tran vcode find vout at = $&tread
-  echo "$&code $&vcode" >> trim_sweep.txt
-  let code = code + 1
-end
+* neighbour check, inputs shorted, CAL low
+let tread = tcheck_c - 50n
+meas tran vnear find vout at = $&tread
+echo "neighbour 0 $&vnear" > neighbours.txt
+let tread = tcheck_c + 1.45u
+meas tran vnear find vout at = $&tread
+echo "neighbour -1 $&vnear" >> neighbours.txt
+let tread = tcheck_c + 2.95u
+meas tran vnear find vout at = $&tread
+echo "neighbour 1 $&vnear" >> neighbours.txt
 
 * first calibration window for the datasheet's timing diagram
 * The window is copied into a plot of its own, because wrdata reads past

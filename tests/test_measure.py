@@ -221,6 +221,15 @@ def test_calibration_two_runs_only(tmp_path):
     assert figures["cal_cycles"] == 15
 
 
+def test_calibration_mismatch_points(tmp_path):
+    folder = copy_case("calibrate", tmp_path)
+    edit_case(folder, "points.txt", "point -0.25 -0.25 0.496\npoint 0.25 -0.25 -0.49\npoint -0.25 0.25 -0.505\n", "")
+    figures = measure.calibration_figures(folder)
+    assert "total_error_pct" not in figures
+    assert figures["feedthrough_y_pct"] == pytest.approx(1.2)
+    assert figures["residual_offset_pct"] == pytest.approx(0.4)
+
+
 def test_cal_cycles_edge_delay(tmp_path):
     folder = copy_case("calibrate", tmp_path)
     edit_case(folder, "codes.txt", "5.402E-05", "5.4E-05")
@@ -230,6 +239,8 @@ def test_cal_cycles_edge_delay(tmp_path):
 BAD_CALIBRATIONS = {
     "duplicate point": ("points.txt", "point 0 0 0.002\n", "point 0 0 0.002\npoint 0 0 0.002\n"),
     "missing point": ("points.txt", "point 0 -0.25 0.008\n", ""),
+    "missing quadrant": ("points.txt", "point 0.25 -0.25 -0.49\n", ""),
+    "missing fullscale": ("points.txt", "point 0.25 0.25 0.5\n", ""),
     "stray point": ("points.txt", "point 0 -0.25 0.008", "point 0.1 -0.25 0.008"),
     "no untrimmed": ("points.txt", "untrimmed 0 0 0.03\n", ""),
     "negative fullscale": ("points.txt", "point 0.25 0.25 0.5", "point 0.25 0.25 -0.5"),
@@ -243,10 +254,12 @@ BAD_CALIBRATIONS = {
     "no clock period": ("codes.txt", "clock_period 1E-06\n", ""),
     "time without code": ("codes.txt", "code third 30\n", ""),
     "unknown keyword": ("codes.txt", "clock_period", "clock_periods"),
-    "missing trim code": ("trim_sweep.txt", "\n50 0.08616\n", "\n"),
-    "duplicate trim code": ("trim_sweep.txt", "\n50 0.08616\n", "\n50 0.08616\n50 0.08616\n"),
-    "garbled trim value": ("trim_sweep.txt", "\n50 0.08616\n", "\n50 0.08x616\n"),
-    "truncated trim sweep": ("trim_sweep.txt", "\n50 0.08616\n", "\n50\n"),
+    "missing neighbour": ("neighbours.txt", "neighbour 1 0.0045\n", ""),
+    "duplicate neighbour": ("neighbours.txt", "neighbour -1 -0.0005", "neighbour 0 -0.0005"),
+    "far neighbour": ("neighbours.txt", "neighbour 1 0.0045", "neighbour 2 0.0045"),
+    "garbled neighbour": ("neighbours.txt", "neighbour 1 0.0045", "neighbour 1 0.00x45"),
+    "truncated neighbours": ("neighbours.txt", "neighbour 1 0.0045\n", "neighbour 1"),
+    "flat neighbours": ("neighbours.txt", "neighbour 1 0.0045", "neighbour 1 -0.0005"),
 }
 
 
@@ -258,55 +271,106 @@ def test_bad_calibration_fails(tmp_path, case):
         measure.calibration_figures(folder)
 
 
-def write_trim_sweep(folder, step, jumps=None):
+def write_neighbours(folder, at_code, step):
+    (folder / "neighbours.txt").write_text("".join(
+        f"neighbour {offset} {at_code + offset * step:.8f}\n" for offset in (0, -1, 1)))
+
+
+def test_local_step_known(tmp_path):
+    folder = copy_case("calibrate", tmp_path)
+    write_neighbours(folder, 0.001, 0.005)
+    figures = measure.calibration_figures(folder)
+    assert figures["dac_step_pct"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["residual_steps"] == pytest.approx(0.4, rel=1e-6)
+    assert figures["static_code"] == 35
+
+
+@pytest.mark.parametrize("step, residual", [(0.0025, -0.4), (-0.0025, 0.4)])
+def test_local_step_signs(tmp_path, step, residual):
+    folder = copy_case("calibrate", tmp_path)
+    edit_case(folder, "points.txt", "point 0 0 0.002", "point 0 0 -0.001")
+    write_neighbours(folder, -0.001, step)
+    figures = measure.calibration_figures(folder)
+    assert figures["dac_step_pct"] == pytest.approx(math.copysign(0.5, step), rel=1e-6)
+    assert figures["residual_steps"] == pytest.approx(residual, rel=1e-6)
+    assert figures["static_code"] == 35
+
+
+# The code in use (35) is two steps above zero, so the static code is two
+# below it whichever way the DAC counts.
+@pytest.mark.parametrize("step", [0.0025, -0.0025])
+def test_static_code_two_steps_off(tmp_path, step):
+    folder = copy_case("calibrate", tmp_path)
+    write_neighbours(folder, 2.1 * step, step)
+    figures = measure.calibration_figures(folder)
+    assert figures["static_code"] == 33
+    assert figures["search_static_diff_lsb"] == 0
+    write_neighbours(folder, -2.1 * step, step)
+    figures = measure.calibration_figures(folder)
+    assert figures["static_code"] == 37
+    assert figures["search_static_diff_lsb"] == 4
+
+
+# ---------------------------------------------------------------- trim sweep
+
+def write_trim_sweep(folder, step, jumps=None, fullscale=0.5):
     jumps = jumps or {}
     output = [step * (code - 31.5) + sum(extra for at, extra in jumps.items() if code >= at)
               for code in range(64)]
     (folder / "trim_sweep.txt").write_text("".join(f"{code} {value:.8f}\n" for code, value in enumerate(output)))
+    (folder / "fullscale.txt").write_text(f"fullscale {fullscale}\n")
 
 
 def test_dac_step_known(tmp_path):
-    folder = copy_case("calibrate", tmp_path)
-    write_trim_sweep(folder, 0.0025)
-    figures = measure.calibration_figures(folder)
+    write_trim_sweep(tmp_path, 0.0025)
+    figures = measure.trim_sweep_figures(tmp_path)
     assert figures["dac_step_pct"] == pytest.approx(0.5, rel=1e-6)
     assert figures["dac_step_max_pct"] == pytest.approx(0.5, rel=1e-6)
-    assert figures["residual_steps"] == pytest.approx(0.8, rel=1e-6)
+    assert figures["dac_dnl_max_lsb"] == pytest.approx(0, abs=1e-5)
 
 
-@pytest.mark.parametrize("step, residual", [(0.0025, -0.4), (-0.0025, 0.4)])
-def test_dac_step_signs(tmp_path, step, residual):
-    folder = copy_case("calibrate", tmp_path)
-    edit_case(folder, "points.txt", "point 0 0 0.002", "point 0 0 -0.001")
-    write_trim_sweep(folder, step)
-    figures = measure.calibration_figures(folder)
-    assert figures["dac_step_pct"] == pytest.approx(math.copysign(0.5, step), rel=1e-6)
-    assert figures["residual_steps"] == pytest.approx(residual, rel=1e-6)
+@pytest.mark.parametrize("step", [0.0025, -0.0025])
+def test_dac_step_signs(tmp_path, step):
+    write_trim_sweep(tmp_path, step, fullscale=0.25)
+    figures = measure.trim_sweep_figures(tmp_path)
+    assert figures["dac_step_pct"] == pytest.approx(math.copysign(1.0, step), rel=1e-6)
+    assert figures["dac_step_max_pct"] == pytest.approx(1.0, rel=1e-6)
 
 
 @pytest.mark.parametrize("order", ["rising first", "falling first"])
 def test_dac_step_max_picks_largest(tmp_path, order):
-    folder = copy_case("calibrate", tmp_path)
     jumps = {16: 0.002, 48: -0.0075} if order == "rising first" else {16: -0.0075, 48: 0.002}
-    write_trim_sweep(folder, 0.0025, jumps)
-    figures = measure.calibration_figures(folder)
+    write_trim_sweep(tmp_path, 0.0025, jumps)
+    figures = measure.trim_sweep_figures(tmp_path)
+    mean = (0.0025 * 63 - 0.0055) / 63
     assert figures["dac_step_max_pct"] == pytest.approx(0.005 / 0.5 * 100, rel=1e-6)
-    assert figures["dac_step_pct"] == pytest.approx((0.0025 * 63 - 0.0055) / 63 / 0.5 * 100, rel=1e-6)
-
-
-def test_static_code_after_half_unit(tmp_path):
-    folder = copy_case("calibrate", tmp_path)
-    write_trim_sweep(folder, 0.0025, {0: -0.000625})
-    figures = measure.calibration_figures(folder)
-    assert figures["static_code"] == 31
-    assert figures["search_static_diff_lsb"] == 2
+    assert figures["dac_step_pct"] == pytest.approx(mean / 0.5 * 100, rel=1e-6)
+    assert figures["dac_dnl_max_lsb"] == pytest.approx(0.005 / mean + 1, rel=1e-6)
 
 
 def test_flat_trim_sweep_fails(tmp_path):
-    folder = copy_case("calibrate", tmp_path)
-    write_trim_sweep(folder, 0.0)
+    write_trim_sweep(tmp_path, 0.0)
     with pytest.raises(MeasureError, match="does not move"):
-        measure.calibration_figures(folder)
+        measure.trim_sweep_figures(tmp_path)
+
+
+BAD_TRIM_SWEEPS = {
+    "missing trim code": ("trim_sweep.txt", "\n50 0.08616\n", "\n"),
+    "duplicate trim code": ("trim_sweep.txt", "\n50 0.08616\n", "\n50 0.08616\n50 0.08616\n"),
+    "garbled trim value": ("trim_sweep.txt", "\n50 0.08616\n", "\n50 0.08x616\n"),
+    "truncated trim sweep": ("trim_sweep.txt", "\n50 0.08616\n", "\n50\n"),
+    "negative fullscale": ("fullscale.txt", "fullscale 0.5", "fullscale -0.5"),
+    "garbled fullscale": ("fullscale.txt", "fullscale 0.5", "fullscale 0.5.0"),
+    "no fullscale": ("fullscale.txt", "fullscale 0.5\n", "full 0.5\n"),
+}
+
+
+@pytest.mark.parametrize("case", BAD_TRIM_SWEEPS)
+def test_bad_trim_sweep_fails(tmp_path, case):
+    folder = copy_case("trim_sweep", tmp_path)
+    edit_case(folder, *BAD_TRIM_SWEEPS[case])
+    with pytest.raises(MeasureError):
+        measure.trim_sweep_figures(folder)
 
 
 # ---------------------------------------------------------------- settling
@@ -380,7 +444,7 @@ def test_bad_powerup_fails(tmp_path, case):
 
 # ---------------------------------------------------------------- post scripts
 
-@pytest.mark.parametrize("name", ["transfer", "calibrate", "powerup"])
+@pytest.mark.parametrize("name", ["transfer", "calibrate", "powerup", "trim_sweep"])
 def test_post_script_end_to_end(name):
     result = run_script(name, CASES / name)
     assert result.returncode == 0, result.stderr
@@ -391,7 +455,7 @@ def test_post_script_end_to_end(name):
         assert figures[key] == pytest.approx(value, rel=1e-5), key
 
 
-@pytest.mark.parametrize("name", ["transfer", "calibrate", "powerup"])
+@pytest.mark.parametrize("name", ["transfer", "calibrate", "powerup", "trim_sweep"])
 def test_post_script_fails_without_input(tmp_path, name):
     result = run_script(name, tmp_path)
     assert result.returncode != 0

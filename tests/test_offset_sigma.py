@@ -99,3 +99,19 @@ def test_report_missing_row_or_sample_fails(tmp_path):
     lines = report_lines("tt", count=10, feedthrough_x=[0.5] * 9)
     with pytest.raises(MeasureError):
         sample_report(write(tmp_path, lines), "tt")
+
+
+def test_report_from_two_files(tmp_path):
+    lines = report_lines("ss_cold")
+    sweep = [line for line in lines if line.startswith("dac_step_largest")]
+    calibrate = [line for line in lines if not line.startswith("dac_step_largest")]
+    (tmp_path / "calibrate").mkdir()
+    (tmp_path / "sweep").mkdir()
+    paths = [write(tmp_path / "calibrate", calibrate), write(tmp_path / "sweep", sweep)]
+    figures = sample_report(paths, "ss_cold")
+    assert figures["dac_step_max_pct"] == pytest.approx(0.8)
+    assert figures["samples"] == 8
+    with pytest.raises(MeasureError):
+        sample_report(paths[:1], "ss_cold")
+    with pytest.raises(MeasureError):
+        sample_report([paths[0], tmp_path / "none.csv"], "ss_cold")

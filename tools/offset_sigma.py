@@ -2,11 +2,12 @@
 # ---------------------------------------------------------------------------
 # offset_sigma.py  offset and trim spread of a mismatch run
 # ---------------------------------------------------------------------------
-"""Usage: offset_sigma.py VALUES_CSV CORNER
+"""Usage: offset_sigma.py VALUES_CSV [VALUES_CSV ...] CORNER
 
-Reads every mismatch sample of CORNER from a signoff values.csv and prints
-the sample count, the RMS and largest untrimmed offset, the largest residual
-and feedthroughs (% FS), the largest DAC step (% FS) and the trim code range.
+Reads every mismatch sample of CORNER from the signoff values.csv files of
+the calibrate and trim_sweep runs and prints the sample count, the RMS and
+largest untrimmed offset, the largest residual and feedthroughs (% FS), the
+largest DAC step (% FS) and the trim code range.
 """
 
 import csv
@@ -25,8 +26,18 @@ def untrimmed_offsets(path, corner):
     return sample_values(path, corner, ROW)
 
 
-def sample_values(path, corner, row):
-    path = Path(path)
+def sample_values(paths, corner, row):
+    paths = [Path(path) for path in (paths if isinstance(paths, (list, tuple)) else [paths])]
+    values = []
+    for path in paths:
+        values += file_values(path, corner, row)
+    if len(values) < MINIMUM_SAMPLES:
+        raise MeasureError(f"{', '.join(map(str, paths))}: {len(values)} samples of {row} "
+                           f"at {corner}, at least {MINIMUM_SAMPLES} needed")
+    return values
+
+
+def file_values(path, corner, row):
     if not path.is_file():
         raise MeasureError(f"{path}: missing")
     with path.open(newline="") as handle:
@@ -44,9 +55,6 @@ def sample_values(path, corner, row):
             if not math.isfinite(value) or value < 0:
                 raise MeasureError(f"{path}: {record['where']}: value {value!r}")
             values.append(value)
-    if len(values) < MINIMUM_SAMPLES:
-        raise MeasureError(f"{path}: {len(values)} samples of {row} at {corner}, "
-                           f"at least {MINIMUM_SAMPLES} needed")
     return values
 
 
@@ -58,13 +66,13 @@ def offset_spread(values):
 
 
 # Every row must hold the same samples, so a run that lost some is refused.
-def sample_report(path, corner):
-    rows = {name: sample_values(path, corner, name) for name in
+def sample_report(paths, corner):
+    rows = {name: sample_values(paths, corner, name) for name in
             ("untrimmed_offset", "residual_offset", "feedthrough_x", "feedthrough_y",
              "trim_code_inside", "dac_step_largest")}
     counts = {name: len(values) for name, values in rows.items()}
     if len(set(counts.values())) != 1:
-        raise MeasureError(f"{path}: unequal sample counts at {corner}: {counts}")
+        raise MeasureError(f"unequal sample counts at {corner}: {counts}")
     figures = offset_spread(rows["untrimmed_offset"])
     figures.update({
         "residual_max_pct": max(rows["residual_offset"]),
@@ -78,10 +86,10 @@ def sample_report(path, corner):
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) < 3:
         sys.exit(__doc__)
     try:
-        figures = sample_report(argv[1], argv[2])
+        figures = sample_report(argv[1:-1], argv[-1])
     except MeasureError as error:
         sys.exit(f"offset_sigma: {error}")
     for name, value in figures.items():

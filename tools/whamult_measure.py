@@ -30,7 +30,9 @@ TEST_POINTS = {
     "y_plus":      (0.0, SPAN),
     "y_minus":     (0.0, -SPAN),
 }
+SKIPPED_IN_MISMATCH = ("minus_minus", "plus_minus", "minus_plus")
 CALIBRATIONS = ("first", "second", "third")
+NEIGHBOURS   = (-1, 0, 1)
 
 
 class MeasureError(Exception):
@@ -215,9 +217,12 @@ def read_points(path):
             points[name] = output
     if untrimmed is None:
         raise MeasureError(f"{path}: no untrimmed point")
-    missing = [str(TEST_POINTS[name]) for name in TEST_POINTS if name not in points]
+    # Mismatch runs skip the three quadrant points that only the total error uses.
+    missing = [name for name in TEST_POINTS if name not in points]
+    if sorted(missing) == sorted(SKIPPED_IN_MISMATCH):
+        missing = []
     if missing:
-        raise MeasureError(f"{path}: missing points {', '.join(missing)}")
+        raise MeasureError(f"{path}: missing points {', '.join(str(TEST_POINTS[name]) for name in missing)}")
     return untrimmed, points
 
 
@@ -278,11 +283,37 @@ def read_trim_sweep(path):
     return np.array(output)
 
 
+def read_neighbours(path):
+    output = {}
+    for line, keyword, words in read_keyed(path, {"neighbour": 2}):
+        offset = integer(path, line, words[0])
+        if offset not in NEIGHBOURS:
+            raise MeasureError(f"{path}:{line}: neighbour {offset} is not one of {NEIGHBOURS}")
+        if offset in output:
+            raise MeasureError(f"{path}:{line}: duplicate neighbour {offset}")
+        output[offset] = number(path, line, words[1])
+    missing = [str(offset) for offset in NEIGHBOURS if offset not in output]
+    if missing:
+        raise MeasureError(f"{path}: missing neighbours {', '.join(missing)}")
+    return output
+
+
+def read_fullscale(path):
+    entries = read_keyed(path, {"fullscale": 1})
+    if len(entries) != 1:
+        raise MeasureError(f"{path}: {len(entries)} fullscale lines, expected one")
+    line, _, words = entries[0]
+    fullscale = number(path, line, words[0])
+    if fullscale <= 0:
+        raise MeasureError(f"{path}:{line}: fullscale {fullscale:g} V is not positive")
+    return fullscale
+
+
 def calibration_figures(folder):
     folder = Path(folder)
     untrimmed, points = read_points(folder / "points.txt")
     codes, times, period = read_codes(folder / "codes.txt")
-    trim_sweep = read_trim_sweep(folder / "trim_sweep.txt")
+    neighbours = read_neighbours(folder / "neighbours.txt")
 
     fullscale = points["plus_plus"]
     if fullscale <= 0:
@@ -292,27 +323,26 @@ def calibration_figures(folder):
         return abs(volts) / fullscale * 100
 
     origin = points["origin"]
-    error = max(abs(points[name] - fullscale * (x / SPAN) * (y / SPAN))
-                for name, (x, y) in TEST_POINTS.items() if name != "origin")
+    errors = [abs(points[name] - fullscale * (x / SPAN) * (y / SPAN))
+              for name, (x, y) in TEST_POINTS.items() if name != "origin" and name in points]
     cycles = max(math.ceil((done - release) / period - CYCLE_SLACK) for release, done in times.values())
     trim_code = codes["first"]
 
-    # DAC step from the static sweep
-    steps = np.diff(trim_sweep)
-    step = (trim_sweep[-1] - trim_sweep[0]) / (CODES - 1)
+    # local DAC step, from the codes on either side of the one in use
+    step = (neighbours[1] - neighbours[-1]) / 2
     if step == 0:
-        raise MeasureError("the static trim sweep does not move")
+        raise MeasureError("the neighbour codes give the same output")
 
-    # The sweep runs with CAL high, which holds the half unit on OUTN. Once CAL
-    # falls the output rises by half a step, so the best code is read there.
-    static_code = int(np.argmin(np.abs(trim_sweep + step / 2)))
+    # The neighbours are read with CAL low, so the best code is the one whose
+    # output lies nearest zero, counted in local steps from the code in use.
+    static_code = codes["second"] + math.floor(-neighbours[0] / step + 0.5)
 
-    return {
+    figures = {
         "residual_offset_pct": percent(origin),
         "untrimmed_offset_pct": percent(untrimmed),
         "feedthrough_x_pct": max(percent(points[name] - origin) for name in ("x_plus", "x_minus")),
         "feedthrough_y_pct": max(percent(points[name] - origin) for name in ("y_plus", "y_minus")),
-        "total_error_pct": percent(error),
+        "total_error_pct": percent(max(errors)),
         "fullscale_cal_mv": fullscale * 1000,
         "cal_cycles": cycles,
         "trim_code": trim_code,
@@ -320,8 +350,26 @@ def calibration_figures(folder):
         "static_code": static_code,
         "search_static_diff_lsb": abs(trim_code - static_code),
         "dac_step_pct": step / fullscale * 100,
-        "dac_step_max_pct": float(np.max(np.abs(steps))) / fullscale * 100,
         "residual_steps": origin / step,
+    }
+    if "minus_minus" not in points:
+        del figures["total_error_pct"]
+    return figures
+
+
+def trim_sweep_figures(folder):
+    folder = Path(folder)
+    output = read_trim_sweep(folder / "trim_sweep.txt")
+    fullscale = read_fullscale(folder / "fullscale.txt")
+
+    steps = np.diff(output)
+    step = (output[-1] - output[0]) / (CODES - 1)
+    if step == 0:
+        raise MeasureError("the static trim sweep does not move")
+    return {
+        "dac_step_pct": step / fullscale * 100,
+        "dac_step_max_pct": float(np.max(np.abs(steps))) / fullscale * 100,
+        "dac_dnl_max_lsb": float(np.max(np.abs(steps / step - 1))),
     }
 
 
