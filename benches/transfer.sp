@@ -73,12 +73,12 @@ XQPXA  cpa cbt VDD VDD sky130_fd_pr__pfet_01v8_lvt W=240 L=2 nf=24
 XQPXB  cpb cbt VDD VDD sky130_fd_pr__pfet_01v8_lvt W=240 L=2 nf=24
 XQPCOA cop cbc cya VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=8
 XQPCOB con cbc cyb VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=8
-XQPFA  cfa cbp VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=2 nf=1
-XQPFB  cfb cbp VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=2 nf=1
+XQPFA  cfa cbp VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=4 nf=2
+XQPFB  cfb cbp VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=4 nf=2
 XQMCA  cpa ccn cda 0 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=4
 XQMCB  cpb ccn cdb 0 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=4
-XQMFA  cfa cyn csa 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=2
-XQMFB  cfb cyp csb 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=2
+XQMFA  cfa cyn csa 0 sky130_fd_pr__nfet_01v8_lvt W=24 L=6 nf=4
+XQMFB  cfb cyp csb 0 sky130_fd_pr__nfet_01v8_lvt W=24 L=6 nf=4
 XQMSA  csa cga 0 0 sky130_fd_pr__nfet_01v8 W=30 L=1 nf=2
 XQMSB  csb cgb 0 0 sky130_fd_pr__nfet_01v8 W=30 L=1 nf=2
 XQM1   cda cxp csa 0 sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1

@@ -25,14 +25,16 @@ XM4A DB GXP SB VSS sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1 AD=1.015 AS=1.015 
 XM4B DB GXP SB VSS sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1 AD=1.015 AS=1.015 PD=7.58 PS=7.58
 
 * flipped voltage followers, SB follows GYP and SA follows GYN
-* follower 11 uA (15 uA less the level-shift divider): sources near 0.3 V;
-* 64 um2 keeps the pair offset, which sets the x feedthrough, near 1 mV sigma
-XPFA FA VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=2 nf=1 AD=3.48 AS=3.48 PD=24.58 PS=24.58
-XMFA FA GYN SA VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=2 AD=2.6 AS=2.6 PD=19 PS=19
+* follower 11 uA (15 uA less the level-shift divider): sources near 0.3 V.
+* The pair offset sets the x feedthrough, so the followers are 144 um2 and
+* their sources 96 um2, for about 0.7 mV sigma on the pair. Both keep their
+* W/L, because a wider follower lowers the quad's overdrive and raises FS.
+XPFA FA VBP VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=4 nf=2 AD=3.48 AS=6.96 PD=24.58 PS=49.16
+XMFA FA GYN SA VSS sky130_fd_pr__nfet_01v8_lvt W=24 L=6 nf=4 AD=3.48 AS=5.22 PD=13.16 PS=19.74
 * shunt carries 15 uA plus up to 70 uA of quad current with VDSAT near 0.1 V
 XMSA SA GA VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=1 nf=2 AD=4.4 AS=4.4 PD=31 PS=31
-XPFB FB VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=2 nf=1 AD=3.48 AS=3.48 PD=24.58 PS=24.58
-XMFB FB GYP SB VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=2 AD=2.6 AS=2.6 PD=19 PS=19
+XPFB FB VBP VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=4 nf=2 AD=3.48 AS=6.96 PD=24.58 PS=49.16
+XMFB FB GYP SB VSS sky130_fd_pr__nfet_01v8_lvt W=24 L=6 nf=4 AD=3.48 AS=5.22 PD=13.16 PS=19.74
 XMSB SB GB VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=1 nf=2 AD=4.4 AS=4.4 PD=31 PS=31
 * loop compensation at the high-impedance follower drains; 1.8 pF holds
 * the loop near 30 MHz, below the pole of the follower sources
@@ -73,8 +75,8 @@ XPXA PA VBPT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=240 L=2 nf=24 AD=34.8 AS=37.7
 XPXB PB VBPT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=240 L=2 nf=24 AD=34.8 AS=37.7 PD=260 PS=275
 
 * replica follower from the y averager
-XPFR FR VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=2 nf=1 AD=3.48 AS=3.48 PD=24.58 PS=24.58
-XMFR FR YMID SR VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=2 AD=2.6 AS=2.6 PD=19 PS=19
+XPFR FR VBP VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=4 nf=2 AD=3.48 AS=6.96 PD=24.58 PS=49.16
+XMFR FR YMID SR VSS sky130_fd_pr__nfet_01v8_lvt W=24 L=6 nf=4 AD=3.48 AS=5.22 PD=13.16 PS=19.74
 XMSR SR GR VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=1 nf=2 AD=4.4 AS=4.4 PD=31 PS=31
 * the replica carries no quad current, so its shunt is slower and it needs
 * twice the capacitance for the same margin

@@ -20,9 +20,9 @@ file delete {*}[glob -nocomplain -directory $out *.mag *.gds]
 # otherwise. A "-" is a one-finger dummy of its nearest unit, tied to the rail.
 set rows {
     {quad         {- XMKA XM1A XM2A XM3A XM4A XM4B XM3B XM2B XM1B XMKB -}}
-    {follower     {- XMFA XMFB XMFR XMFR XMFB XMFA - - XMSA XMSB XMSR XMSR XMSB XMSA -
+    {follower     {- XMFA XMFB XMFA XMFB XMFR XMFR XMFB XMFA XMFB XMFA - - XMSA XMSB XMSR XMSR XMSB XMSA -
                    - XMCA XMCB XMCB XMCA XMCK XMCN -}}
-    {source       {- XPFA XPFB XPFR XPCN - - XPCOA XPCOB XPCOB XPCOA -}}
+    {source       {- XPFA XPFB XPFR XPFR XPFB XPFA XPCN - - XPCOA XPCOB XPCOB XPCOA -}}
     {return       {- XPXA XPXB XPK XPK XPXB XPXA -}}
     {return_cross {- XPXB XPXA XPK XPK XPXA XPXB -}}
     {mirror       {- XPA XPOA XPB XPOB XPOB XPB XPOA XPA -}}
