@@ -1,27 +1,22 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# layout_image.py  PNG of the routed calibration logic
+# layout_image.py  PNG of a GDS layout
 # ---------------------------------------------------------------------------
-"""Usage: layout_image.py RUN_FOLDER [PNG], with the RUN_FOLDER of
-run_flow.tcl; the PNG defaults to doc/plots/whamult_cal_layout.png.
+"""Usage: layout_image.py GDS LAYER_PROPERTIES PNG
 Needs KLayout's Python module ($PYTHON_EXE)."""
 
-import os
 import sys
 from pathlib import Path
 
 import klayout.lay as lay
 
-ROOT = Path(__file__).resolve().parent.parent
 PIXELS = 800
 
 
 def main(argv):
-    if len(argv) not in (2, 3):
+    if len(argv) != 4:
         sys.exit(__doc__)
-    gds = Path(argv[1]) / "orfs" / "results" / "sky130hd" / "whamult_cal" / "base" / "6_final.gds"
-    png = Path(argv[2]) if len(argv) == 3 else ROOT / "doc" / "plots" / "whamult_cal_layout.png"
-    layers = Path(os.environ["FLOW_HOME"]) / "platforms" / "sky130hd" / "sky130hd.lyp"
+    gds, layers, png = (Path(word) for word in argv[1:])
     for path in (gds, layers):
         if not path.is_file():
             sys.exit(f"layout_image: missing {path}")
