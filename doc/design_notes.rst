@@ -315,3 +315,40 @@ model/run_model.tcl ran that relative path after changing to the run folder,
 where it does not exist. The model rows and the follower fault then had no
 value. The script now resolves a relative PYTHON against the project root
 before it leaves it; the tt model bench gave the same figures afterwards.
+
+23. Calibrate run time at five corners
+======================================
+
+With the fifth corner the calibrate bench runs 45 times, and at about
+4.5 minutes a run it alone took 25 minutes of the 8-core budget. Three
+causes were found in a sample run at tt (ngspice time points counted in
+2 us bins). Every run held the 1 MHz clock through the 10 us reset hold,
+where the latch decides at each edge for nothing. The 20 ns step limit set
+a floor of 50 points a microsecond in every quiet stretch. The static sweep
+of all 64 codes and the EN restart sat in every mismatch run, though only
+rows without samples read them.
+
+The clock is now held low through each reset hold and the neighbour
+check, the step limit is 100 ns, and mismatch runs stop after the second
+calibration and the neighbour check, skipping the three quadrant points
+that only the total error reads. Run one after the other on the same
+loaded machine, a mismatch run at tt took 134 s with the 20 ns limit and
+100 s with 100 ns, with the same test point voltages to within 1 uV. The
+old deck took 166 to 186 s a mismatch run under the same load. The code sweep is now the DC bench trim_sweep, one sweep of a decoded
+code source, about 30 s a run. The search is compared inside calibrate with
+the two codes on either side of the one in use.
+
+24. Wider followers raise full scale
+====================================
+
+The x feedthrough of sample 31 at ss_cold reached 2.11 % of FS in 50
+samples of the static feedthrough bench (extracted core, followers of W/L
+16/4). Doubling the follower width at the same length raised full scale at
+tt from 789 to 821 mV (transfer, schematic core). The wider follower needs
+less VGS, the quad's sources rise and its overdrive falls, and K rises as
+the mobility degradation eases. At ff_cold that would add about 50 mV to a
+swing that already fills the window. The followers are now W/L 24/6 and
+their PMOS sources 24/4, so both keep their W/L. Full scale at tt stays at
+795 mV, and over 50 samples the largest x feedthrough is 0.92 % of FS at
+ss_cold (sigma 0.23 % against 0.47 % before) and 0.91 % at ff_hot
+(feedthrough bench, extracted core).
