@@ -9,7 +9,7 @@ XSW VDD VSS XP XN YP YN GXP GXN GYP GYN YMID XMID CAL whamult_cal_switch
 XCORE VDD VSS GXP GXN GYP GYN YMID XMID OUTP OUTN VBP VBPC VBPT
 + whamult_core
 XLOAD VDD VSS OUTP OUTN VOCM VBPT whamult_load
-XDAC VDD VSS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL OUTP OUTN VBPT
+XDAC VDD VSS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL EN OUTP OUTN VBPT
 + whamult_trim_dac
 XPRE VDD VSS OUTP OUTN PO PN VBN CAL whamult_preamp
 XLAT VDD VSS PO PN CLK COMP CAL whamult_latch

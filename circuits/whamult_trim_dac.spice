@@ -2,7 +2,7 @@
 * whamult_trim_dac.spice  segmented 6-bit trim DAC and its reference
 * ---------------------------------------------------------------------------
 
-.subckt whamult_trim_dac VDD VSS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL OUTP OUTN
+.subckt whamult_trim_dac VDD VSS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL EN OUTP OUTN
 + VBPT
 
 * ---------------------------------------------------------------- reference
@@ -19,9 +19,13 @@
 * copy of four diode fingers
 * The cascode gate sits two diode drops below VDD, so the copy's drain stays
 * near VBPT and its VSD follows the diode's. The leak starts the stack.
+* EN low opens the stack at its top, so it draws leakage only, and the leak
+* then holds the cascode gate at VSS, which leaves the cascode on for the
+* next start.
 XPRC     ncopy       VBPT        VDD         VDD  sky130_fd_pr__pfet_01v8_lvt   W=40    L=2    nf=4  AD=5.8     AS=8.7     PD=41.16  PS=61.74
 XPRK     nref        vcas        ncopy       VDD  sky130_fd_pr__pfet_01v8_lvt   W=40    L=2    nf=4  AD=5.8     AS=8.7     PD=41.16  PS=61.74
-XPSA     nstack      nstack      VDD         VDD  sky130_fd_pr__pfet_01v8_lvt   W=40    L=2    nf=4  AD=5.8     AS=8.7     PD=41.16  PS=61.74
+XPSE     nsupply     enb         VDD         VDD  sky130_fd_pr__pfet_01v8       W=2     L=0.15 nf=1  AD=0.58    AS=0.58    PD=4.58   PS=4.58   $ about 10 mV at the stack current
+XPSA     nstack      nstack      nsupply     VDD  sky130_fd_pr__pfet_01v8_lvt   W=40    L=2    nf=4  AD=5.8     AS=8.7     PD=41.16  PS=61.74
 XPSB     vcas        vcas        nstack      VDD  sky130_fd_pr__pfet_01v8_lvt   W=40    L=2    nf=4  AD=5.8     AS=8.7     PD=41.16  PS=61.74
 XNS      vcas        nref        VSS         VSS  sky130_fd_pr__nfet_01v8_lvt   W=8     L=2    nf=1  AD=2.32    AS=2.32    PD=16.58  PS=16.58
 XRL      vcas        VSS         VSS  sky130_fd_pr__res_high_po_0p35 l=1000 mult=1
@@ -81,6 +85,10 @@ XNF      VDD         dbank       VBPD        VSS  sky130_fd_pr__nfet_01v8_lvt   
 XNB      VBPD        nref        VSS         VSS  sky130_fd_pr__nfet_01v8_lvt   W=30    L=1    nf=2  AD=4.35    AS=8.7     PD=30.58  PS=61.16  $ about 1.1 I_K, slews VBPD at start-up
 XCDN     dbank       VSS         sky130_fd_pr__cap_mim_m3_1 w=27 l=27 mult=1
 XCDP     VDD         dbank       sky130_fd_pr__cap_mim_m3_1 w=27 l=27 mult=1
+
+* ---------------------------------------------------------------- enable inverter
+XENN     enb         EN          VSS         VSS  sky130_fd_pr__nfet_01v8       W=0.42  L=0.15 nf=1  AD=0.1218  AS=0.1218  PD=1.42   PS=1.42
+XENP     enb         EN          VDD         VDD  sky130_fd_pr__pfet_01v8       W=0.84  L=0.15 nf=1  AD=0.2436  AS=0.2436  PD=2.26   PS=2.26
 
 * ---------------------------------------------------------------- segment decoder
 * Bits 5 and 4 become three 16-unit segments: t1 = b5 | b4, t2 = b5, t3 = b5 & b4.
