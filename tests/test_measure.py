@@ -311,10 +311,13 @@ def test_flat_trim_sweep_fails(tmp_path):
 
 # ---------------------------------------------------------------- settling
 
-def exponential_record(tau_diff, tau_common, event=2e-6, end=40e-6):
+BAND = 2e-3   # a differential band for the settling-time tests
+
+
+def exponential_record(tau_diff, tau_common, event=2e-6, end=40e-6, final=0.001):
     time = np.linspace(0, end, 4001)
     after = np.clip(time - event, 0, None)
-    diff = 0.001 - 0.05 * np.exp(-after / tau_diff)
+    diff = final - 0.05 * np.exp(-after / tau_diff)
     common = 0.9 + 0.3 * np.exp(-after / tau_common)
     return time, diff, common
 
@@ -323,46 +326,183 @@ def exponential_record(tau_diff, tau_common, event=2e-6, end=40e-6):
 def test_settling_exponential(taus):
     tau_diff, tau_common = taus
     time, diff, common = exponential_record(tau_diff, tau_common)
-    expected = max(tau_diff * math.log(0.05 / 0.002), tau_common * math.log(0.3 / 0.01))
-    assert measure.settling_time(time, diff, common, 2e-6) == pytest.approx(expected, abs=2e-9)
+    expected = max(tau_diff * math.log(0.05 / BAND), tau_common * math.log(0.3 / 0.01))
+    assert measure.settling_time(time, diff, common, 2e-6, BAND) == pytest.approx(expected, abs=2e-9)
+
+
+def test_settling_band_is_given():
+    time, diff, common = exponential_record(1e-6, 0.1e-6)
+    assert measure.settling_time(time, diff, common, 2e-6, 5e-3) == pytest.approx(1e-6 * math.log(10), abs=2e-9)
 
 
 def test_settling_already_inside():
     time, diff, common = exponential_record(1e-6, 1e-6)
-    assert measure.settling_time(time, diff, common, 20e-6) == 0
+    assert measure.settling_time(time, diff, common, 20e-6, BAND) == 0
 
 
 def test_settling_not_shown():
     time, diff, common = exponential_record(1e-6, 1e-6, end=4e-6)
     with pytest.raises(MeasureError, match="not shown"):
-        measure.settling_time(time, diff, common, 2e-6)
+        measure.settling_time(time, diff, common, 2e-6, BAND)
 
 
 @pytest.mark.parametrize("event", [-1e-6, 41e-6])
 def test_settling_event_outside(event):
     with pytest.raises(MeasureError, match="outside"):
-        measure.settling_time(*exponential_record(1e-6, 1e-6), event)
+        measure.settling_time(*exponential_record(1e-6, 1e-6), event, BAND)
 
 
-@pytest.mark.parametrize("larger", ["supply", "enable"])
-def test_powerup_worst_record(tmp_path, larger):
-    taus = {"supply": 2e-6, "enable": 1e-6} if larger == "supply" else {"supply": 1e-6, "enable": 2e-6}
-    for which, tau in taus.items():
-        write_table(tmp_path / f"settle_{which}.txt", ["time", "vdiff", "vcm"], *exponential_record(tau, tau))
-    (tmp_path / "events.txt").write_text("supply 2E-06\nenable 2E-06\n")
+def test_step_band_under_half_a_step():
+    assert 0 < measure.STEP_BAND < 0.5
+
+
+def test_dac_step_known():
+    assert measure.dac_step(-0.0605, 0.0655) == pytest.approx(0.002, rel=1e-12)
+
+
+@pytest.mark.parametrize("low, high", [(0.01, 0.01), (0.0655, -0.0605)])
+def test_dac_step_zero_or_reversed_fails(low, high):
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.dac_step(low, high)
+
+
+def test_window_mean_cancels_ringing():
+    # trapezoidal-rule ringing of a capacitor's current around 0.3 uA
+    time = np.arange(0, 8e-6 + 1e-12, 10e-9)
+    current = 0.3e-6 + 6e-6 * (-1.0) ** np.arange(time.size)
+    assert measure.window_mean(time, current, (4e-6, 7.9e-6)) == pytest.approx(0.3e-6, rel=1e-9)
+
+
+def test_window_mean_ramp():
+    time = np.linspace(0, 10e-6, 101)
+    assert measure.window_mean(time, 1e-6 * time / 10e-6, (2e-6, 6e-6)) == pytest.approx(0.4e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("window", [(-1e-6, 5e-6), (5e-6, 11e-6), (5.01e-6, 5.05e-6)])
+def test_window_mean_bad_window(window):
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(MeasureError):
+        measure.window_mean(time, np.zeros_like(time), window)
+
+
+def write_powerup(folder, taus, finals=None, standby=None):
+    """Four records of exponential settling, events at 2 us and the standby window before EN."""
+    finals = finals or {"000000": -0.0315, "111111": 0.0315}
+    standby = standby or {"000000": 0.2e-6, "111111": 0.2e-6}
+    for (which, code), tau in taus.items():
+        time, diff, common = exponential_record(tau, tau, event=(2e-6 if which == "supply" else 10e-6),
+                                                end=50e-6, final=finals[code])
+        supply = np.where(time < 10e-6, standby[code], 200e-6)
+        write_table(folder / f"settle_{which}_{code}.txt", ["time", "vdiff", "vcm", "isupply"],
+                    time, diff, common, supply)
+    (folder / "events.txt").write_text("supply 2E-06\nenable 1E-05\nstandby 5E-06 9.5E-06\n")
+
+
+RECORDS = [(which, code) for which in ("supply", "enable") for code in ("000000", "111111")]
+
+
+@pytest.mark.parametrize("slowest", RECORDS)
+def test_powerup_worst_record(tmp_path, slowest):
+    taus = {record: 1e-6 for record in RECORDS}
+    taus[slowest] = 2e-6
+    write_powerup(tmp_path, taus)
     figures = measure.powerup_figures(tmp_path)
-    assert figures["settle_us"] == pytest.approx(2 * math.log(30), abs=0.01)
-    assert figures["settle_us"] == figures[f"settle_{larger}_us"]
+    # step 1 mV, band 0.4 mV, 50 mV excursion
+    assert figures["dac_step_supply_mv"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["dac_step_enable_mv"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["settle_us"] == pytest.approx(2 * math.log(0.05 / 0.4e-3), abs=0.01)
+    assert figures["settle_us"] == figures["settle_{}_{}_us".format(*slowest)]
+    for record in RECORDS:
+        if record != slowest:
+            assert figures["settle_{}_{}_us".format(*record)] == pytest.approx(math.log(0.05 / 0.4e-3), abs=0.01)
+
+
+@pytest.mark.parametrize("larger", ["000000", "111111"])
+def test_powerup_standby_worst(tmp_path, larger):
+    standby = {"000000": 0.2e-6, "111111": 0.2e-6}
+    standby[larger] = 0.7e-6
+    write_powerup(tmp_path, {record: 1e-6 for record in RECORDS}, standby=standby)
+    assert measure.powerup_figures(tmp_path)["standby_current_ua"] == pytest.approx(0.7, rel=1e-9)
+
+
+def test_standby_not_settled_fails():
+    time = np.linspace(0, 10e-6, 1001)
+    supply = 1e-6 * np.exp(-time / 20e-6)
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.standby_current(time, supply, (4e-6, 9e-6))
+
+
+def test_standby_settled_within_floor():
+    # 0.2 nA of drift on a 3 nA current passes on the 1 nA floor
+    time = np.linspace(0, 10e-6, 1001)
+    supply = 3e-9 + 0.2e-9 * time / 10e-6
+    assert measure.standby_current(time, supply, (4e-6, 9e-6)) == pytest.approx(3.13e-9, rel=1e-6)
+
+
+def test_powerup_negative_standby_fails(tmp_path):
+    write_powerup(tmp_path, {record: 1e-6 for record in RECORDS}, standby={"000000": -0.1e-6, "111111": 0.2e-6})
+    with pytest.raises(MeasureError, match="negative"):
+        measure.powerup_figures(tmp_path)
+
+
+def test_powerup_case_uses_each_events_step():
+    # the supply records settle later in the band of their own 2 mV step than
+    # they would in the enable records' 3 mV one, and the enable 111111 record
+    # would not settle before 50 us in the supply band
+    figures = measure.powerup_figures(CASES / "powerup")
+    assert figures["settle_supply_000000_us"] == pytest.approx(23.125, rel=1e-9)
+    assert figures["settle_enable_111111_us"] == pytest.approx(9.0, rel=1e-9)
+    assert figures["settle_enable_000000_us"] == pytest.approx(7.5, rel=1e-9)   # common mode last
+
+
+@pytest.mark.parametrize("which", ["supply", "enable"])
+def test_powerup_zero_step_fails(tmp_path, which):
+    folder = copy_case("powerup", tmp_path)
+    for code in ("000000", "111111"):
+        path = folder / f"settle_{which}_{code}.txt"
+        lines = path.read_text().splitlines(keepends=True)
+        words = lines[-1].split()
+        words[1] = "1.00000000e-03"
+        lines[-1] = " " + "  ".join(words) + "\n"
+        path.write_text("".join(lines))
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.powerup_figures(folder)
+
+
+@pytest.mark.parametrize("which", ["supply", "enable"])
+def test_powerup_codes_swapped_fails(tmp_path, which):
+    folder = copy_case("powerup", tmp_path)
+    low, high = (folder / f"settle_{which}_{code}.txt" for code in ("000000", "111111"))
+    low_text, high_text = low.read_text(), high.read_text()
+    low.write_text(high_text)
+    high.write_text(low_text)
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.powerup_figures(folder)
+
+
+@pytest.mark.parametrize("record", RECORDS)
+def test_powerup_missing_record_fails(tmp_path, record):
+    folder = copy_case("powerup", tmp_path)
+    (folder / "settle_{}_{}.txt".format(*record)).unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        measure.powerup_figures(folder)
 
 
 BAD_POWERUPS = {
-    "duplicate event": ("events.txt", lambda text: text + "enable 5E-06\n"),
-    "missing event": ("events.txt", lambda text: text.replace("enable 5E-06\n", "")),
-    "event outside": ("events.txt", lambda text: text.replace("enable 5E-06", "enable 6E-05")),
-    "time reversed": ("settle_enable.txt", lambda text: text.replace(" 1.00000000e-05 ", " 7.00000000e-06 ")),
-    "truncated record": ("settle_supply.txt", lambda text: text[:-8]),
-    "garbled record": ("settle_supply.txt", lambda text: text.replace(" 8.80000000e-01", " 8.80000000e-01x")),
-    "two columns": ("settle_enable.txt", lambda text: text.replace("vdiff ", "")),
+    "duplicate event": ("events.txt", lambda text: text + "enable 2E-05\n"),
+    "missing event": ("events.txt", lambda text: text.replace("enable 2E-05\n", "")),
+    "missing standby": ("events.txt", lambda text: text.replace("standby 5E-06 1.5E-05\n", "")),
+    "event outside": ("events.txt", lambda text: text.replace("enable 2E-05", "enable 2E-04")),
+    "standby one value": ("events.txt", lambda text: text.replace("standby 5E-06 1.5E-05", "standby 5E-06")),
+    "standby reversed": ("events.txt", lambda text: text.replace("standby 5E-06 1.5E-05", "standby 1.5E-05 5E-06")),
+    "standby after EN": ("events.txt", lambda text: text.replace("standby 5E-06 1.5E-05", "standby 5E-06 2.5E-05")),
+    "standby garbled": ("events.txt", lambda text: text.replace("standby 5E-06", "standby 5E-06x")),
+    "time reversed": ("settle_enable_000000.txt", lambda text: text.replace(" 1.00000000e-05 ", " 3.00000000e-06 ")),
+    "truncated record": ("settle_supply_000000.txt", lambda text: text[:-8]),
+    "garbled record": ("settle_supply_111111.txt", lambda text: text.replace(" 9.00000000e-01", " 9.00000000e-01x", 1)),
+    "garbled current": ("settle_enable_111111.txt", lambda text: text.replace(" 6.00000000e-07", " 6.0000000e-07e", 1)),
+    "three columns": ("settle_enable_111111.txt", lambda text: text.replace("isupply", "")),
+    "empty record": ("settle_enable_000000.txt", lambda text: ""),
 }
 
 

@@ -15,9 +15,11 @@ SWEEP_ROWS    = 11
 AGREEMENT     = 0.01    # fullscale of x and y sweeps, fraction of FS
 CODES         = 64
 CYCLE_SLACK   = 0.01    # cycles forgiven to CAL_DONE's own delay
-DIFF_BAND     = 2e-3    # V
+STEP_BAND     = 0.4     # differential settling band, fraction of one DAC step (under half)
 COMMON_BAND   = 10e-3   # V
 SETTLED_TAIL  = 0.2     # fraction of the record after the last excursion
+STANDBY_DRIFT = 0.05    # the two halves of the standby window agree within this fraction
+STANDBY_FLOOR = 1e-9    # or within this current (A)
 
 TEST_POINTS = {
     "origin":      (0.0, 0.0),
@@ -327,24 +329,36 @@ def calibration_figures(folder):
 
 # ---------------------------------------------------------------- settling
 
+SETTLE_CODES  = ("000000", "111111")   # the ends of the code, where the output carries the DAC
+SETTLE_EVENTS = ("supply", "enable")
+
+
 def read_record(path):
-    table = read_columns(path, 3)
+    table = read_columns(path, 4)
     if len(table) < 2:
         raise MeasureError(f"{path}: fewer than two samples")
     if np.any(np.diff(table[:, 0]) <= 0):
         raise MeasureError(f"{path}: time is not strictly rising")
-    return table[:, 0], table[:, 1], table[:, 2]
+    return table[:, 0], table[:, 1], table[:, 2], table[:, 3]
 
 
 def read_events(path):
     events = {}
-    for line, keyword, words in read_keyed(path, {"supply": 1, "enable": 1}):
+    for line, keyword, words in read_keyed(path, {"supply": 1, "enable": 1, "standby": 2}):
         if keyword in events:
             raise MeasureError(f"{path}:{line}: duplicate {keyword}")
-        events[keyword] = number(path, line, words[0])
-    for keyword in ("supply", "enable"):
+        values = [number(path, line, word) for word in words]
+        if keyword == "standby":
+            if not values[0] < values[1]:
+                raise MeasureError(f"{path}:{line}: standby window does not rise")
+            events[keyword] = tuple(values)
+        else:
+            events[keyword] = values[0]
+    for keyword in ("supply", "enable", "standby"):
         if keyword not in events:
             raise MeasureError(f"{path}: no {keyword} time")
+    if events["standby"][1] > events["enable"]:
+        raise MeasureError(f"{path}: standby window ends after EN rises")
     return events
 
 
@@ -363,11 +377,11 @@ def band_exit(time, trace, band):
     return float(time[last] + fraction * (time[last + 1] - time[last]))
 
 
-def settling_time(time, diff, common, event, name="record"):
+def settling_time(time, diff, common, event, diff_band, name="record"):
     if not time[0] <= event <= time[-1]:
         raise MeasureError(f"{name}: event at {event:g} s lies outside the record "
                            f"({time[0]:g} to {time[-1]:g} s)")
-    exits = [band_exit(time, diff, DIFF_BAND), band_exit(time, common, COMMON_BAND)]
+    exits = [band_exit(time, diff, diff_band), band_exit(time, common, COMMON_BAND)]
     settled = max([event] + [crossing for crossing in exits if crossing is not None])
     if time[-1] - settled < SETTLED_TAIL * (time[-1] - time[0]):
         raise MeasureError(f"{name}: last excursion at {settled:g} s leaves under "
@@ -375,18 +389,69 @@ def settling_time(time, diff, common, event, name="record"):
     return settled - event
 
 
+def dac_step(low, high, name="event"):
+    # every unit is on OUTN at 000000 and on OUTP at 111111
+    step = (high - low) / (CODES - 1)
+    if not step > 0:
+        raise MeasureError(f"{name}: DAC step {step * 1e3:.4g} mV from V(000000) = {low:.6g} V "
+                           f"and V(111111) = {high:.6g} V is not positive")
+    return step
+
+
+def window_mean(time, trace, window, name="record"):
+    # Trapezoids between the samples inside the window, the charge as the
+    # simulator integrated it: the trapezoidal rule's step-to-step ringing of a
+    # capacitor's current cancels in them, where it would not in a plain mean.
+    start, end = window
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"{name}: window {start:g} to {end:g} s lies outside the record "
+                           f"({time[0]:g} to {time[-1]:g} s)")
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"{name}: fewer than two samples inside the window {start:g} to {end:g} s")
+    times, values = time[inside], trace[inside]
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)) / (times[-1] - times[0]))
+
+
+def standby_current(time, supply, window, name="record"):
+    # the mean over the window, once the current has stopped moving in it
+    start, end = window
+    middle = (start + end) / 2
+    first, second = (window_mean(time, supply, half, name) for half in ((start, middle), (middle, end)))
+    if abs(first - second) > max(STANDBY_DRIFT * max(abs(first), abs(second)), STANDBY_FLOOR):
+        raise MeasureError(f"{name}: supply current with EN low moves from {first * 1e6:.4g} to "
+                           f"{second * 1e6:.4g} uA over the window, not settled")
+    current = window_mean(time, supply, window, name)
+    if current < 0:
+        raise MeasureError(f"{name}: supply current {current * 1e6:.4g} uA with EN low is negative")
+    return current
+
+
 def powerup_figures(folder):
     folder = Path(folder)
     events = read_events(folder / "events.txt")
-    settle = {}
-    for which in ("supply", "enable"):
-        path = folder / f"settle_{which}.txt"
-        settle[which] = settling_time(*read_record(path), events[which], path) * 1e6
-    return {
-        "settle_supply_us": settle["supply"],
-        "settle_enable_us": settle["enable"],
-        "settle_us": max(settle.values()),
-    }
+    records = {}
+    for which in SETTLE_EVENTS:
+        for code in SETTLE_CODES:
+            path = folder / f"settle_{which}_{code}.txt"
+            records[which, code] = (path, read_record(path))
+
+    figures, steps, standby = {}, {}, {}
+    for which in SETTLE_EVENTS:
+        finals = [records[which, code][1][1][-1] for code in SETTLE_CODES]
+        steps[which] = dac_step(*finals, f"{which} records")
+        for code in SETTLE_CODES:
+            path, (time, diff, common, supply) = records[which, code]
+            settle = settling_time(time, diff, common, events[which], STEP_BAND * steps[which], path)
+            figures[f"settle_{which}_{code}_us"] = settle * 1e6
+            if which == "enable":
+                standby[code] = standby_current(time, supply, events["standby"], path)
+    for which in SETTLE_EVENTS:
+        figures[f"dac_step_{which}_mv"] = steps[which] * 1e3
+    figures["settle_us"] = max(figures[f"settle_{which}_{code}_us"]
+                               for which in SETTLE_EVENTS for code in SETTLE_CODES)
+    figures["standby_current_ua"] = max(standby.values()) * 1e6
+    return figures
 
 
 # ---------------------------------------------------------------- post scripts
