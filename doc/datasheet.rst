@@ -58,7 +58,7 @@ VDD, VSS       supply     1.7 to 1.9 V
 XP, XN         input      x, common mode 1.30 V, ±250 mV differential
 YP, YN         input      y, common mode 1.00 V, ±250 mV differential
 IBIAS          input      bias current, 10 µA into the pin
-EN             input      high to operate; low powers the bias down and resets the logic
+EN             input      high to operate; low powers the bias and the DAC reference down and resets the logic
 CLK            input      1 MHz calibration clock
 RST_N          input      logic reset, active low (logic only)
 OUTP, OUTN     output     differential output, common mode near 0.47·VDD
@@ -133,7 +133,10 @@ Calibration runs at every release of RST_N and takes 14 cycles of CLK:
    rises. The output is valid about 2 µs later.
 
 The 10 µs hold time covers the settling that the powerup bench measures
-from the end of the supply ramp and from the rising edge of EN (section 7).
+from the end of the supply ramp and from the rising edge of EN (section 7),
+with TRIM held at 000000 and at 111111, where the output carries the whole
+DAC current and so shows the start of the DAC reference. The output settles
+within 0.4 of a DAC step in 8.8 µs at worst (ss_hot, after EN).
 
 The diagram below is the first calibration after the supply ramp in the
 calibrate bench at tt (nominal devices, extracted core, logic in d_cosim).
@@ -157,6 +160,18 @@ the routed calibration logic. The table is written by ``make table`` from
 the values of the named run.
 
 .. include:: electrical.rst
+
+Supply current with EN low. The standby_current row holds the supply
+current with EN low under 1 µA at tt, where it is 9.3 nA. It is the mean of
+the supply current over 10 to 15.9 µs of the powerup bench's EN-restart
+records, with VDD up, EN low since the start and IBIAS on its own rail. At
+the hot corners it is the leakage of the whole circuit at 125 C: 0.23 µA at
+ss_hot and 6.9 µA at ff_hot, of which about 1 µA flows through the VBPD
+follower and its sink and the rest through off devices, the largest in
+the latch. The cold corners draw 0.4 nA (ss_cold) and 1.1 nA (ff_cold).
+These figures are from ``signoff sim signoff/whamult.toml powerup --corner
+C`` of the sources of this datasheet, with the core extracted, not from the
+run named under the table.
 
 
 8. Transfer curves

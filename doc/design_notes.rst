@@ -315,3 +315,90 @@ model/run_model.tcl ran that relative path after changing to the run folder,
 where it does not exist. The model rows and the follower fault then had no
 value. The script now resolves a relative PYTHON against the project root
 before it leaves it; the tt model bench gave the same figures afterwards.
+
+23. DAC reference start-up seen only at the ends of the code
+============================================================
+
+The powerup bench held TRIM at the reset code 100000, where 32 units go to
+OUTP and 31 and the half unit to OUTN, so the differential output stayed
+balanced while the DAC reference was still off and the bench could not see
+it start. A design review measured 9.15 us at ff_hot at code 000000 against
+4.19 us at 100000. The bench now records the supply ramp and the EN restart
+at 000000 and at 111111, with TRIM driven through 1 kOhm from sources that
+follow the supply, and bands the differential output at 0.4 of the DAC step
+taken from the final values of the two codes. On the reference as it was,
+that gave 9.01 us at tt, 9.19 us at ss_cold, 11.95 us at ss_hot (a miss of
+the 10 us row), 9.54 us at ff_hot and 8.41 us at ff_cold (extracted core).
+
+Three causes added up, seen in the nodes of the ss_hot records:
+
+- With EN low dbank rests 0.18 to 0.46 V above its operating level, and
+  XNRM alone (I_K/60 into 2.9 pF, about 0.1 V/us) took 5 to 6 us to pull it
+  down, while the units stayed off.
+- Each unit is a stack of three 20 um pfets. Once VBPD reaches its level
+  the units need about 2 us at ss_hot to carry their current (an ideal VBPD
+  step gives 5.0 us of output settling there). The eight reference units
+  are as slow, so the loop keeps pulling dbank down meanwhile, 0.1 to 0.2 V
+  past its level, and the output overshoots by most of the DAC current.
+- VBPD's sink (about 1.1 I_K) slewed the 45 pF of unit gates at about
+  0.3 V/us from near the supply to its level.
+
+The fix, in circuits/whamult_trim_dac.spice: 0.74 of the dbank capacitance
+now goes to VBPT (XCDK), 0.18 to VDD and 0.08 to VSS. VBPT falls by 0.24 to
+0.74 V as the bias starts, and it carries dbank with it to within about
+0.1 V of its level, after an EN restart and after the supply ramp alike. The
+kick needs no current and ends when VBPT settles. The VBPD sink (XNB) is
+three times wider, about 3.3 I_K, which adds about 29 uA to the supply
+current at tt (218.6 to 247.5 uA in the settled powerup record at 000000;
+197.9 to 226.9 uA in the calibrate bench). Tried and left out, each at
+ss_hot unless named:
+
+=====  ===============================================  ================================================
+Try    Change                                           Result (settle_us)
+=====  ===============================================  ================================================
+1      kick alone, sink as it was                       10.15 (ss_hot), 9.07 (ff_hot)
+2      kick, dbank capacitance halved                   12.3: the loop rings with a 4 us period
+3      kick, 1 us RC on the gate of XNRM                10.7: the RC's own tail and the loop's
+4      kick, sink twice as wide                         9.16
+5      try 4, and a ninth unit that senses the units'   4.9 after the ramp in the first sizing, which
+       start and injects current into dbank until       then held a second stable point with the
+       they carry                                       injection on; the others let go late (7.4 to
+                                                        21)
+6      try 4, injection timed by an RC from EN          8.65, but 7.45 at tt, a timer that follows no
+                                                        corner
+=====  ===============================================  ================================================
+
+The powerup bench now gives, with the core extracted (``signoff sim
+signoff/whamult.toml powerup --corner C``, runs in build/w/powerup_C):
+
+=========  ===========  ===========  ===========  ===========  ========  =========
+Corner     supply       supply       EN restart   EN restart   DAC step  settle_us
+           000000 (us)  111111 (us)  000000 (us)  111111 (us)  (mV)
+=========  ===========  ===========  ===========  ===========  ========  =========
+tt         6.03         4.65         6.21         6.00         5.37      6.21
+ss_cold    4.08         4.18         4.32         4.55         7.35      4.55
+ss_hot     8.56         8.24         8.76         8.14         3.30      8.76
+ff_hot     7.60         5.77         7.13         5.53         3.84      7.60
+ff_cold    4.00         4.23         3.97         4.14         8.23      4.23
+=========  ===========  ===========  ===========  ===========  ========  =========
+
+ss_hot keeps 1.2 us of margin; the units' own start (about 5 us there) is
+most of it. The calibration at tt still ends at 011111 in 14 cycles, with
+0.17 % FS residual and no restart change.
+
+24. Start-up stack drawing current with EN low
+==============================================
+
+With EN low the bias block leaves only leakage, but the DAC reference's
+start-up stack (XPSA, XPSB into the 1 MOhm leak XRL) still drew VDD less two
+lvt diode drops through it: 0.83 of the 0.84 uA of supply current with EN
+low at tt, and about 1.4 uA at ff_hot. whamult_trim_dac now has an EN port
+and a pfet (XPSE) at the top of the stack, opened by EN low through a local
+inverter. The leak then holds the cascode gate at VSS, which leaves the
+cascode on for the next start. The powerup bench prints standby_current_ua,
+the mean supply current over 10 to 15.9 us of the EN-restart records (EN
+low from 0 to 16 us, VDD up, IBIAS on its own rail), and checks that it no
+longer moves in that window: the operating point that starts those records
+can leave the latch drawing about 100 uA for the first 4 to 6 us at ff_hot.
+The project row standby_current holds it under 1 uA at tt, where it is now
+9.3 nA.
