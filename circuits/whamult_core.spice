@@ -3,10 +3,12 @@
 * ---------------------------------------------------------------------------
 * Drain A carries M1 + M3 and is mirrored to OUTP, so OUTP - OUTN grows with
 * x*y. The K replica (MK) sees the quad's gate, source and drain levels, so
-* VBPT scales with the quad's DC current over process and temperature. XPXA
-* and XPXB return about 70 % of that DC current to the mirror inputs, so the
-* mirrors and sinks carry little more than the signal and keep their
-* saturation margin over the full output swing.
+* VBPT scales with the quad's DC current over process and temperature. The
+* DC return replica (MR) sits at the quad's sources SA and SB with its gates
+* at XMID, so it carries a drain's common-mode current with its y-squared
+* part. XPXA and XPXB return 70 % of that current to the mirror inputs, so
+* the mirrors and sinks carry little more than the signal and their standing
+* current does not move with y.
 
 .subckt whamult_core VDD VSS GXP GXN GYP GYN YMID XMID OUTP OUTN VBP VBPC
 + VBPT
@@ -61,16 +63,20 @@ XMCB PB VCN DB VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=4 AD=6.4 AS=6.4 PD=
 * no room for one. 400 um2 each for matching, VDSAT near 0.08 V
 XPA PA PA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=2 nf=10 AD=32 AS=32 PD=204 PS=204
 XPOA YA PA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=2 nf=10 AD=32 AS=32 PD=204 PS=204
-* wide cascode, VDSAT near 0.06 V at the top of the ss_cold swing
-XPCOA OUTP VBPC YA VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=8 AD=14.5 AS=16.3 PD=108 PS=121
+* The cascode is a regular-VT device because its DIBL is far below the lvt
+* device's, so YA moves 55 mV over the ff_cold swing instead of 110 mV.
+* W/L 400 keeps VDSAT near 0.05 V at 19 uA.
+XPCOA OUTP VBPC YA VDD sky130_fd_pr__pfet_01v8 W=400 L=1 nf=20 AD=58 AS=63.8 PD=405.8 PS=446.4
 XPB PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=2 nf=10 AD=32 AS=32 PD=204 PS=204
 XPOB YB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=2 nf=10 AD=32 AS=32 PD=204 PS=204
-XPCOB OUTN VBPC YB VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=8 AD=14.5 AS=16.3 PD=108 PS=121
+XPCOB OUTN VBPC YB VDD sky130_fd_pr__pfet_01v8 W=400 L=1 nf=20 AD=58 AS=63.8 PD=405.8 PS=446.4
 
 * DC return to the mirror inputs
-* 1.5 times the K replica diode: about 70 % of each drain's DC current
-XPXA PA VBPT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=240 L=2 nf=24 AD=34.8 AS=37.7 PD=260 PS=275
-XPXB PB VBPT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=240 L=2 nf=24 AD=34.8 AS=37.7 PD=260 PS=275
+* 1.4 times the DC return replica diode, in its 8 um fingers: 70 % of each
+* drain's common-mode current. Wide for a VDSAT of 0.09 V at ff_hot, where
+* the mirror's VSG of 0.16 V is all the VSD these sources get.
+XPXA PA VBPR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=448 L=2 nf=56 AD=64.96 AS=67.28 PD=464.2 PS=480.8
+XPXB PB VBPR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=448 L=2 nf=56 AD=64.96 AS=67.28 PD=464.2 PS=480.8
 
 * replica follower from the y averager
 XPFR FR VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=2 nf=1 AD=3.48 AS=3.48 PD=24.58 PS=24.58
@@ -96,8 +102,19 @@ XR0 RD SR VSS sky130_fd_pr__res_high_po_0p35 l=29.2 mult=1
 XMKA KD XMID SR VSS sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1 AD=1.015 AS=1.015 PD=7.58 PS=7.58
 XMKB KD XMID SR VSS sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1 AD=1.015 AS=1.015 PD=7.58 PS=7.58
 XMCK VBPT VCN KD VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2 AD=3.2 AS=3.2 PD=22 PS=22
-* VBPT feeds the DC return sources here and the load's CMFB tails
+* VBPT feeds the load's CMFB tails and the trim DAC reference
 * low density keeps the copies' VDSAT near 0.09 V at ss_cold
 XPK VBPT VBPT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=160 L=2 nf=16 AD=23.2 AS=26.1 PD=174 PS=189
+
+* DC return replica
+* One quad half at each follower output, gates at XMID. The pair carries
+* half a drain's common-mode current, y-squared part included, while the K
+* replica at SR sees y = 0.
+XMRA RR XMID SA VSS sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1 AD=1.015 AS=1.015 PD=7.58 PS=7.58
+XMRB RR XMID SB VSS sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1 AD=1.015 AS=1.015 PD=7.58 PS=7.58
+* same current density as the drain cascodes, so RR sits at the drains' level
+XMCR VBPR VCN RR VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2 AD=3.2 AS=3.2 PD=22 PS=22
+* half the K replica diode's density, which keeps XPXA and XPXB wide
+XPR VBPR VBPR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=320 L=2 nf=40 AD=46.4 AS=48.72 PD=331.6 PS=348.2
 
 .ends whamult_core

@@ -19,12 +19,12 @@ file delete {*}[glob -nocomplain -directory $out *.mag *.gds]
 # row is split into n equal units, by fingers where nf allows and by width
 # otherwise. A "-" is a one-finger dummy of its nearest unit, tied to the rail.
 set rows {
-    {quad         {- XMKA XM1A XM2A XM3A XM4A XM4B XM3B XM2B XM1B XMKB -}}
+    {quad         {- XMRA XMKA XM1A XM2A XM3A XM4A XM4B XM3B XM2B XM1B XMKB XMRB -}}
     {follower     {- XMFA XMFB XMFR XMFR XMFB XMFA - - XMSA XMSB XMSR XMSR XMSB XMSA -
-                   - XMCA XMCB XMCB XMCA XMCK XMCN -}}
+                   - XMCA XMCB XMCB XMCA XMCK XMCR XMCN -}}
     {source       {- XPFA XPFB XPFR XPCN - - XPCOA XPCOB XPCOB XPCOA -}}
-    {return       {- XPXA XPXB XPK XPK XPXB XPXA -}}
-    {return_cross {- XPXB XPXA XPK XPK XPXA XPXB -}}
+    {return       {- XPXA XPXB XPR XPK XPK XPR XPXB XPXA -}}
+    {return_cross {- XPXB XPXA XPK XPR XPR XPK XPXA XPXB -}}
     {mirror       {- XPA XPOA XPB XPOB XPOB XPB XPOA XPA -}}
     {shift        {XCLA XCLB XCLR XRUA XRUB XRUR XRLA XRLB XRLR XR0}}
     {compensation {XCFA XCFB XCFR XCFS}}
