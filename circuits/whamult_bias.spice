@@ -24,12 +24,15 @@ XPP VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 AD=2.32 AS=2.32 PD=16.5
 XPUP VBP ENI VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 
 * VBPC, 5 uA
-* A replica of the output cascode at its full-swing current density, 0.14 V
-* below VDD, so the mirror output device keeps about 0.14 V of VSD as the
-* lvt threshold moves from 0.17 V (ff_hot) to 0.6 V (ss_cold).
+* A replica of the regular-VT output cascode at 17 (ff_cold) to 34 (ss_hot)
+* times its standing current density, below a drop of 72 to 91 mV in XRC.
+* The density step adds a VSG difference that grows with temperature, so the
+* mirror output device holds 0.19 V of VSD at rest at -40 C, enough for the
+* top of the ff_cold swing, and 0.27 V at 125 C, where the mirror gain sets
+* full scale.
 XNC VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XRC VDD NC VSS sky130_fd_pr__res_high_po_0p35 l=27 mult=1
-XPC VBPC VBPC NC VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=0.5 nf=2 AD=1.74 AS=2.61 PD=15.2 PS=22.8
+XRC VDD NC VSS sky130_fd_pr__res_high_po_0p35 l=17 mult=1
+XPC VBPC VBPC NC VDD sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 AD=2.9 AS=2.9 PD=20.58 PS=20.58
 XPUC VBPC ENI VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 
 * VOCM divider, 0.47 VDD
