@@ -53,7 +53,9 @@ ECOP cop 0 OUTP 0 1
 ECON con 0 OUTN 0 1
 ECBC cbc 0 xdut.vbpc 0 1
 ECBP cbp 0 xdut.vbp 0 1
-ECBT cbt 0 xdut.vbpt 0 1
+ECBR cbr 0 xdut.xcore.vbpr 0 1
+ECRR crr 0 xdut.xcore.rr 0 1
+ECXM cxm 0 xdut.xmid 0 1
 ECCN ccn 0 xdut.xcore.vcn 0 1
 ECDA cda 0 xdut.xcore.da 0 1
 ECDB cdb 0 xdut.xcore.db 0 1
@@ -69,14 +71,15 @@ ECYP cyp 0 xdut.gyp 0 1
 ECYN cyn 0 xdut.gyn 0 1
 XQPOA  cya cpa VDD VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=2 nf=10
 XQPOB  cyb cpb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=2 nf=10
-XQPXA  cpa cbt VDD VDD sky130_fd_pr__pfet_01v8_lvt W=240 L=2 nf=24
-XQPXB  cpb cbt VDD VDD sky130_fd_pr__pfet_01v8_lvt W=240 L=2 nf=24
-XQPCOA cop cbc cya VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=8
-XQPCOB con cbc cyb VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=8
+XQPXA  cpa cbr VDD VDD sky130_fd_pr__pfet_01v8_lvt W=448 L=2 nf=56
+XQPXB  cpb cbr VDD VDD sky130_fd_pr__pfet_01v8_lvt W=448 L=2 nf=56
+XQPCOA cop cbc cya VDD sky130_fd_pr__pfet_01v8 W=400 L=1 nf=20
+XQPCOB con cbc cyb VDD sky130_fd_pr__pfet_01v8 W=400 L=1 nf=20
 XQPFA  cfa cbp VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=2 nf=1
 XQPFB  cfb cbp VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=2 nf=1
 XQMCA  cpa ccn cda 0 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=4
 XQMCB  cpb ccn cdb 0 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=4
+XQMCR  cbr ccn crr 0 sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2
 XQMFA  cfa cyn csa 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=2
 XQMFB  cfb cyp csb 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=2
 XQMSA  csa cga 0 0 sky130_fd_pr__nfet_01v8 W=30 L=1 nf=2
@@ -85,6 +88,8 @@ XQM1   cda cxp csa 0 sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1
 XQM2   cdb cxn csa 0 sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1
 XQM3   cda cxn csb 0 sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1
 XQM4   cdb cxp csb 0 sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1
+XQMRA  crr cxm csa 0 sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1
+XQMRB  crr cxm csb 0 sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1
 
 .control
 set wr_singlescale
@@ -203,11 +208,11 @@ foreach xv 0.25 -0.25
     if item < $satmin
       set satmin = "$&item"
     end
-    let item = abs(@m.xqpcoa.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xqpcoa.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let item = abs(@m.xqpcoa.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xqpcoa.msky130_fd_pr__pfet_01v8[vdsat])
     if item < $satmin
       set satmin = "$&item"
     end
-    let item = abs(@m.xqpcob.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xqpcob.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let item = abs(@m.xqpcob.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xqpcob.msky130_fd_pr__pfet_01v8[vdsat])
     if item < $satmin
       set satmin = "$&item"
     end
@@ -235,6 +240,10 @@ foreach xv 0.25 -0.25
     if item < $satmin
       set satmin = "$&item"
     end
+    let item = @m.xqmcr.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xqmcr.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    if item < $satmin
+      set satmin = "$&item"
+    end
     let item = @m.xqmfa.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xqmfa.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     if item < $satmin
       set satmin = "$&item"
@@ -251,11 +260,11 @@ foreach xv 0.25 -0.25
     if item < $satmin
       set satmin = "$&item"
     end
-    let item = @m.xdut.xload.xnsp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xload.xnsp.msky130_fd_pr__nfet_01v8[vdsat]
+    let item = @m.xdut.xload.xnsp.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xload.xnsp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     if item < $satmin
       set satmin = "$&item"
     end
-    let item = @m.xdut.xload.xnsn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xload.xnsn.msky130_fd_pr__nfet_01v8[vdsat]
+    let item = @m.xdut.xload.xnsn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xload.xnsn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     if item < $satmin
       set satmin = "$&item"
     end
@@ -272,6 +281,14 @@ foreach xv 0.25 -0.25
       set trimin = "$&item"
     end
     let item = @m.xqm4.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xqm4.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xqm4.msky130_fd_pr__nfet_01v8_lvt[vth]
+    if item < $trimin
+      set trimin = "$&item"
+    end
+    let item = @m.xqmra.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xqmra.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xqmra.msky130_fd_pr__nfet_01v8_lvt[vth]
+    if item < $trimin
+      set trimin = "$&item"
+    end
+    let item = @m.xqmrb.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xqmrb.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xqmrb.msky130_fd_pr__nfet_01v8_lvt[vth]
     if item < $trimin
       set trimin = "$&item"
     end
