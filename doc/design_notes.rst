@@ -315,3 +315,165 @@ model/run_model.tcl ran that relative path after changing to the run folder,
 where it does not exist. The model rows and the follower fault then had no
 value. The script now resolves a relative PYTHON against the project root
 before it leaves it; the tt model bench gave the same figures afterwards.
+
+23. Output window at ff_cold
+============================
+
+At ff_cold the transfer bench gave 1321 mV of full scale, 2.66 % (x) and
+3.23 % (y) of linearity error, 17 mV of headroom and 24 mV of common-mode
+error, with the outputs between 0.141 and 1.463 V (transfer, ff_cold,
+nominal, extracted core). With both outputs held at 0.8 V the core's
+difference current is straight within 0.43 % of full scale, so the rest of
+the error is made between the drains and the outputs.
+
+Each output is its load current times R, and the load current is the drain
+current less the DC return and the mirror's loss, less the sink current and
+plus the trim DAC current. The error therefore splits exactly into one term
+a device, each taken as its own deviation from a straight line. The shares below are
+at the worst point (x = y = +250 mV, OUTP at 1.461 V, OUTN at 0.141 V) of
+the transfer bench's sweeps, run in a scratch copy that saves every device
+current (transfer sweeps, ff_cold, nominal, schematic core, which at DC
+differs from the extracted one only in capacitance).
+
+=====================================  ==========  ==========
+Device                                 x (% FS)    y (% FS)
+=====================================  ==========  ==========
+quad and followers (drain currents)    −0.39       +0.28
+DC return XPXA, XPXB                   −0.09       +0.14
+mirror outputs XPOA, XPOB              −1.34       −2.22
+output cascodes XPCOA, XPCOB           through YA  through YA
+sinks XNSP, XNSN                       −0.80       −1.38
+trim DAC units                         −0.05       −0.05
+CMFB pair and tails                    0           0
+total, as the bench gives it           −2.66       −3.23
+=====================================  ==========  ==========
+
+The mirror outputs lose current because YA rises by 110 mV over the swing.
+The lvt cascode at L = 0.5 raises its VSG by about 65 mV as its current
+goes from 5.4 to 19.5 uA, and its DIBL adds about 45 mV. XPOA's VSD then
+falls from 0.26 to 0.15 V, where an lvt device at L = 2 carries 10 % less
+than at its diode's VSD, so the mirror gain falls from 0.95 to 0.90 across
+the swing. At the top the cascode keeps 18 mV of margin. At the bottom the sinks
+have 0.14 V, and their output conductance rises from 0.9 to 4.6 uS.
+
+The y error is larger because the quad's common-mode current grows with y
+squared. At x = +250 mV the mirror input current is 13.7 uA at the ends of
+the y sweep and 9.8 uA at y = 0. The K replica sits at SR, where y is zero,
+so the DC return does not follow, and the standing current of the mirrors
+and sinks, with their conductance, changes along the sweep. The common
+mode follows the same current, 6 mV above VOCM at the ends and 27 mV below
+it at y = 0. The followers' gain is 0.84 at the quadrant points.
+
+Made ideal one at a time in the scratch copy, each device moves the error
+to the others, because the full scale rises with the output impedance:
+ideal sinks give 1431 mV and 3.41 % (x), an ideal mirror 1433 mV and
+4.04 / 3.91 %, and YA held still 1379 mV and 2.44 / 2.31 %. The stage must
+therefore remove the error without letting the full scale grow at ff_cold,
+while ss_hot stays above 400 mV.
+
+The new stage
+-------------
+
+The changes, in the order of their effect at ff_cold, are listed below.
+
+- The DC return comes from its own replica: one quad half at SA and one at
+  SB, gates at XMID, with a cascode at the drain cascodes' density and a
+  diode XPR (W/L 320/2). The pair carries half a drain's common-mode
+  current, y-squared part included, and XPXA and XPXB (448/2, 1.4 times
+  XPR) return 70 % of it at every corner. The K replica still sets VBPT for
+  the CMFB tails and the trim DAC, which must not follow y.
+- The output cascodes are pfet_01v8 at W/L 400/1. The regular-VT device has
+  a small fraction of the lvt device's DIBL (from 0.2 to 1.4 V of VSD, a
+  W/L 200/2 device gains 3 % of current against 18 % for the lvt one, at
+  13 uA, ff_cold), so YA moves 55 mV over the ff_cold swing.
+- VBPC comes from a pfet_01v8 replica (W/L 10/1 at 5 uA, 17 to 34 times the
+  cascode's density) under 72 to 91 mV in XRC (l = 17). The density step
+  adds a VSG difference that grows with temperature, so XPOA holds 0.19 V
+  of VSD at rest at −40 C and 0.27 V at 125 C, where the mirror gain sets
+  the full scale.
+- The sinks are nfet_01v8_lvt at W/L 56/2 with diodes of 80/2. Their output
+  conductance follows the standing current, so it loads the outputs by
+  31 % at ff_cold and 9 % at ss_hot. That narrows the full-scale spread from
+  3.2 to 2.9, and the loads were raised to l = 208 to keep ss_hot above
+  400 mV. Of the sinks compared, lvt at L = 2 has the least curvature: over
+  ±0.66 V about 0.8 V at 11 uA the non-linear part of the pair's difference
+  current is 0.77 % of the standing current for a slope of 44 %/V, against
+  0.93 % for 14.7 %/V with the former nfet_01v8 at 70/5 (DC sweep of single
+  devices, ff_cold, schematic).
+
+Three tries were recorded, each on the transfer bench at the five corners
+(nominal, schematic core, with the bench's probe copies matching the
+devices). Sizes for each try were first explored at ff_cold in the scratch
+copy. Try 1 had the DC return replica with XPXA and XPXB at 240/2, the
+regular-VT cascodes and a VBPC replica of W/L 20/1 under l = 21, with the
+former load. Try 2 added XPXA and XPXB at 480/2 with XPR at 320/2, sinks of
+nfet_01v8 at 28/2 with diodes of 40/2, loads of l = 200 and the VBPC replica
+of W/L 10/1 under l = 12. Try 3 is the stage above.
+
+=====  =========  ========  ========  ========  =============
+Try    Corner     FS (mV)   x (% FS)  y (% FS)  Headroom (mV)
+=====  =========  ========  ========  ========  =============
+1      tt         797       0.41      0.07      108
+1      ss_cold    1221      1.05      0.72      64
+1      ss_hot     412       0.26      0.26      120
+1      ff_hot     417       0.91      0.27      **36**
+1      ff_cold    1349      **2.66**  **2.42**  **30**
+2      tt         782       0.47      0.20      105
+2      ss_cold    1173      1.17      0.96      64
+2      ss_hot     413       0.27      0.23      120
+2      ff_hot     422       0.97      0.33      51
+2      ff_cold    1294      **2.04**  1.95      61
+3      tt         763       0.31      0.22      119
+3      ss_cold    1110      0.66      0.74      61
+3      ss_hot     416       0.15      0.23      120
+3      ff_hot     436       0.57      0.14      66
+3      ff_cold    1217      0.91      1.09      78
+=====  =========  ========  ========  ========  =============
+
+In try 1 the mirror outputs' shares fell to 0.14 % (x) and 0.31 % (y), but
+the stiffer output raised the ff_cold full scale to 1349 mV. The bottom of
+the swing fell to 0.10 V, where the sinks' shares rose to 1.84 % and
+2.06 %, the cascode kept 30 mV at the top, and at ff_hot the DC return
+sources kept 36 mV on the mirror's smaller VSG. In try 2 the sinks'
+conductance brought ff_cold back to 1294 mV, but with the bottom of the
+swing at 0.13 V the sinks' shares were still 1.17 % and 1.53 %. The lvt
+sinks of try 3 give nearly twice the linear conductance of try 2's sinks
+for less curvature (0.77 % against 1.27 % of the standing current in the
+single-device sweep above). The shares quoted here are from the transfer
+sweeps at ff_cold (nominal, schematic core).
+
+The shares of try 3 at the same point (transfer sweeps, ff_cold, nominal,
+schematic core) are −0.46 / +0.23 % for the quad and followers,
+−0.15 / −0.12 % for the DC return, −0.07 / −0.27 % for the mirror outputs,
+−0.21 / −0.92 % for the sinks and −0.02 / −0.02 % for the trim DAC (x / y).
+Most of the sinks' y share comes from the 30 % of the y-squared current
+that the return leaves in the standing current.
+
+The four benches gave the figures below with try 3 (nominal, extracted
+core). The headroom is set by the CMFB tails at ss_cold and by XPCOA at the
+top of the ff_cold swing.
+
+=========  ========  ========  ========  ========  ==============  =======  ========
+Corner     FS (mV)   x (% FS)  y (% FS)  Headroom  BW x / y        CMFB PM  Follower
+                                         (mV)      (kHz)           (deg)    PM (deg)
+=========  ========  ========  ========  ========  ==============  =======  ========
+tt         763       0.31      0.22      119       675 / 667       71.2     54.6
+ss_cold    1109      0.66      0.74      60        660 / 654       72.0     54.3
+ss_hot     416       0.15      0.23      119       696 / 684       72.6     57.0
+ff_hot     436       0.57      0.14      66        697 / 690       71.5     56.5
+ff_cold    1217      0.90      1.09      77        661 / 655       70.9     54.2
+=========  ========  ========  ========  ========  ==============  =======  ========
+
+The replica follower keeps 54.2 to 57.0 deg, against 57.6 deg worst before
+(follower_loop, extracted core). The DC return pair's gates add about
+0.5 pF at XMID, which the K replica couples to SR. From the former circuit
+the pair alone takes 4.6 deg, and 0.4 pF at XMID alone takes 3.3 deg
+(follower_loop, ss_cold, nominal, schematic).
+
+The calibration still converges with the new stage. At ff_cold it ends at
+code 31 after 14 cycles with a residual offset of 0.15 % FS, a total error
+of 0.29 % FS and no change of code on restart (calibrate, ff_cold, nominal,
+extracted core). At tt the supply current is 213 uA against 198 uA before,
+the 15 uA being the DC return replica's (calibrate, tt, nominal, extracted
+core). The outputs settle within 8.4 us of power-up at ss_cold, 7.6 us at
+ff_cold and 4.3 us at tt (powerup, nominal, extracted core).
