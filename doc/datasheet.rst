@@ -14,10 +14,11 @@ whamult forms the product of two fully differential voltages, x and y, each
 up to ±250 mV, and gives a differential output voltage proportional to x·y.
 Four triode nfet_01v8_lvt devices carry x on their gates. Flipped voltage
 followers driven by y set their sources, NMOS cascodes hold their drains,
-and PMOS sources copied from a replica of one quad device return about
-70 % of each drain's standing current. The rest, with the difference of the
-two drain currents, is mirrored into two 93 kΩ res_high_po loads whose
-mid-point is held at VOCM by common-mode feedback. At start-up the inputs
+and PMOS sources copied from a replica of two quad halves at the follower
+outputs return 70 % of each drain's common-mode current. The rest, with the
+difference of the two drain currents, is mirrored into two 99 kΩ
+res_high_po loads (tt) whose mid-point is held at VOCM by common-mode
+feedback. At start-up the inputs
 are shorted to their own common modes and a 6-bit successive-approximation
 search trims the output offset with a segmented current-steering DAC whose
 unit is a fixed fraction of the replica current. A half-weight unit moves
@@ -38,9 +39,9 @@ is one SPICE subcircuit under circuits/, and the search is rtl/whamult_cal.sv.
    YP YN --+-- series gates --> flipped voltage followers --> quad sources
            +-- averager (YMID), shunt gates, VCN replica                 |
                                    NMOS cascodes hold the drains         v
-          K replica --> VBPT --> DC return sources    PMOS mirrors 1:1, cascoded
-                          +----> CMFB tails, DAC reference (I_K/480 a unit)
-          93 kOhm loads to the sensed mid-point, CMFB, NMOS sinks --> OUTP OUTN
+          DC return replica --> VBPR --> DC return sources    PMOS mirrors 1:1, cascoded
+          K replica --> VBPT --> CMFB tails, DAC reference (I_K/480 a unit)
+          99 kOhm loads to the sensed mid-point, CMFB, NMOS sinks --> OUTP OUTN
           trim DAC: 3 segments of 16 units, 8-4-2-1 units, half unit --^
    OUTP OUTN --> preamplifier --> StrongARM latch --> COMP --> search logic
    search logic --> TRIM[5:0], CAL, CAL_DONE        IBIAS --> bias cell
@@ -105,11 +106,11 @@ x common mode           1.30 V                   pins; averager mid-point during
 y common mode           1.00 V                   pins; averager mid-point during CAL
 triode sources          0.36 V (0.33, 0.40)      flipped voltage followers
 triode drains           0.53 V (0.49, 0.58)      NMOS cascodes, gate from the VCN replica
-mirror inputs           1.34 V (1.01, 1.72)      lvt diodes
-output common mode      0.81 V (0.77, 0.86)      CMFB against VOCM = 0.47·VDD
+mirror inputs           1.33 V (1.00, 1.71)      lvt diodes
+output common mode      0.82 V (0.79, 0.87)      CMFB against VOCM = 0.47·VDD
 ======================  =======================  ==========================================
 
-The common mode sits 20 to 30 mV below VOCM at rest and within 13 mV of it
+The common mode sits 9 to 23 mV below VOCM at rest and within 14 mV of it
 at the ends of the swing, where the output window is tightest.
 
 6. Calibration procedure
@@ -179,7 +180,7 @@ At ss_cold each output swings about ±0.6 V on 1.7 V, and the error of
 
 The core (quad, followers, cascodes, replicas, mirrors and DC return
 sources) is drawn by layout/whamult_core.tcl from the PDK's device
-generators and is 172.5 × 251.5 µm. The quad and its replica form one
+generators and is 249.3 × 263.5 µm. The quad and its replicas form one
 common-centroid row with dummies at both ends, and the followers, shunts,
 cascodes, mirrors and return sources are common-centroid or interdigitated
 groups with dummies. Every other cell is simulated from its schematic.

@@ -11,9 +11,11 @@ and a current-channel input y, each fully differential up to ±250 mV, as a
 differential output voltage. The multiplying element is a Type I
 linear-region quad: four triode nfet_01v8_lvt devices carry x on their gates,
 flipped voltage followers move their sources by ±y/2, and NMOS cascodes hold
-their drains. PMOS sources copied from a replica of one quad device return
-most of the quad's standing current before the output mirrors, so the
-mirrors and sinks keep their saturation margin over the full output swing.
+their drains. PMOS sources copied from a replica of two quad halves at the
+follower outputs return 70 % of each drain's common-mode current, y-squared
+part included, before the output mirrors, so the mirrors and sinks carry
+little more than the signal and keep their saturation margin over the full
+output swing.
 At start-up a 6-bit successive-approximation search in SystemVerilog drives
 a segmented current-steering trim DAC until a comparator sees the output
 offset nulled.
@@ -26,9 +28,9 @@ offset nulled.
  YP YN ──┬─ series gates ──► flipped voltage followers ─► quad sources
          └─ averager (YMID) ─ shunt gates, VCN replica          │
                                  NMOS cascodes hold the drains ▼
-        K replica ─► VBPT ─► DC return sources   PMOS mirrors 1:1, cascoded out
-                        └──► CMFB tails, DAC reference (I_K/480 a unit)
-        93k loads to the sensed mid-point, CMFB, NMOS sinks ───► OUTP OUTN
+        DC return replica ─► VBPR ─► DC return sources   PMOS mirrors 1:1, cascoded
+        K replica ─► VBPT ─► CMFB tails, DAC reference (I_K/480 a unit)
+        99k loads to the sensed mid-point, CMFB, NMOS sinks ───► OUTP OUTN
         trim DAC: 3 segments of 16 units, 8-4-2-1 units, half unit ──▲
  OUTP OUTN ─► preamplifier ─► StrongARM latch ─► COMP ─► SAR logic (rtl/)
  SAR logic ─► TRIM[5:0], CAL, CAL_DONE          IBIAS ─► bias block
@@ -36,7 +38,7 @@ offset nulled.
 
 | Cell | File | Contents |
 |---|---|---|
-| whamult_core (drawn, layout/whamult_core.tcl) | circuits/whamult_core.spice | quad, level-shifted followers, cascodes, VCN and K replicas, DC return sources, PMOS mirrors |
+| whamult_core (drawn, layout/whamult_core.tcl) | circuits/whamult_core.spice | quad, level-shifted followers, cascodes, VCN, K and DC return replicas, DC return sources, PMOS mirrors |
 | whamult_load | circuits/whamult_load.spice | res_high_po loads, CMFB amplifier, NMOS sinks |
 | whamult_trim_dac | circuits/whamult_trim_dac.spice | reference from VBPT, segment decoder, 63 units and a half unit with steering switches |
 | whamult_preamp | circuits/whamult_preamp.spice | resistively loaded preamplifier |
