@@ -26,6 +26,7 @@ XPT2 S1 VBPT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=160 L=2 nf=16 AD=23.2 AS=26.1
 XP1 D1 VMID S1 VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=1 nf=6  AD=8.7  AS=11.6 PD=66  PS=87
 XP2 NG VOCM S1 VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=1 nf=6  AD=8.7  AS=11.6 PD=66  PS=87
 * dummy diode keeps the two drains at one level
+* same flavour and L as the sinks, so the 0.7:1 ratio holds over corners
 XND1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=2 nf=8 AD=11.6 AS=14.5 PD=82.3 PS=102.9
 XND2 NG NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=2 nf=8 AD=11.6 AS=14.5 PD=82.3 PS=102.9
 
