@@ -333,3 +333,88 @@ The reviewer found no wrong start-up state of VBPT, the DC return, the CMFB,
 the followers or VBPC after supply ramps and EN toggles at four corners, no
 starved mirror input (2.86 uA lowest over 120 samples), and an untrimmed RMS
 of 2.8 to 3.3 % of FS over 30 samples at each corner, well inside the range.
+
+6. Findings on the built design and on section 9 of the plan
+=============================================================
+
+The built design was measured by a reviewer who had no part in it, on the
+extracted core at the corners and at the crossings of the specification's
+ranges (H1 to H8). Section 9 of the plan was then reviewed by another
+reviewer, by reading and short calculations (J1 to J5). The table keeps
+each finding with its fix and where its test stands. H6 belongs to the
+offset drift after a change of temperature and H7 to the model's cubic
+terms, both of which are later work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Status
+   * - H1
+     - At 1.7 V, −40 C with high resistors linearity y misses at tt, sf,
+       fs and ff (3.23 %, and 2.66 % for x at ff), where full scale is 1231
+       to 1321 mV. The four corners hold only ss at cold.
+     - The fifth corner ff_cold. A DC return replica at the follower
+       outputs that follows the y-squared current, regular-VT output
+       cascodes, a VBPC replica that tracks temperature, lvt sinks whose
+       conductance narrows the full-scale spread (design note 27).
+     - Met at five corners: 0.98 / 1.15 % at ff_cold, headroom 69 mV
+       (transfer, nominal, extracted core). The crossings are in
+       doc/recorded_runs.rst.
+   * - H2
+     - powerup held TRIM at 100000, where the DAC output is balanced, so
+       the reference start-up was invisible (9.15 us at 000000, ff_hot).
+     - powerup at 000000 and 111111 with a band of 0.4 step. A capacitive
+       kick of dbank from VBPT and a wider VBPD sink (design note 23).
+     - Met: 8.9 us worst, at ss_hot (powerup, nominal, extracted core).
+   * - H3
+     - x feedthrough 2.13 % FS in sample 31 at ss_cold and 2.09 % at
+       ff_hot over 50 samples.
+     - Followers 24/6 and their sources 24/4, at the former W/L, both
+       interdigitated with the replica follower in the layout (design
+       note 26).
+     - The static feedthrough bench over 50 samples gives 0.92 % at most
+       (doc/recorded_runs.rst). make offset-sigma now covers ss_cold and
+       ff_hot; it was not run on this revision (signoff/pending).
+   * - H4
+     - The layout plot showed three compensation capacitors of four.
+     - ``make layout-image`` draws the plot from the current GDS.
+     - Fixed.
+   * - H5
+     - With EN low the DAC reference's start-up stack drew 1.6 uA.
+     - A pfet opened by EN low at the top of the stack; the DAC has an EN
+       port (design note 24).
+     - Met: 9 nA at tt, the standby_current row. The hot corners' leakage
+       is in the datasheet.
+   * - H6
+     - One calibration at −40 C leaves 1.43 % of FS at 125 C.
+     - A trim unit that follows the offset's current, and RECAL.
+     - Later work, not built in this revision.
+   * - H7
+     - The model's grid and THD read slightly better than the transistors.
+     - Cubic terms fitted over the whole grid.
+     - Later work, not built in this revision.
+   * - H8
+     - CI took 33 minutes on 8 cores, and a fifth corner adds a quarter.
+     - Mismatch runs of calibrate stop after the second calibration and the
+       neighbour check, the clock stops through the reset holds, the step
+       limit is 100 ns, and the code sweep is a DC bench (design note 25).
+     - The CI time is given in the README.
+   * - J1 to J3
+     - A steering pair can only lower the gain and its mismatch makes an
+       offset that no trim follows. A range code chosen at calibration
+       reads temperature.
+     - Dropped. The output window carries the full-scale spread.
+     - H1 above.
+   * - J4
+     - A RECAL search every 2^20 cycles lies beyond any transistor run.
+     - The interval becomes a parameter of the logic.
+     - Later work, with H6.
+   * - J5
+     - At five corners calibrate alone takes 25 minutes of the 8-core
+       budget.
+     - As H8.
+     - As H8.
