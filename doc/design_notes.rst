@@ -601,3 +601,16 @@ extracted core). At tt the supply current is 213 uA against 198 uA before,
 the 15 uA being the DC return replica's (calibrate, tt, nominal, extracted
 core). The outputs settle within 8.4 us of power-up at ss_cold, 7.6 us at
 ff_cold and 4.3 us at tt (powerup, nominal, extracted core).
+
+28. Calibrate time step at the project's tolerance
+==================================================
+
+The first CI run with five corners took 1590 s for the sign-off rows alone,
+because under full load a mismatch run of calibrate took about 2.5 minutes
+and a nominal one about 5. At the project's reltol of 1e-4 the transient
+took 11786 time points in a mismatch sample at tt, and 6095 at 1e-3. The
+codes were the same and the test points and neighbour reads moved by at
+most 5 uV (tt nominal, tt sample 1, extracted core), against a residual
+limit of about 11 mV there. The calibrate deck now sets reltol = 1e-3 for
+its own transient. Every other bench keeps 1e-4, and the calibrate bench
+is listed first so that its long runs start before the short benches.
