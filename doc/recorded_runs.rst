@@ -10,8 +10,10 @@ whamult recorded runs
 The runs below are too long for CI or lie outside its corners. Each is a
 make target over runs/recorded.toml or signoff/whamult.toml, with the core
 extracted from layout/whamult_core.tcl and every other cell from its
-schematic. The figures are from the runs made on 2026-12-24 with the sources
-of the commit that adds this page. Misses are kept.
+schematic. Misses are kept. Sections 1 and 2 were run on the former output
+stage and trim DAC reference (the circuits before the DC return replica and
+the DAC's EN port) and were not run again on this revision. Sections 3 and
+4 were run on this revision.
 
 1. Live input during calibration
 ================================
@@ -51,65 +53,51 @@ Every change is under the 0.3 % of FS that the plan allows.
 ============
 
 ``make crossings`` runs each block's shortest bench at the crossings that
-the specification's ranges allow: ff at 1.7 V and 125 C (ff_low_hot), ff at
-1.7 V and −40 C with high resistors and capacitors (ff_low_cold), and ss at
-1.9 V and 125 C with low resistors and capacitors (ss_high_hot). The rows are
-the specification's. Nominal devices.
+the specification's ranges allow: ff at 1.7 V and 125 C (ff_low_hot), ss at
+1.9 V and 125 C with low resistors and capacitors (ss_high_hot), and tt, sf
+and fs at 1.7 V and −40 C with high resistors and capacitors (tt_low_cold,
+sf_low_cold, fs_low_cold). ff at 1.7 V and −40 C is now the sign-off corner
+ff_cold. For the circuit of this revision only the transfer bench was run
+at the crossings (``signoff sim runs/recorded.toml transfer``, nominal
+devices). The other benches of the target were not run on it.
 
-=======================  ===========  ===========  ===========
-Figure                   ff_low_hot   ff_low_cold  ss_high_hot
-=======================  ===========  ===========  ===========
-fullscale (mV)           515          1321         413
-linearity x (% FS)       0.56         **2.66**     0.18
-linearity y (% FS)       0.85         **3.23**     0.23
-headroom (mV)            54           **17**       119
-f3dB x / y (kHz)         617 / 618    704 / 699    735 / 745
-CMFB margin (deg)        48.2         47.7         48.0
-follower margin (deg)    61.6         57.7         60.3
-power-up settling (us)   4.3          7.9          5.3
-residual (% FS)          0.22         0.16         0.20
-total error (% FS)       0.46         0.24         0.41
-=======================  ===========  ===========  ===========
+=====================  ==========  ===========  ===========  ===========  ===========
+Figure                 ff_low_hot  ss_high_hot  tt_low_cold  sf_low_cold  fs_low_cold
+=====================  ==========  ===========  ===========  ===========  ===========
+fullscale (mV)         515         421          1176         1179         1165
+linearity x (% FS)     0.54        0.15         0.81         0.83         0.79
+linearity y (% FS)     0.21        0.23         0.93         0.88         0.97
+headroom (mV)          69          123          89           **19**       69
+common-mode error (mV) 19          22           13           7            15
+=====================  ==========  ===========  ===========  ===========  ===========
 
-Every block works at the three crossings. The linearity rows and the
-headroom row miss at ff_low_cold, in bold: full scale reaches 1321 mV, and
-the outputs swing 0.14 to 1.46 V on 1.7 V, so the output cascodes hold
-13 to 17 mV of VDS − VDSAT at the top. The case stays open in signoff/pending
-(crossings_ff_low_cold).
+The linearity rows hold at every crossing, where the former output stage
+missed them at tt, sf and fs at 1.7 V and −40 C (2.26, 2.06 and 2.57 % of
+FS in y). The headroom row misses at sf_low_cold, in bold, and stays open in
+signoff/pending (crossings_sf_low_cold).
 
-4. Offset spread
-================
+4. Offset and feedthrough spread
+================================
 
-``make offset-sigma`` runs the calibrate bench over 50 fixed-seed mismatch
-samples at ff_hot, the corner with the largest trim step.
+``make offset-sigma`` runs the calibrate and trim_sweep benches over 50
+fixed-seed mismatch samples at ss_cold and at ff_hot, where the follower
+offset and the trim step are largest. It was not run on the circuit of this
+revision. The static feedthrough bench (benches/feedthrough.sp, the trim at
+100000 and CAL low) gives the feedthrough of either input over the same 50
+samples in a few seconds a run, because the trim adds the same current at
+every input. The table gives its largest values (``signoff sim
+runs/recorded.toml feedthrough --samples 50``).
 
-The table gives the spread over the 50 samples (tools/offset_sigma.py on the
-run's values.csv).
+====================================  ==================  =========  =========
+Figure (% FS, largest of 50)          ss_cold, followers  ss_cold    ff_hot
+                                      16/4 and 12/2
+====================================  ==================  =========  =========
+feedthrough of x                      **2.11**            0.97       1.03
+feedthrough of y                      1.62                1.33       1.30
+sigma of the offset at code 100000    2.67                3.17       3.77
+====================================  ==================  =========  =========
 
-===============================  ==============
-Figure                           50 samples
-===============================  ==============
-untrimmed offset, RMS            3.08 % FS
-untrimmed offset, largest        6.79 % FS
-residual offset, largest         0.69 % FS
-feedthrough of x, largest        **2.09 % FS**
-feedthrough of y, largest        1.51 % FS
-largest step of the sweep        1.01 % FS
-trim codes                       24 to 37
-===============================  ==============
-
-The range of ±20 % of FS covers about 6.5 sigma of the untrimmed offset,
-and the largest step of any sample is 1.01 % of FS, so the residual stays
-under 0.7 % of FS. Three samples miss a limit, and the eight samples of CI
-contain none of them:
-
-- sample 31: feedthrough of x 2.09 % of FS, against the 2 % limit. It is
-  the follower pair's offset against 250 mV of y (design note 9).
-- sample 39: the first calibration ended on code 32 and the two restarts on
-  31. The first code left +0.48 steps, so the output at the last trial was
-  within 0.02 of a step of zero, and the later calibrations decided that
-  trial the other way. The restart row's 0 LSB has no margin for such a
-  part. Its cause (settling after power-up against settling after a reset)
-  was not investigated further.
-- samples 20 and 40: residual of 0.69 and 0.59 % of FS, above the 0.5 %
-  stretch row, which gates nothing.
+The first column is the former core with the former output stage. The
+other two are this revision. The x feedthrough is the follower pair's
+offset against 250 mV of y, and its sigma fell from 0.47 to 0.25 % of FS at
+ss_cold with the larger followers (design note 26).

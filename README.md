@@ -99,19 +99,21 @@ corner.
 | Residual offset, stretch | ≤ 0.5 % FS | 0.58 % FS worst (not met, gates nothing) | calibrate, tt sample 6 | extracted |
 | THD, stretch | ≤ −50 dBc | −45.5 dBc worst (not met, gates nothing) | model, ss_cold | model |
 
-The drawn core (172.5 × 251.5 µm) passes DRC in both decks and matches its
+The drawn core (249.3 × 263.5 µm) passes DRC in both decks and matches its
 schematic. The four planted faults are caught: the swapped comparator inputs
 by function_typical, the dummies with their gates on signal nets by lvs, a
 follower current source at a quarter of its width by model_gain, and the
 last decision taken on the wrong comparator sense by logic_bench.
 
-The runs kept out of CI are in doc/recorded_runs.rst: calibration with live
-inputs returns the quiet code, a 30 mV common-mode step moves the residual
-by 0.03 % of FS at most, the crossings hold every row but linearity and
-headroom at ff, 1.7 V, −40 C, and 50 samples at ff_hot give an untrimmed RMS
-of 3.1 % of FS with two samples missing a limit. These misses, the trim
-step's spread over the corners and the two missed stretch rows are listed
-with their reasons in signoff/pending, which CI prints.
+The runs kept out of CI are in doc/recorded_runs.rst. The transfer bench at
+the crossings of 1.7 V and −40 C with high resistors (tt, sf, fs) and at
+ff, 1.7 V, 125 C and ss, 1.9 V, 125 C holds both linearity rows, and misses
+the headroom row at sf, 1.7 V, −40 C (19 mV, in the CMFB tails). The static
+feedthrough bench over 50 samples at ss_cold and ff_hot gives 1.03 % of FS
+at most. The 50-sample calibrate runs of `make offset-sigma` and the other
+crossing benches were not run on this revision. These gaps, the trim step's
+spread over the corners and the missed stretch rows are listed with their
+reasons in signoff/pending, which CI prints.
 
 ## 3. Set-up
 
@@ -137,6 +139,7 @@ build/layout. `make model`, `make logic` and `make flow` run one bench each
 (the model at tt). `make plots` (with matplotlib) redraws the datasheet
 curves and `make table RUN=...` writes the datasheet's table from the last
 `signoff run`; `make flow-image` draws the routed logic with KLayout.
+`make layout-image` redraws the core's plot from the current GDS.
 The recorded runs are `make live-input`, `make cm-step`, `make crossings`
-and `make offset-sigma` (50 mismatch samples at ff_hot); JOBS sets how many
-simulations run at once.
+and `make offset-sigma` (50 mismatch samples at ss_cold and ff_hot); JOBS
+sets how many simulations run at once.
