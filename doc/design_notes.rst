@@ -614,3 +614,17 @@ most 5 uV (tt nominal, tt sample 1, extracted core), against a residual
 limit of about 11 mV there. The calibrate deck now sets reltol = 1e-3 for
 its own transient. Every other bench keeps 1e-4, and the calibrate bench
 is listed first so that its long runs start before the short benches.
+
+29. Follower fault no longer seen by the model's gain
+=====================================================
+
+With the DC return replica at the follower outputs, the planted fault that
+draws the SA follower's source at a quarter of its width moved the model's
+gain error only to 0.5 to 1.9 %, against the 3 % limit, in the first CI
+run with five corners. The starved follower now lets x through to the
+output, and the fit takes most of it into the feedthrough term (FEED_X of
+−1.0 to −2.0 V/V against zero in the healthy part) and the y cubic term
+(−9.2 V/V^4 against −0.08 at tt). The model's grid linearity moved from
+0.2 to 0.9 % of FS to 1.6 to 5.8 %, over its 2 % limit at four corners
+(model bench, extracted core), so the fault is now aimed at
+model_grid_linearity.

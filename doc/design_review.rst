@@ -120,7 +120,7 @@ and where that test stands. Figures are from the schematic, from the
      - the total time printed at the end of .ci/run.
      - The planted faults aim at function_typical (comparator inputs
        swapped), lvs of the drawn core (dummy gates on signal nets),
-       model_gain (a follower source at a quarter of its width) and
+       model_grid_linearity (a follower source at a quarter of its width) and
        logic_bench (the last decision on the wrong comparator sense). The
        time of .ci/run is in the README.
    * - R9

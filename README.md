@@ -102,8 +102,8 @@ corner.
 The drawn core (249.3 × 263.5 µm) passes DRC in both decks and matches its
 schematic. The four planted faults are caught: the swapped comparator inputs
 by function_typical, the dummies with their gates on signal nets by lvs, a
-follower current source at a quarter of its width by model_gain, and the
-last decision taken on the wrong comparator sense by logic_bench.
+follower current source at a quarter of its width by model_grid_linearity,
+and the last decision taken on the wrong comparator sense by logic_bench.
 
 The runs kept out of CI are in doc/recorded_runs.rst. The transfer bench at
 the crossings of 1.7 V and −40 C with high resistors (tt, sf, fs) and at
