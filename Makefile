@@ -100,7 +100,7 @@ layout-image: layout
 SPEC := $(BUILD)/signoff/whamult/spec
 plots:
 	$(PYTHON) tools/plot_datasheet.py transfer $(SPEC)/transfer/tt tt
-	$(PYTHON) tools/plot_datasheet.py transfer $(SPEC)/transfer/ss_cold ss_cold
+	$(PYTHON) tools/plot_datasheet.py transfer $(SPEC)/transfer/ff_cold ff_cold
 	$(PYTHON) tools/plot_datasheet.py timing $(SPEC)/calibrate/tt tt
 
 # electrical characteristics of the datasheet; RUN names the signoff run

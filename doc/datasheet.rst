@@ -78,9 +78,9 @@ its row says otherwise.
 =========================  ==================================================
 Condition                  Value
 =========================  ==================================================
-VDD                        1.8 V (tt), 1.7 V (ss_cold, ss_hot), 1.9 V (ff_hot)
-Temperature                27 C (tt), −40 C (ss_cold), 125 C (ss_hot, ff_hot)
-Resistors and capacitors   typical (tt), high (ss_cold), low (ss_hot, ff_hot)
+VDD                        1.8 V (tt), 1.7 V (ss_cold, ss_hot, ff_cold), 1.9 V (ff_hot)
+Temperature                27 C (tt), −40 C (ss_cold, ff_cold), 125 C (ss_hot, ff_hot)
+Resistors and capacitors   typical (tt), high (ss_cold, ff_cold), low (ss_hot, ff_hot)
 Mismatch                   8 fixed-seed samples a corner where a row says so
 IBIAS                      10 µA into the pin
 Input common modes         x 1.30 V, y 1.00 V
@@ -104,8 +104,8 @@ Node                    Value                    Set by
 ======================  =======================  ==========================================
 x common mode           1.30 V                   pins; averager mid-point during CAL
 y common mode           1.00 V                   pins; averager mid-point during CAL
-triode sources          0.36 V (0.33, 0.40)      flipped voltage followers
-triode drains           0.53 V (0.49, 0.58)      NMOS cascodes, gate from the VCN replica
+triode sources          0.37 V (0.33, 0.41)      flipped voltage followers
+triode drains           0.54 V (0.50, 0.59)      NMOS cascodes, gate from the VCN replica
 mirror inputs           1.33 V (1.00, 1.71)      lvt diodes
 output common mode      0.82 V (0.79, 0.87)      CMFB against VOCM = 0.47·VDD
 ======================  =======================  ==========================================
@@ -137,7 +137,8 @@ The 10 µs hold time covers the settling that the powerup bench measures
 from the end of the supply ramp and from the rising edge of EN (section 7),
 with TRIM held at 000000 and at 111111, where the output carries the whole
 DAC current and so shows the start of the DAC reference. The output settles
-within 0.4 of a DAC step in 8.8 µs at worst (ss_hot, after EN).
+within 0.4 of a DAC step in 8.9 µs at worst (ss_hot, after EN, in the run
+that the README lists).
 
 The diagram below is the first calibration after the supply ramp in the
 calibrate bench at tt (nominal devices, extracted core, logic in d_cosim).
@@ -151,7 +152,7 @@ release of RST_N, and the output then moves by the half unit.
 =============================
 
 The table below gives every row of the specification and of the project
-over the four corners of section 4. Typ is the tt figure of nominal
+over the five corners of section 4. Typ is the tt figure of nominal
 devices. Min and Max are taken over the corners and, where a row has
 samples, over its mismatch samples too. A row judged on mismatch samples
 alone has no nominal figure, so its Typ is left blank. Source names what was simulated:
@@ -163,11 +164,11 @@ the values of the named run.
 .. include:: electrical.rst
 
 Supply current with EN low. The standby_current row holds the supply
-current with EN low under 1 µA at tt, where it is 9.3 nA. It is the mean of
+current with EN low under 1 µA at tt, where it is 9.1 nA. It is the mean of
 the supply current over 10 to 15.9 µs of the powerup bench's EN-restart
 records, with VDD up, EN low since the start and IBIAS on its own rail. At
-the hot corners it is the leakage of the whole circuit at 125 C: 0.23 µA at
-ss_hot and 6.9 µA at ff_hot, of which about 1 µA flows through the VBPD
+the hot corners it is the leakage of the whole circuit at 125 C: 0.21 µA at
+ss_hot and 6.4 µA at ff_hot, of which about 1 µA flows through the VBPD
 follower and its sink and the rest through off devices, the largest in
 the latch. The cold corners draw 0.4 nA (ss_cold) and 1.1 nA (ff_cold).
 These figures are from ``signoff sim signoff/whamult.toml powerup --corner
@@ -179,16 +180,18 @@ run named under the table.
 ==================
 
 The DC transfer curves below are from the transfer bench with the core
-extracted, in a ``signoff sim`` of signoff/whamult.toml at tt and ss_cold
-made with the sources whose figures the README lists. ``make plots``
-redraws them from the last ``signoff run``.
+extracted, in the ``signoff run`` of ``.ci/run`` whose figures the README
+lists, at tt and at ff_cold. ``make plots`` redraws them from the last
+``signoff run``.
 
 .. image:: plots/transfer_tt.png
 
-At ss_cold each output swings about ±0.6 V on 1.7 V, and the error of
-1.4 to 1.8 % of FS is made at the ends of the swing.
+ff_cold has the largest full scale on the lowest supply. Each output swings
+from 0.17 to 1.41 V on 1.7 V there, and the linearity error is 0.98 % of FS
+for x and 1.15 % for y. Most of the y error is made in the sinks at the
+bottom of the swing (design note 27).
 
-.. image:: plots/transfer_ss_cold.png
+.. image:: plots/transfer_ff_cold.png
 
 9. Layout
 =========

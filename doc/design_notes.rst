@@ -602,6 +602,13 @@ the 15 uA being the DC return replica's (calibrate, tt, nominal, extracted
 core). The outputs settle within 8.4 us of power-up at ss_cold, 7.6 us at
 ff_cold and 4.3 us at tt (powerup, nominal, extracted core).
 
+The figures above were taken with the former followers (W/L 16/4 and 12/2).
+With the larger followers of note 26 the ``.ci/run`` of 2026-12-24 gives
+0.98 / 1.15 % at ff_cold, headroom of 61.8 mV at worst (ss_cold) and a
+replica follower margin of 48.2 deg at worst (ss_hot), where the larger
+follower's gate adds capacitance to the replica loop (transfer and
+follower_loop, nominal, extracted core).
+
 28. Calibrate time step at the project's tolerance
 ==================================================
 

@@ -36,10 +36,10 @@ def write(tmp_path, lines):
 
 def test_min_typ_max_in_either_order(tmp_path):
     forward = ["fullscale,tt,800,mV,schematic\n", "fullscale,ss_hot,410,mV,schematic\n",
-               "fullscale,ss_cold,1190,mV,schematic\n"]
+               "fullscale,ss_cold,1190,mV,schematic\n", "fullscale,ff_cold,1230,mV,schematic\n"]
     for lines in (forward, forward[::-1]):
         rows = table_rows(write(tmp_path, lines))
-        assert rows[0][:6] == ("Full scale", "410", "800", "1190", "mV", "≥ 400")
+        assert rows[0][:6] == ("Full scale", "410", "800", "1230", "mV", "≥ 400")
         assert rows[0][6] == "transistors, core extracted"
 
 

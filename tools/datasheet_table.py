@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from tools.whamult_measure import MeasureError  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold")
 
 # source of a figure, by its bench
 SOURCES = {

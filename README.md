@@ -60,44 +60,47 @@ failures met so far, with the recorded runs of section 3.
 
 The figures below come from the `signoff run` of `.ci/run` on a fresh
 clone, made on 2026-12-24 with the circuits, benches and logic of this
-commit (whamult.toml: spec 1681 s and faults 295 s on 8 cores). Both
-configurations ended SIGNOFF PASS, and an earlier `signoff run --release`
-of the same circuits on the same day gave the same figures. The view column says what was simulated. In a bench
-marked extracted, the core is the netlist extracted from
-layout/whamult_core.tcl (capacitance only) and every other cell is its
-schematic. The calibrate bench runs the whole circuit on transistors with
-the logic in d_cosim (Icarus). Mismatch figures are the worst of 8
-fixed-seed samples at each of the four corners. Model figures come from
-the real-number model fitted to the transistors (extracted core) at each
-corner.
+commit (whamult.toml: spec 1167 s and faults 295 s; the whole of `.ci/run`
+1499 s on 8 cores). Both configurations ended SIGNOFF PASS. The view column
+says what was simulated. In a bench marked extracted, the core is the
+netlist extracted from layout/whamult_core.tcl (capacitance only) and every
+other cell is its schematic. The calibrate bench runs the whole circuit on
+transistors with the logic in d_cosim (Icarus). Mismatch figures are the
+worst of 8 fixed-seed samples at each of the five corners. Model figures
+come from the real-number model fitted to the transistors (extracted core)
+at each corner.
 
 | Row | Limit | Result | Bench, corner | View |
 |---|---|---|---|---|
-| Full scale | ≥ 400 mV | 410 mV (ss_hot) to 1187 mV (ss_cold), 789 mV at tt | transfer, all corners | extracted |
-| Residual offset | ≤ 1.5 % FS | 0.58 % FS worst | calibrate, tt sample 6 | extracted |
-| Untrimmed offset (printed, at the reset code 100000 with the half unit on OUTN) | none | 5.48 % FS worst | calibrate, ff_hot sample 2 | extracted |
-| Linearity, x | ≤ 2 % FS | 0.44 % at tt, 1.36 % worst | transfer, ss_cold | extracted |
-| Linearity, y | ≤ 2 % FS | 0.47 % at tt, 1.78 % worst | transfer, ss_cold | extracted |
-| Feedthrough, x | ≤ 2 % FS | 1.55 % FS worst | calibrate, ss_hot sample 7 | extracted |
-| Feedthrough, y | ≤ 2 % FS | 1.79 % FS worst | calibrate, ss_cold sample 2 | extracted |
-| Bandwidth, 2 pF (x, y) | ≥ 500 kHz | 652 / 651 kHz worst | bandwidth, ss_cold (both configurations) | extracted |
+| Full scale | ≥ 400 mV | 419 mV (ss_hot) to 1231 mV (ff_cold), 769 mV at tt | transfer, all corners | extracted |
+| Residual offset | ≤ 1.5 % FS | 0.44 % FS worst | calibrate, tt sample 1 | extracted |
+| Untrimmed offset (printed, at the reset code 100000 with the half unit on OUTN) | none | 9.69 % FS worst | calibrate, ff_hot sample 4 | extracted |
+| Linearity, x | ≤ 2 % FS | 0.33 % at tt, 0.98 % worst | transfer, ff_cold | extracted |
+| Linearity, y | ≤ 2 % FS | 0.23 % at tt, 1.15 % worst | transfer, ff_cold | extracted |
+| Feedthrough, x | ≤ 2 % FS | 0.49 % FS worst | calibrate, ss_hot sample 3 | extracted |
+| Feedthrough, y | ≤ 2 % FS | 1.04 % FS worst | calibrate, ss_cold sample 4 | extracted |
+| Bandwidth, 2 pF (x, y) | ≥ 500 kHz | 655 / 649 kHz worst | bandwidth, ff_cold (both configurations) | extracted |
 | Calibration latency | ≤ 16 cycles | 14 cycles | calibrate, all corners | extracted |
-| Supply current (VDD only; the 10 µA of IBIAS comes from its own bench rail) | ≤ 400 µA | 198 µA | calibrate, tt | extracted |
-| Total error, 8 points | ≤ 5 % FS | 0.34 % at tt, 0.44 % worst | calibrate, ff_hot | extracted |
+| Supply current (VDD only; the 10 µA of IBIAS comes from its own bench rail) | ≤ 400 µA | 236 µA | calibrate, tt | extracted |
+| Supply current with EN low (project row) | ≤ 1 µA at tt | 9.1 nA | powerup, tt | extracted |
+| Total error, 8 points | ≤ 5 % FS | 0.31 % at tt, 0.40 % worst | calibrate, ff_hot | extracted |
 | Restart code change | 0 LSB | 0 LSB | calibrate, all corners and samples | extracted |
-| CMFB phase margin (at rest and at the quadrant point) | ≥ 45 deg | 48.0 deg | cmfb_loop, tt | extracted |
-| Follower phase margin (signal and replica follower) | ≥ 45 deg | 57.6 deg | follower_loop, ss_cold | extracted |
-| Power-up settling | ≤ 10 µs | 8.6 µs | powerup, ss_cold | extracted |
-| Output headroom (project row) | ≥ 50 mV | 51.7 mV | transfer, ff_hot | extracted |
-| Model gain against the transistors (36 held-out points) | ≤ 3 % | 0.17 % worst | model, ss_cold | model |
-| Model grid linearity (project row) | ≤ 2 % FS | 1.48 % FS worst | model, ss_cold | model |
+| Search against its neighbour codes (project row) | ≤ 1 LSB | 1 LSB | calibrate, tt sample 1 | extracted |
+| Trim code clear of the ends (project row) | 1 to 62 | 19 to 35 | calibrate, all corners and samples | extracted |
+| CMFB phase margin (at rest and at the quadrant point) | ≥ 45 deg | 71.0 deg | cmfb_loop, ff_cold | extracted |
+| Follower phase margin (signal and replica follower) | ≥ 45 deg | 48.2 deg | follower_loop, ss_hot | extracted |
+| Power-up settling, trim at 000000 and 111111 | ≤ 10 µs | 8.9 µs | powerup, ss_hot | extracted |
+| Output headroom (project row) | ≥ 50 mV | 61.8 mV | transfer, ss_cold | extracted |
+| Largest DAC step (printed) | none | 0.59 % FS (ff_cold) to 0.86 % FS (ff_hot) | trim_sweep, all corners | extracted |
+| Model gain against the transistors (36 held-out points) | ≤ 3 % | 0.11 % worst | model, ff_cold | model |
+| Model grid linearity (project row) | ≤ 2 % FS | 0.95 % FS worst | model, ff_cold | model |
 | Logic testbench failures | 0 | 0 | logic (Icarus, RTL) | RTL |
 | Unknown outputs after reset | 0 | 0 | logic (Icarus, RTL) | RTL |
 | Routing and antenna violations of the logic | 0 | 0 and 0 | flow (sky130hd) | routed logic |
 | Setup / hold slack, slow view, 5 % derate | ≥ 0 ns | 9.04 / 0.74 ns | flow | routed logic |
 | Setup / hold slack, fast view, 5 % derate | ≥ 0 ns | 9.62 / 0.18 ns | flow | routed logic |
-| Residual offset, stretch | ≤ 0.5 % FS | 0.58 % FS worst (not met, gates nothing) | calibrate, tt sample 6 | extracted |
-| THD, stretch | ≤ −50 dBc | −45.5 dBc worst (not met, gates nothing) | model, ss_cold | model |
+| Residual offset, stretch | ≤ 0.5 % FS | 0.44 % FS worst (met, gates nothing) | calibrate, tt sample 1 | extracted |
+| THD, stretch | ≤ −50 dBc | −48.2 dBc worst (not met, gates nothing) | model, ff_cold | model |
 
 The drawn core (249.3 × 263.5 µm) passes DRC in both decks and matches its
 schematic. The four planted faults are caught: the swapped comparator inputs
@@ -112,7 +115,7 @@ the headroom row at sf, 1.7 V, −40 C (19 mV, in the CMFB tails). The static
 feedthrough bench over 50 samples at ss_cold and ff_hot gives 1.03 % of FS
 at most. The 50-sample calibrate runs of `make offset-sigma` and the other
 crossing benches were not run on this revision. These gaps, the trim step's
-spread over the corners and the missed stretch rows are listed with their
+spread over the corners and the missed stretch row are listed with their
 reasons in signoff/pending, which CI prints.
 
 ## 3. Set-up
