@@ -81,13 +81,12 @@ XPD8C    dbank       VBPD        pd8_2       VDD  sky130_fd_pr__pfet_01v8       
 * would take tens of microseconds to charge. An NMOS follower drives VBPD from
 * the reference drain, and the capacitors at dbank set the loop's dominant
 * pole. Its sink slews VBPD down from the supply at start-up, when the units
-* are off (see doc/design_notes.rst, item 23).
-* Start-up kick: with EN low, dbank rests near VDD, 0.2 to 0.45 V above its
-* operating level, and XNRM alone would take about 5 us to pull it down. Most
-* of the dbank capacitance goes to VBPT, which falls by 0.24 to 0.74 V as the
-* bias starts, so dbank is carried down to near its operating level at once;
-* a supply ramp gives the same start through the VDD and VSS parts. The kick
-* draws no current and is over when VBPT settles.
+* are off.
+* With EN low dbank rests 0.2 to 0.45 V above its operating level, and XNRM
+* alone would take about 5 us to pull it down. Most of the dbank capacitance
+* therefore goes to VBPT, which falls by 0.24 to 0.74 V as the bias starts
+* and carries dbank down with it. A supply ramp gives the same start through
+* the VDD and VSS parts. The kick draws no current.
 XNF      VDD         dbank       VBPD        VSS  sky130_fd_pr__nfet_01v8_lvt   W=40    L=0.5  nf=4  AD=5.8     AS=8.7     PD=41.16  PS=61.74  $ pole at VBPD above the loop's unity gain
 XNB      VBPD        nref        VSS         VSS  sky130_fd_pr__nfet_01v8_lvt   W=90    L=1    nf=6  AD=13.05   AS=17.4    PD=91.74  PS=122.32 $ about 3.3 I_K, slews VBPD at start-up
 XCDK     VBPT        dbank       sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1   $ 0.74 of the dbank capacitance, the kick
