@@ -59,9 +59,12 @@ failures met so far, with the recorded runs of section 3.
 ## 2. Results
 
 The figures below come from the `signoff run` of `.ci/run` on a fresh
-clone, made on 2026-12-24 with the circuits, benches and logic of this
-commit (whamult.toml: spec 1167 s and faults 295 s; the whole of `.ci/run`
-1499 s on 8 cores). Both configurations ended SIGNOFF PASS. The view column
+clone of commit d410d10, made on 2026-12-24 (whamult.toml: spec 1167 s and
+faults 295 s; the whole of `.ci/run` 1499 s on 8 cores). Later commits
+change only documents, comments and the datasheet table script. Both
+configurations ended SIGNOFF PASS, and `signoff run --release` on the same
+clone afterwards ended SIGNOFF PASS on both as well (spec 31 of 31 in
+994 s, faults 3 of 3 and 1 of 1) with the same figures. The view column
 says what was simulated. In a bench marked extracted, the core is the
 netlist extracted from layout/whamult_core.tcl (capacitance only) and every
 other cell is its schematic. The calibrate bench runs the whole circuit on
