@@ -47,55 +47,86 @@ XDUT VDD 0 XP XN YP YN IBIAS CLK EN OUTP OUTN COMP TRIM5 TRIM4 TRIM3 TRIM2
 CLP OUTP 0 2p
 CLN OUTN 0 2p
 
-* injection at the follower output, AC ground for the open-loop run
-IINS 0 XDUT.XCORE.SA dc 0 ac 1
+* injection at each follower output, AC ground at its gate for the open-loop run
+IINS 0 XDUT.XCORE.SA dc 0 ac 0
 CBRK XDUT.XCORE.FA 0 1e-21
 IINR 0 XDUT.XCORE.SR dc 0 ac 0
 CBRR XDUT.XCORE.FR 0 1e-21
 
 .control
-* signal follower A
-ac dec 40 100 1g
-let zcl = v(xdut.xcore.sa)
-alter CBRK capacitance = 1
-ac dec 40 100 1g
-let zol = v(xdut.xcore.sa)
-let loop = zol / ac1.zcl - 1
-let loop_db = db(loop)
-let loop_deg = 180 / pi * cph(loop)
-meas ac fc_hz when loop_db = 0 fall = 1
-meas ac loop_phase find loop_deg at = fc_hz
-meas ac dc_gain_db find loop_db at = 1k
-let margin_signal = 180 + loop_phase
-let ugf_mhz = fc_hz / 1e6
-set msignal = "$&margin_signal"
-set ugf = "$&ugf_mhz"
-set gain = "$&dc_gain_db"
+* both followers at the quadrant point, then at rest (the calibration state)
+set measured = 1
+foreach state quad rest
 
-* replica follower, which carries only the VCN and K replicas
-alter CBRK capacitance = 1e-21
-alter IINS ac = 0
-alter IINR ac = 1
-ac dec 40 100 1g
-let zcl = v(xdut.xcore.sr)
-alter CBRR capacitance = 1
-ac dec 40 100 1g
-let zol = v(xdut.xcore.sr)
-let loop = zol / ac3.zcl - 1
-let loop_db = db(loop)
-let loop_deg = 180 / pi * cph(loop)
-meas ac fc_replica when loop_db = 0 fall = 1
-meas ac phase_replica find loop_deg at = fc_replica
-let margin_replica = 180 + phase_replica
+  * signal follower A
+  alter IINS ac = 1
+  ac dec 40 100 1g
+  set closed = $curplot
+  let zcl = v(xdut.xcore.sa)
+  alter CBRK capacitance = 1
+  ac dec 40 100 1g
+  let loop = v(xdut.xcore.sa) / {$closed}.zcl - 1
+  let loop_db = db(loop)
+  let loop_deg = 180 / pi * cph(loop)
+  let fc_signal_{$state} = 0
+  meas ac fc_signal_{$state} when loop_db = 0 fall = 1
+  meas ac phase_signal_{$state} find loop_deg at = fc_signal_{$state}
+  meas ac gain_signal_{$state} find loop_db at = 1k
+  let crossing = fc_signal_{$state}
+  if crossing > 0
+    let margin = 180 + phase_signal_{$state}
+    let ugf = crossing / 1e6
+    let gain = gain_signal_{$state}
+    set margin_signal_{$state} = "$&margin"
+    set ugf_{$state} = "$&ugf"
+    set gain_{$state} = "$&gain"
+  else
+    set measured = 0
+    echo "follower_loop: no unity-gain crossing of the signal follower at $state"
+  end
+  alter CBRK capacitance = 1e-21
+  alter IINS ac = 0
 
-let phase_margin_deg = margin_replica
-if $msignal < margin_replica
-  let phase_margin_deg = $msignal
+  * replica follower, which carries only the VCN and K replicas
+  alter IINR ac = 1
+  ac dec 40 100 1g
+  set closed = $curplot
+  let zcl = v(xdut.xcore.sr)
+  alter CBRR capacitance = 1
+  ac dec 40 100 1g
+  let loop = v(xdut.xcore.sr) / {$closed}.zcl - 1
+  let loop_db = db(loop)
+  let loop_deg = 180 / pi * cph(loop)
+  let fc_replica_{$state} = 0
+  meas ac fc_replica_{$state} when loop_db = 0 fall = 1
+  meas ac phase_replica_{$state} find loop_deg at = fc_replica_{$state}
+  let crossing = fc_replica_{$state}
+  if crossing > 0
+    let margin = 180 + phase_replica_{$state}
+    set margin_replica_{$state} = "$&margin"
+  else
+    set measured = 0
+    echo "follower_loop: no unity-gain crossing of the replica follower at $state"
+  end
+  alter CBRR capacitance = 1e-21
+  alter IINR ac = 0
+
+  alter VX dc = 0
+  alter VY dc = 0
 end
-echo "phase_margin_deg = $&phase_margin_deg"
-echo "follower_margin_signal_deg = $msignal"
-echo "follower_margin_replica_deg = $&margin_replica"
-echo "follower_ugf_mhz = $ugf"
-echo "follower_gain_db = $gain"
+
+* A meas that finds no crossing keeps the value it had, so every crossing
+* above starts at zero and no margin is printed unless all four were found.
+if $measured
+  compose margins values $margin_signal_quad $margin_signal_rest $margin_replica_quad $margin_replica_rest
+  let phase_margin_deg = vecmin(margins)
+  echo "phase_margin_deg = $&phase_margin_deg"
+  echo "follower_margin_signal_quad_deg = $margin_signal_quad"
+  echo "follower_margin_signal_rest_deg = $margin_signal_rest"
+  echo "follower_margin_replica_quad_deg = $margin_replica_quad"
+  echo "follower_margin_replica_rest_deg = $margin_replica_rest"
+  echo "follower_ugf_mhz = $ugf_quad"
+  echo "follower_gain_db = $gain_quad"
+end
 .endc
 .end

@@ -152,10 +152,12 @@ foreach xv 0.25 -0.25
   end
 end
 
-* common-mode error at rest, the calibration state
+* common-mode error and output at rest, the calibration state
 alter VX dc=0
 alter VY dc=0
 op
+let vrest = v(outp) - v(outn)
+echo "rest $&vrest" > rest.txt
 set cmmax = 0
 let item = abs((v(outp) + v(outn)) / 2 - v(xdut.vocm))
 if item > $cmmax

@@ -95,12 +95,17 @@ def test_value_at_extends_within_cover():
 
 # ---------------------------------------------------------------- transfer
 
-def write_transfer(folder, cubic_yp=0.0, cubic_yn=0.0, cubic_xp=0.0, cubic_xn=0.0, gain=8.0):
+def write_transfer(folder, cubic_yp=0.0, cubic_yn=0.0, cubic_xp=0.0, cubic_xn=0.0, gain=8.0,
+                   offset=0.0, feedthrough=0.0):
+    # offset + feedthrough * x + gain * x * y, with a cubic term of its own in each sweep
     folder.mkdir(exist_ok=True)
-    write_sweep(folder / "sweep_x_yp.txt", lambda x: gain * 0.25 * x + cubic_yp * x**3)
-    write_sweep(folder / "sweep_x_yn.txt", lambda x: -gain * 0.25 * x + cubic_yn * x**3, falling=True)
-    write_sweep(folder / "sweep_y_xp.txt", lambda y: gain * 0.25 * y + cubic_xp * y**3, falling=True)
-    write_sweep(folder / "sweep_y_xn.txt", lambda y: -gain * 0.25 * y + cubic_xn * y**3)
+    write_sweep(folder / "sweep_x_yp.txt", lambda x: offset + feedthrough * x + gain * 0.25 * x + cubic_yp * x**3)
+    write_sweep(folder / "sweep_x_yn.txt", lambda x: offset + feedthrough * x - gain * 0.25 * x + cubic_yn * x**3,
+                falling=True)
+    write_sweep(folder / "sweep_y_xp.txt", lambda y: offset + feedthrough * 0.25 + gain * 0.25 * y + cubic_xp * y**3,
+                falling=True)
+    write_sweep(folder / "sweep_y_xn.txt", lambda y: offset - feedthrough * 0.25 - gain * 0.25 * y + cubic_xn * y**3)
+    (folder / "rest.txt").write_text(f"rest {offset:.8e}\n")
     return folder
 
 
@@ -109,16 +114,47 @@ def test_transfer_worst_file(tmp_path, larger):
     big, small = (0.4, 0.2) if larger == "first" else (0.2, 0.4)
     folder = write_transfer(tmp_path / "run", cubic_yp=big, cubic_yn=-small, cubic_xp=small, cubic_xn=big)
     figures = measure.transfer_figures(folder)
-    fullscale = 0.5 + 0.4 * 0.25**3 if larger == "first" else 0.5 + 0.2 * 0.25**3
+
+    # the gain part averages the cubic terms of the two x sweeps
+    fullscale = 0.5 + 0.3 * 0.25**3 if larger == "first" else 0.5 + 0.2 * 0.25**3
     expected = cubic_deviation(101, 0.4) / fullscale * 100
     assert figures["fullscale_mv"] == pytest.approx(fullscale * 1000, rel=1e-9)
     assert figures["linearity_x_pct"] == pytest.approx(expected, rel=1e-6)
     assert figures["linearity_y_pct"] == pytest.approx(expected, rel=1e-6)
 
 
+@pytest.mark.parametrize("offset", [0.05, -0.05])
+def test_transfer_fullscale_without_offset(tmp_path, offset):
+    figures = measure.transfer_figures(write_transfer(tmp_path / "run", cubic_yp=0.4, cubic_xp=0.4, offset=offset))
+
+    # the reading at the reset code would be 550 or 450 mV
+    assert figures["fullscale_rest_mv"] == pytest.approx(500 + 0.4 * 0.25**3 * 1000, rel=1e-9)
+    assert figures["fullscale_gain_mv"] == pytest.approx(500 + 0.2 * 0.25**3 * 1000, rel=1e-9)
+    assert figures["fullscale_mv"] == pytest.approx(figures["fullscale_gain_mv"], rel=1e-12)
+    expected = cubic_deviation(101, 0.4) / (0.5 + 0.2 * 0.25**3) * 100
+    assert figures["linearity_x_pct"] == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("feedthrough, smaller", [(0.04, "gain"), (-0.04, "rest")])
+def test_transfer_fullscale_smaller_part(tmp_path, feedthrough, smaller):
+    folder = write_transfer(tmp_path / "run", cubic_yp=0.4, cubic_xp=0.4, offset=0.03, feedthrough=feedthrough)
+    figures = measure.transfer_figures(folder)
+    assert figures["fullscale_rest_mv"] == pytest.approx(500 + feedthrough * 250 + 0.4 * 0.25**3 * 1000,
+                                                         rel=1e-9)
+    assert figures["fullscale_gain_mv"] == pytest.approx(500 + 0.2 * 0.25**3 * 1000, rel=1e-9)
+    fullscale = figures[f"fullscale_{smaller}_mv"]
+    assert fullscale == min(figures["fullscale_rest_mv"], figures["fullscale_gain_mv"])
+    assert figures["fullscale_mv"] == fullscale
+    expected = cubic_deviation(101, 0.4) / (fullscale / 1000) * 100
+    assert figures["linearity_x_pct"] == pytest.approx(expected, rel=1e-6)
+    assert figures["linearity_y_pct"] == pytest.approx(expected, rel=1e-6)
+
+
 def test_transfer_negative_fullscale(tmp_path):
     figures = measure.transfer_figures(write_transfer(tmp_path / "run", cubic_yp=0.4, cubic_xp=0.4, gain=-8.0))
-    assert figures["fullscale_mv"] == pytest.approx(-500 + 0.4 * 0.25**3 * 1000, rel=1e-9)
+    assert figures["fullscale_rest_mv"] == pytest.approx(-500 + 0.4 * 0.25**3 * 1000, rel=1e-9)
+    assert figures["fullscale_gain_mv"] == pytest.approx(-500 + 0.2 * 0.25**3 * 1000, rel=1e-9)
+    assert figures["fullscale_mv"] == figures["fullscale_rest_mv"]
     assert figures["linearity_x_pct"] > 0
 
 
@@ -126,6 +162,41 @@ def test_transfer_fullscale_disagreement(tmp_path):
     folder = write_transfer(tmp_path / "run")
     write_sweep(folder / "sweep_y_xp.txt", lambda y: 1.97 * y)
     with pytest.raises(MeasureError, match="disagree"):
+        measure.transfer_figures(folder)
+
+
+def test_transfer_rest_beyond_fullscale(tmp_path):
+    folder = write_transfer(tmp_path / "run")
+    (folder / "rest.txt").write_text("rest 0.6\n")
+    with pytest.raises(MeasureError, match="sign"):
+        measure.transfer_figures(folder)
+
+
+BAD_RESTS = {
+    "empty": "",
+    "no value": "rest\n",
+    "two values": "rest 0.002 0.003\n",
+    "garbled": "rest 0.0x02\n",
+    "nan": "rest nan\n",
+    "truncated": "rest 0.002",
+    "unknown keyword": "offset 0.002\n",
+    "twice": "rest 0.002\nrest 0.002\n",
+    "binary": "rest \xff\xfe\n",
+}
+
+
+@pytest.mark.parametrize("case", BAD_RESTS)
+def test_bad_rest_fails(tmp_path, case):
+    folder = write_transfer(tmp_path / "run")
+    (folder / "rest.txt").write_bytes(BAD_RESTS[case].encode("latin-1"))
+    with pytest.raises(MeasureError):
+        measure.transfer_figures(folder)
+
+
+def test_missing_rest_fails(tmp_path):
+    folder = write_transfer(tmp_path / "run")
+    (folder / "rest.txt").unlink()
+    with pytest.raises(MeasureError, match="missing"):
         measure.transfer_figures(folder)
 
 
@@ -609,3 +680,12 @@ def test_post_script_fails_on_bad_file(tmp_path):
     result = run_script("calibrate", folder)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+def test_transfer_post_fails_without_rest(tmp_path):
+    folder = copy_case("transfer", tmp_path)
+    (folder / "rest.txt").unlink()
+    result = run_script("transfer", folder)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "rest.txt: missing" in result.stderr

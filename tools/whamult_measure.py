@@ -171,23 +171,46 @@ def linearity_pct(swept, output, fullscale):
     return float(np.max(np.abs(deviation)) / abs(fullscale) * 100)
 
 
+def read_rest(path):
+    entries = read_keyed(path, {"rest": 1})
+    if len(entries) != 1:
+        raise MeasureError(f"{path}: {len(entries)} rest lines, expected one")
+    line, _, words = entries[0]
+    return number(path, line, words[0])
+
+
 def transfer_figures(folder):
     folder = Path(folder)
     sweeps = {name: read_sweep(folder / f"sweep_{name}.txt")
               for name in ("x_yp", "x_yn", "y_xp", "y_xn")}
+    rest = read_rest(folder / "rest.txt")
 
-    fullscale = value_at(*sweeps["x_yp"], SPAN)
+    plus_plus = value_at(*sweeps["x_yp"], SPAN)
+    minus_plus = value_at(*sweeps["x_yp"], -SPAN)
+    plus_minus = value_at(*sweeps["x_yn"], SPAN)
+    minus_minus = value_at(*sweeps["x_yn"], -SPAN)
     crosscheck = value_at(*sweeps["y_xp"], SPAN)
-    if fullscale == 0:
-        raise MeasureError("fullscale is zero")
 
     # both sweeps pass through x = y = +250 mV
-    if abs(fullscale - crosscheck) > AGREEMENT * abs(fullscale):
-        raise MeasureError(f"fullscale {fullscale * 1000:g} mV from the x sweep and "
+    if abs(plus_plus - crosscheck) > AGREEMENT * abs(plus_plus):
+        raise MeasureError(f"fullscale {plus_plus * 1000:g} mV from the x sweep and "
                            f"{crosscheck * 1000:g} mV from the y sweep disagree")
+
+    # Full scale is read without the untrimmed offset of the reset code, once
+    # against the rest point and once from the four corners, and the smaller is kept.
+    from_rest = plus_plus - rest
+    from_gain = (plus_plus - plus_minus - minus_plus + minus_minus) / 4
+    if from_rest == 0 or from_gain == 0:
+        raise MeasureError("fullscale is zero")
+    if (from_rest > 0) != (from_gain > 0):
+        raise MeasureError(f"fullscale {from_rest * 1000:g} mV from the rest point and "
+                           f"{from_gain * 1000:g} mV from the four corners differ in sign")
+    fullscale = min(from_rest, from_gain, key=abs)
 
     return {
         "fullscale_mv": fullscale * 1000,
+        "fullscale_rest_mv": from_rest * 1000,
+        "fullscale_gain_mv": from_gain * 1000,
         "linearity_x_pct": max(linearity_pct(*sweeps[name], fullscale) for name in ("x_yp", "x_yn")),
         "linearity_y_pct": max(linearity_pct(*sweeps[name], fullscale) for name in ("y_xp", "y_xn")),
     }
