@@ -53,9 +53,7 @@ offset-sigma: rtl layout
 
 # recorded runs outside CI, one folder a run, JOBS runs at a time; a run
 # that misses a row is kept and reported, never retried
-RECORDED  := runs/recorded.toml
-CROSSINGS := ff_low_hot ss_high_hot tt_low_cold sf_low_cold fs_low_cold
-BENCHES   := transfer trim_sweep bandwidth cmfb_loop follower_loop powerup calibrate
+RECORDED := runs/recorded.toml
 
 live-input: rtl layout
 	printf '%s\n' tt ss_cold | xargs -P $(JOBS) -I{} sh -c \
@@ -65,10 +63,31 @@ cm-step: rtl layout
 	printf '%s\n' tt ss_cold ss_hot ff_hot | xargs -P $(JOBS) -I{} sh -c \
 	    'signoff sim $(RECORDED) cm_step --corner {} --out $(BUILD)/recorded/cm_step_{} > $(BUILD)/recorded_cm_step_{}.log 2>&1; tail -n 3 $(BUILD)/recorded_cm_step_{}.log'
 
-crossings: rtl layout
-	for bench in $(BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
-	    xargs -P $(JOBS) -L 1 sh -c \
-	    'signoff sim $(RECORDED) $$0 --corner $$1 --samples 0 --out $(BUILD)/recorded/$$0_$$1 > $(BUILD)/recorded_$$0_$$1.log 2>&1; grep -E "^(row|$$0 )" $(BUILD)/recorded_$$0_$$1.log'
+# transfer at the 40 crossings of process, supply, temperature and passives
+# in the generated configuration, the other benches at the crossings of
+# runs/recorded.toml, then the table of the transfer runs
+CROSSING_CONFIG    := $(BUILD)/crossings.toml
+TRANSFER_CROSSINGS := $(foreach process,tt ss ff sf fs,$(foreach vdd,1v7 1v9,$(foreach temp,cold hot,$(foreach passives,low high,$(process)_$(vdd)_$(temp)_$(passives)))))
+OTHER_CROSSINGS    := ff_low_hot ss_high_hot tt_low_cold sf_low_cold fs_low_cold sf_low_hot fs_low_hot
+BENCHES            := trim_sweep bandwidth cmfb_loop follower_loop powerup calibrate
+CROSSING_TABLE     := $(BUILD)/recorded/crossings.rst
+
+$(CROSSING_CONFIG): runs/crossings.tcl
+	mkdir -p $(dir $@)
+	tclsh runs/crossings.tcl $@
+
+# A run without figures is reported rather than failed, so that one bad
+# crossing stops neither xargs nor make. The table still refuses it.
+crossings: rtl layout $(CROSSING_CONFIG)
+	mkdir -p $(BUILD)/recorded
+	rm -f $(CROSSING_TABLE)
+	printf '%s\n' $(TRANSFER_CROSSINGS) | xargs -P $(JOBS) -I{} sh -c \
+	    'rm -rf $(BUILD)/recorded/transfer_{}; signoff sim $(CROSSING_CONFIG) transfer --corner {} --samples 0 --out $(BUILD)/recorded/transfer_{} > $(BUILD)/recorded_transfer_{}.log 2>&1; grep -E "^(row|transfer )" $(BUILD)/recorded_transfer_{}.log || echo "transfer {}: no figures, see $(BUILD)/recorded_transfer_{}.log"'
+	for bench in $(BENCHES); do for corner in $(OTHER_CROSSINGS); do echo $$bench $$corner; done; done | \
+	    xargs -r -P $(JOBS) -L 1 sh -c \
+	    'rm -rf $(BUILD)/recorded/$$0_$$1; signoff sim $(RECORDED) $$0 --corner $$1 --samples 0 --out $(BUILD)/recorded/$$0_$$1 > $(BUILD)/recorded_$$0_$$1.log 2>&1; grep -E "^(row|$$0 )" $(BUILD)/recorded_$$0_$$1.log || echo "$$0 $$1: no figures, see $(BUILD)/recorded_$$0_$$1.log"'
+	$(PYTHON) tools/crossings_table.py $(CROSSING_TABLE) $(BUILD)/recorded $(TRANSFER_CROSSINGS)
+	cat $(CROSSING_TABLE)
 
 # model bench at the typical corner, figures on stdout
 model: layout
