@@ -9,7 +9,7 @@ VVP      := $(BUILD)/rtl/whamult_cal_cosim.vvp
 RTL      := rtl/whamult_cal.sv rtl/whamult_cal_cosim.sv
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout-image calibrate offset-sigma live-input cm-step crossings model logic flow flow-image plots table pytest test clean
+.PHONY: all rtl layout layout-image calibrate offset-sigma offset-split live-input cm-step crossings model logic flow flow-image plots table pytest test clean
 
 all: rtl
 
@@ -62,6 +62,22 @@ live-input: rtl layout
 cm-step: rtl layout
 	printf '%s\n' tt ss_cold ss_hot ff_hot | xargs -P $(JOBS) -I{} sh -c \
 	    'signoff sim $(RECORDED) cm_step --corner {} --out $(BUILD)/recorded/cm_step_{} > $(BUILD)/recorded_cm_step_{}.log 2>&1; tail -n 3 $(BUILD)/recorded_cm_step_{}.log'
+
+# untrimmed offset sensitivity of every core and load MOSFET at both ends of
+# the temperature range, one line a device. The bench alters devices by their
+# schematic names, so it runs on the schematic core.
+SPLIT_CORNERS := tt_cold tt_hot
+SPLIT_TABLE   := $(BUILD)/recorded/offset_split.txt
+
+offset-split:
+	mkdir -p $(BUILD)/recorded
+	rm -f $(SPLIT_TABLE)
+	printf '%s\n' $(SPLIT_CORNERS) | xargs -P $(JOBS) -I{} sh -c \
+	    'rm -rf $(BUILD)/recorded/offset_split_{}; signoff sim $(RECORDED) offset_split --corner {} --schematic --samples 0 --out $(BUILD)/recorded/offset_split_{} > $(BUILD)/recorded_offset_split_{}.log 2>&1; tail -n 2 $(BUILD)/recorded_offset_split_{}.log'
+	$(PYTHON) tools/offset_split.py table \
+	    $(foreach corner,$(SPLIT_CORNERS),$(BUILD)/recorded/offset_split_$(corner)/spec/offset_split/$(corner)/offset_split.txt) \
+	    > $(SPLIT_TABLE) || { rm -f $(SPLIT_TABLE); exit 1; }
+	cat $(SPLIT_TABLE)
 
 # transfer at the 40 crossings of process, supply, temperature and passives
 # in the generated configuration, the other benches at the crossings of
