@@ -59,6 +59,9 @@ ECXM cxm 0 xdut.xmid 0 1
 ECCN ccn 0 xdut.xcore.vcn 0 1
 ECDA cda 0 xdut.xcore.da 0 1
 ECDB cdb 0 xdut.xcore.db 0 1
+ECQA cqa 0 xdut.xcore.qa 0 1
+ECQB cqb 0 xdut.xcore.qb 0 1
+ECCU ccu 0 xdut.xcore.vcu 0 1
 ECFA cfa 0 xdut.xcore.fa 0 1
 ECFB cfb 0 xdut.xcore.fb 0 1
 ECSA csa 0 xdut.xcore.sa 0 1
@@ -71,14 +74,16 @@ ECYP cyp 0 xdut.gyp 0 1
 ECYN cyn 0 xdut.gyn 0 1
 XQPOA  cya cpa VDD VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=2 nf=10
 XQPOB  cyb cpb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=2 nf=10
-XQPXA  cpa cbr VDD VDD sky130_fd_pr__pfet_01v8_lvt W=448 L=2 nf=56
-XQPXB  cpb cbr VDD VDD sky130_fd_pr__pfet_01v8_lvt W=448 L=2 nf=56
+XQPXA  cqa cbr VDD VDD sky130_fd_pr__pfet_01v8_lvt W=70 L=8 nf=4
+XQPXB  cqb cbr VDD VDD sky130_fd_pr__pfet_01v8_lvt W=70 L=8 nf=4
 XQPCOA cop cbc cya VDD sky130_fd_pr__pfet_01v8 W=400 L=1 nf=20
 XQPCOB con cbc cyb VDD sky130_fd_pr__pfet_01v8 W=400 L=1 nf=20
 XQPFA  cfa cbp VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=4 nf=2
 XQPFB  cfb cbp VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=4 nf=2
-XQMCA  cpa ccn cda 0 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=4
-XQMCB  cpb ccn cdb 0 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=4
+XQMCA  cqa ccn cda 0 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=4
+XQMCB  cqb ccn cdb 0 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=4
+XQMUA  cpa ccu cqa 0 sky130_fd_pr__nfet_01v8_lvt W=12 L=0.5 nf=2
+XQMUB  cpb ccu cqb 0 sky130_fd_pr__nfet_01v8_lvt W=12 L=0.5 nf=2
 XQMCR  cbr ccn crr 0 sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2
 XQMFA  cfa cyn csa 0 sky130_fd_pr__nfet_01v8_lvt W=24 L=6 nf=4
 XQMFB  cfb cyp csb 0 sky130_fd_pr__nfet_01v8_lvt W=24 L=6 nf=4
@@ -239,6 +244,14 @@ foreach xv 0.25 -0.25
       set satmin = "$&item"
     end
     let item = @m.xqmcb.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xqmcb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    if item < $satmin
+      set satmin = "$&item"
+    end
+    let item = @m.xqmua.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xqmua.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    if item < $satmin
+      set satmin = "$&item"
+    end
+    let item = @m.xqmub.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xqmub.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     if item < $satmin
       set satmin = "$&item"
     end

@@ -6,9 +6,10 @@
 * VBPT scales with the quad's DC current over process and temperature. The
 * DC return replica (MR) sits at the quad's sources SA and SB with its gates
 * at XMID, so it carries a drain's common-mode current with its y-squared
-* part. XPXA and XPXB return 70 % of that current to the mirror inputs, so
-* the mirrors and sinks carry little more than the signal and their standing
-* current does not move with y.
+* part. XPXA and XPXB return 70 % of that current between the two drain
+* cascodes, so the mirrors and sinks carry little more than the signal and
+* their standing current does not move with y. The return sources see about
+* 1 V of VSD there, so they run in strong inversion at a low gm/I.
 
 .subckt whamult_core VDD VSS GXP GXN GYP GYN YMID XMID OUTP OUTN VBP VBPC
 + VBPT
@@ -16,7 +17,7 @@
 * triode quad
 * W/L 7/8 a device, drawn as two 3.5 um halves for the common-centroid
 * quad: K near 230 uA/V2 at tt keeps FS above 400 mV at ss_hot with
-* R = 93k; long L for matching
+* R = 99k; long L for matching
 XM1A DA GXP SA VSS sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1 AD=1.015 AS=1.015 PD=7.58 PS=7.58
 XM1B DA GXP SA VSS sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1 AD=1.015 AS=1.015 PD=7.58 PS=7.58
 XM2A DB GXN SA VSS sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1 AD=1.015 AS=1.015 PD=7.58 PS=7.58
@@ -56,9 +57,15 @@ XRLB GB VSS VSS sky130_fd_pr__res_high_po_0p35 l=205 mult=1
 XCLB FB GB sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=1
 
 * drain cascodes
+* The lower pair carries the whole drain current, so it keeps its gm against
+* the quad's conductance. The DC return enters at QA and QB, and the upper
+* pair carries the remaining 30 % at the lower pair's current density, so
+* QA sits one VCU - VCN (near 0.2 V) above DA.
 * W/L 40/0.5 at 30 uA: near weak inversion, gm 0.8 mS against 160 uS of quad
-XMCA PA VCN DA VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=4 AD=6.4 AS=6.4 PD=42 PS=42
-XMCB PB VCN DB VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=4 AD=6.4 AS=6.4 PD=42 PS=42
+XMCA QA VCN DA VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=4 AD=6.4 AS=6.4 PD=42 PS=42
+XMCB QB VCN DB VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=4 AD=6.4 AS=6.4 PD=42 PS=42
+XMUA PA VCU QA VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=0.5 nf=2 AD=1.74 AS=3.48 PD=12.58 PS=25.16
+XMUB PB VCU QB VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=0.5 nf=2 AD=1.74 AS=3.48 PD=12.58 PS=25.16
 
 * mirrors, 1:1, cascoded on the output side
 * The input diode has no cascode because at ff_hot its VSG (0.19 V) leaves
@@ -73,12 +80,14 @@ XPB PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=2 nf=10 AD=32 AS=32 PD=204
 XPOB YB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=2 nf=10 AD=32 AS=32 PD=204 PS=204
 XPCOB OUTN VBPC YB VDD sky130_fd_pr__pfet_01v8 W=400 L=1 nf=20 AD=58 AS=63.8 PD=405.8 PS=446.4
 
-* DC return to the mirror inputs
-* 1.4 times the DC return replica diode, in its 8 um fingers: 70 % of each
-* drain's common-mode current. Wide for a VDSAT of 0.09 V at ff_hot, where
-* the mirror's VSG of 0.16 V is all the VSD these sources get.
-XPXA PA VBPR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=448 L=2 nf=56 AD=64.96 AS=67.28 PD=464.2 PS=480.8
-XPXB PB VBPR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=448 L=2 nf=56 AD=64.96 AS=67.28 PD=464.2 PS=480.8
+* DC return between the drain cascodes
+* 1.4 times the DC return replica diode by finger width: 70 % of each
+* drain's common-mode current. Strong inversion (gm/I near 6 to 7.5) keeps
+* their mismatch and drift out of the offset. L = 8 for matching and for a
+* small current error between these sources at 1 V VSD and the replica
+* diode at its VSG.
+XPXA QA VBPR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=70 L=8 nf=4 AD=10.15 AS=15.225 PD=71.16 PS=106.74
+XPXB QB VBPR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=70 L=8 nf=4 AD=10.15 AS=15.225 PD=71.16 PS=106.74
 
 * replica follower from the y averager
 XPFR FR VBP VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=4 nf=2 AD=3.48 AS=6.96 PD=24.58 PS=49.16
@@ -93,8 +102,10 @@ XRLR GR VSS VSS sky130_fd_pr__res_high_po_0p35 l=205 mult=1
 XCLR FR GR sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=1
 
 * VCN replica
-* 5 uA through R0 sets VDS0 = 0.15 V above the replica source
-XPCN VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+* 5 uA through R0 sets VDS0 = 0.15 V above the replica source, and through
+* RU lifts VCU 0.2 V above VCN for the upper drain cascodes
+XPCN VCU VBP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+XRU VCU VCN VSS sky130_fd_pr__res_high_po_0p35 l=40 mult=1
 * same current density as the drain cascodes
 XMCN VCN VCN RD VSS sky130_fd_pr__nfet_01v8_lvt W=6.7 L=0.5 nf=1 AD=1.943 AS=1.943 PD=13.98 PS=13.98
 XR0 RD SR VSS sky130_fd_pr__res_high_po_0p35 l=29.2 mult=1
@@ -116,7 +127,8 @@ XMRA RR XMID SA VSS sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1 AD=1.015 AS=1.015
 XMRB RR XMID SB VSS sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1 AD=1.015 AS=1.015 PD=7.58 PS=7.58
 * same current density as the drain cascodes, so RR sits at the drains' level
 XMCR VBPR VCN RR VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2 AD=3.2 AS=3.2 PD=22 PS=22
-* half the K replica diode's density, which keeps XPXA and XPXB wide
-XPR VBPR VBPR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=320 L=2 nf=40 AD=46.4 AS=48.72 PD=331.6 PS=348.2
+* The diode's VSG reaches 1.0 V at sf, 1.7 V, -40 C, which leaves XMCR
+* 0.15 V of VDS, so its overdrive can't be higher than here.
+XPR VBPR VBPR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=50 L=8 nf=4 AD=7.25 AS=10.875 PD=51.16 PS=76.74
 
 .ends whamult_core

@@ -21,12 +21,12 @@ file delete {*}[glob -nocomplain -directory $out *.mag *.gds]
 set rows {
     {quad         {- XMRA XMKA XM1A XM2A XM3A XM4A XM4B XM3B XM2B XM1B XMKB XMRB -}}
     {follower     {- XMFA XMFB XMFA XMFB XMFR XMFR XMFB XMFA XMFB XMFA - - XMSA XMSB XMSR XMSR XMSB XMSA -
-                   - XMCA XMCB XMCB XMCA XMCK XMCR XMCN -}}
+                   - XMCA XMCB XMCB XMCA XMUA XMUB XMUB XMUA XMCK XMCR XMCN -}}
     {source       {- XPFA XPFB XPFR XPFR XPFB XPFA XPCN - - XPCOA XPCOB XPCOB XPCOA -}}
     {return       {- XPXA XPXB XPR XPK XPK XPR XPXB XPXA -}}
     {return_cross {- XPXB XPXA XPK XPR XPR XPK XPXA XPXB -}}
     {mirror       {- XPA XPOA XPB XPOB XPOB XPB XPOA XPA -}}
-    {shift        {XCLA XCLB XCLR XRUA XRUB XRUR XRLA XRLB XRLR XR0}}
+    {shift        {XCLA XCLB XCLR XRUA XRUB XRUR XRLA XRLB XRLR XR0 XRU}}
     {compensation {XCFA XCFB XCFR XCFS}}
 }
 
