@@ -22,9 +22,11 @@ XCBN OUTN VMID sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=1
 * each tail copies the replica diode 1:1
 XPT1 S1 VBPT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=160 L=2 nf=16 AD=23.2 AS=26.1 PD=174 PS=189
 XPT2 S1 VBPT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=160 L=2 nf=16 AD=23.2 AS=26.1 PD=174 PS=189
-* weak inversion, VSG close to VT at 0.8 V input
-XP1 D1 VMID S1 VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=1 nf=6  AD=8.7  AS=11.6 PD=66  PS=87
-XP2 NG VOCM S1 VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=1 nf=6  AD=8.7  AS=11.6 PD=66  PS=87
+* Short and wide at the former gate area, so that VSG leaves the tails their
+* VSD at sf, 1.7 V, -40 C (0.70 V there, against 0.80 V at W/L 60/1) while
+* matching and the load on VMID and VOCM stay as they were.
+XP1 D1 VMID S1 VDD sky130_fd_pr__pfet_01v8_lvt W=120 L=0.5 nf=12 AD=17.4 AS=20.3 PD=123.5 PS=144.1
+XP2 NG VOCM S1 VDD sky130_fd_pr__pfet_01v8_lvt W=120 L=0.5 nf=12 AD=17.4 AS=20.3 PD=123.5 PS=144.1
 * dummy diode keeps the two drains at one level
 * same flavour and L as the sinks, so the 0.7:1 ratio holds over corners
 XND1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=2 nf=8 AD=11.6 AS=14.5 PD=82.3 PS=102.9

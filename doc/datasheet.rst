@@ -15,7 +15,8 @@ up to ±250 mV, and gives a differential output voltage proportional to x·y.
 Four triode nfet_01v8_lvt devices carry x on their gates. Flipped voltage
 followers driven by y set their sources, NMOS cascodes hold their drains,
 and PMOS sources copied from a replica of two quad halves at the follower
-outputs return 70 % of each drain's common-mode current. The rest, with the
+outputs return 70 % of each drain's common-mode current between the lower
+and an upper pair of drain cascodes. The rest, with the
 difference of the two drain currents, is mirrored into two 99 kΩ
 res_high_po loads (tt) whose mid-point is held at VOCM by common-mode
 feedback. At start-up the inputs
@@ -39,7 +40,8 @@ is one SPICE subcircuit under circuits/, and the search is rtl/whamult_cal.sv.
    YP YN --+-- series gates --> flipped voltage followers --> quad sources
            +-- averager (YMID), shunt gates, VCN replica                 |
                                    NMOS cascodes hold the drains         v
-          DC return replica --> VBPR --> DC return sources    PMOS mirrors 1:1, cascoded
+          DC return replica --> VBPR --> DC return sources --> QA QB between the cascodes
+                                                              PMOS mirrors 1:1, cascoded
           K replica --> VBPT --> CMFB tails, DAC reference (I_K/480 a unit)
           99 kOhm loads to the sensed mid-point, CMFB, NMOS sinks --> OUTP OUTN
           trim DAC: 3 segments of 16 units, 8-4-2-1 units, half unit --^
@@ -198,7 +200,7 @@ bottom of the swing (design note 27).
 
 The core (quad, followers, cascodes, replicas, mirrors and DC return
 sources) is drawn by layout/whamult_core.tcl from the PDK's device
-generators and is 249.3 × 263.5 µm. The quad and its replicas form one
+generators and is 209.0 × 284.8 µm. The quad and its replicas form one
 common-centroid row with dummies at both ends, and the followers, shunts,
 cascodes, mirrors and return sources are common-centroid or interdigitated
 groups with dummies. Every other cell is simulated from its schematic.

@@ -757,3 +757,58 @@ the mirror devices and their own former figure by a factor of 3.1 (−40 C)
 and 2.8 (125 C). The ratio of the −40 C to the 125 C figure is 1.6 to 1.7
 for every device, so the untrimmed offset's temperature law is now set by
 the sinks and mirrors together, not by the return alone.
+
+33. CMFB tails short of VSD at sf, 1.7 V, −40 C
+===============================================
+
+At the crossing sf_low_cold the CMFB pair (pfet_01v8_lvt, W/L 60/1) needed
+0.80 V of VSG, because the lvt threshold is highest there, so the common
+source S1 sat at 1.600 V and the tails XPT1 and XPT2 kept only 19.6 mV
+above VDSAT against the 50 mV limit.
+
+The pair is now W/L 120/0.5, the same gate area, so its matching and its
+load on VMID and VOCM are unchanged. It needs 0.70 V of VSG at
+sf_low_cold, S1 falls to 1.488 V and the tails keep 132 mV (173 mV at
+ss_cold). The tails and their copy of the K replica are unchanged. Other
+pairs were tried in scratch copies of the same deck. A body tied to S1 in
+its own n-well gave the tails 44 mV at W/L 60/1 and 83 mV at 120/1, and
+W/L 240/1 gave 80 mV with four times the gate capacitance.
+
+The bench figures before and after the change are given below (signoff sim
+with --schematic, nominal devices, runs/recorded.toml for the crossings and
+signoff/whamult.toml for the others), with the former DC return of note 30
+in the core. Headroom is the transfer bench's
+minimum over all devices, which after the change is set by the output
+cascode XPCOA (96.4 mV at sf_low_cold).
+
+===========  =======  ========  ========  ========  ============  =======
+Corner       Pair     Headroom  CM error  FS        Linearity     CMFB PM
+                      (mV)      (mV)      (mV)      x / y (% FS)  (deg)
+===========  =======  ========  ========  ========  ============  =======
+sf_low_cold  60/1     19.6      8.9       1173.7    0.83 / 0.87   73.2
+sf_low_cold  120/0.5  96.4      13.0      1172.4    0.86 / 0.91   72.9
+ss_cold      60/1     62.3      9.1       1116.6    0.71 / 0.78
+ss_cold      120/0.5  91.8      13.0      1116.2    0.72 / 0.79
+ff_cold      60/1     70.5      15.7      1225.2    0.99 / 1.16
+ff_cold      120/0.5  72.0      15.8      1225.0    1.00 / 1.17
+tt           60/1     119.8     18.4      765.8     0.33 / 0.23
+tt           120/0.5  119.8     17.7      765.7     0.33 / 0.23
+ff_low_hot   60/1     68.6      19.6      511.9     0.54 / 0.21
+ff_low_hot   120/0.5  68.6      18.6      511.9     0.54 / 0.21
+ff_hot       60/1                                                 71.4
+ff_hot       120/0.5                                              70.6
+ss_hot       60/1                                                 72.7
+ss_hot       120/0.5                                              71.6
+===========  =======  ========  ========  ========  ============  =======
+
+With their VSD back, the tails carry their full copy of the replica
+current (16.5 uA against 14.8 uA each at sf_low_cold). The pair must then
+steer the extra current into the dummy diode, so the output common mode at
+the quadrant points falls from 8.9 mV above VOCM to 3.9 mV below it. The
+bottom of the swing falls with it (0.214 to 0.202 V), which costs up to
+0.04 % FS of linearity and 1.3 mV of full scale at sf_low_cold. In a
+scratch copy with XP2's gate held 12.8 mV above VOCM, the new pair gives
+0.83 / 0.88 % and 1173.7 mV again, so the loss comes from the common-mode
+level and not from the pair itself. The CMFB loop gains 2.7 dB and its
+crossover moves from 4.1 to 5.7 MHz at sf_low_cold, for at most 1.1 deg
+of margin.
