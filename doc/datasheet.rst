@@ -107,13 +107,16 @@ Node                    Value                    Set by
 x common mode           1.30 V                   pins; averager mid-point during CAL
 y common mode           1.00 V                   pins; averager mid-point during CAL
 triode sources          0.37 V (0.33, 0.41)      flipped voltage followers
-triode drains           0.54 V (0.50, 0.59)      NMOS cascodes, gate from the VCN replica
-mirror inputs           1.33 V (1.00, 1.71)      lvt diodes
-output common mode      0.82 V (0.79, 0.87)      CMFB against VOCM = 0.47·VDD
+triode drains           0.53 V (0.49, 0.58)      NMOS cascodes, gate from the VCN replica
+DC return nodes QA, QB  0.73 V (0.69, 0.78)      upper cascodes, gate VCU = VCN + 0.2 V
+mirror inputs           1.34 V (1.01, 1.72)      lvt diodes
+output common mode      0.82 V (0.78, 0.85)      CMFB against VOCM = 0.47·VDD
 ======================  =======================  ==========================================
 
-The common mode sits 9 to 23 mV below VOCM at rest and within 14 mV of it
-at the ends of the swing, where the output window is tightest.
+The common mode sits 16 to 35 mV below VOCM at rest. The quad drains work
+at 0.2 V of cascode VDS while the K replica's cascode works near 1 V, so
+the replica reads slightly more current than the drains carry and the
+sinks take a little more than the mirrors deliver (design note 31).
 
 6. Calibration procedure
 ========================

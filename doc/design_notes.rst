@@ -728,8 +728,9 @@ the 20 to 30 mV at rest seen at the sign-off corners before.
 +1 mV (BSIM4 ``delvto``) in the calibration state (x = y = 0, reset code)
 and records the change of V(OUTP) − V(OUTN), at tt, 1.8 V, −40 C and
 125 C with nominal devices and the schematic core. The table gives the
-larger devices of each pair for the former return (commit 8dd1f77) and the
-present one, in mV at the output per mV of threshold. The sign of the
+larger devices of each pair for the former return (the core of commit
+8dd1f77) and the present one (commit 4ab2894), in mV at the output per mV
+of threshold, from runs of 2026-12-25. The sign of the
 partner device is opposite, and every device not listed moves the output
 by less than 0.25 mV/mV.
 

@@ -418,3 +418,66 @@ terms, both of which are later work.
        budget.
      - As H8.
      - As H8.
+
+7. Findings after the five-corner sign-off
+==========================================
+
+The design signed off at five corners was reviewed by held-out runs at the
+crossings of the operating range and by one reviewer who had no part in it
+(K1 to K5). The table keeps each finding with its fix and where its test
+stands. Figures are from the extracted core unless said otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Status
+   * - K1
+     - At fs, 1.7 V, 125 C with low passives full scale is 361.4 mV and
+       headroom 10.9 mV. The return sources XPXA and XPXB have the mirror
+       diode's VSG as their whole VSD and take about 17 % of the signal.
+     - The return enters between a lower and an upper pair of drain
+       cascodes, where its sources keep about 1 V of VSD (design notes 30
+       and 31).
+     - ``make crossings`` runs transfer at the 40 crossings (table in
+       doc/recorded_runs.rst). Met at every crossing: full scale 422.7 mV
+       at worst (ss, 1.7 V, 125 C, low passives), 441.9 mV at fs, 1.7 V,
+       125 C, low passives, headroom 61.7 mV and linearity 0.94 / 1.14 %
+       at worst (ff, 1.7 V, −40 C, high passives). Bandwidth, both loop
+       margins, power-up and calibrate hold at the seven crossings of the
+       other benches.
+   * - K2
+     - The return pair runs in weak inversion and is the largest offset
+       sensitivity (30.7 mV at the output per mV at XPXB's gate at −40 C,
+       18.7 mV at 125 C, tt, schematic).
+     - Strong inversion at L = 8, gm/I of 6 to 7.6 (design note 31).
+     - ``make offset-split`` gives the split by device at −40 and 125 C for
+       the former and the present return (design note 32). XPXB falls
+       from 28.5 to 9.2 mV per mV of threshold at −40 C and from 17.4 to
+       6.2 at 125 C. The drift rows and the tracking trim unit are later
+       work.
+   * - K3
+     - transfer read full scale at the reset code, so the untrimmed offset
+       counted (418.7 mV at ss_hot, 2.4 mV of it offset).
+     - Full scale is the smaller of the output at x = y = +250 mV less the
+       output at rest and the four-point gain part. transfer prints both.
+     - Fixed in the bench, with tests of both orders and a missing or
+       garbled rest point.
+   * - K4
+     - follower_loop measured the replica follower only at the quadrant
+       point, 0.8 to 1.3 deg above its margin at rest.
+     - Both followers are measured at rest and at the quadrant point, the
+       smallest of the four margins as the figure.
+     - Fixed. The replica at rest is the smallest at every corner, 47.0 deg
+       worst at ss_hot (follower_loop, nominal, five corners).
+   * - K5
+     - At sf, 1.7 V, −40 C the CMFB tails keep 19 mV above VDSAT, because
+       the lvt pair's VSG of 0.80 V puts its common source at 1.600 V.
+     - The pair is W/L 120/0.5 at the same gate area, 0.70 V of VSG there
+       (design note 33).
+     - Met: the transfer bench's headroom at sf, 1.7 V, −40 C is 88.8 mV
+       with high passives and 85.8 mV with low (make crossings). The
+       crossings_sf_low_cold row has left signoff/pending.

@@ -13,7 +13,8 @@ extracted from layout/whamult_core.tcl and every other cell from its
 schematic. Misses are kept. Sections 1 and 2 were run on the former output
 stage and trim DAC reference (the circuits before the DC return replica and
 the DAC's EN port) and were not run again on this revision. Sections 3 and
-4 were run on this revision.
+4 were run on this revision, with the DC return between the drain
+cascodes.
 
 1. Live input during calibration
 ================================
@@ -52,29 +53,104 @@ Every change is under the 0.3 % of FS that the plan allows.
 3. Crossings
 ============
 
-``make crossings`` runs each block's shortest bench at the crossings that
-the specification's ranges allow: ff at 1.7 V and 125 C (ff_low_hot), ss at
-1.9 V and 125 C with low resistors and capacitors (ss_high_hot), and tt, sf
-and fs at 1.7 V and −40 C with high resistors and capacitors (tt_low_cold,
-sf_low_cold, fs_low_cold). ff at 1.7 V and −40 C is now the sign-off corner
-ff_cold. For the circuit of this revision only the transfer bench was run
-at the crossings (``signoff sim runs/recorded.toml transfer``, nominal
-devices). The other benches of the target were not run on it.
+``make crossings`` runs the transfer bench at the 40 crossings of process
+(tt, ss, ff, sf, fs), supply (1.7, 1.9 V), temperature (−40, 125 C) and
+passives (low, high), from the configuration that runs/crossings.tcl
+writes, and the other benches at seven crossings of runs/recorded.toml.
+Every run has nominal devices and the core extracted. The tables below are
+from the run of 2026-12-25 on commit 4ab2894 (the DC return between the
+drain cascodes and the shorter CMFB pair), and the first two are written by
+tools/crossings_table.py from the run folders. Crossings are named
+process_supply_temperature_passives.
 
-=====================  ==========  ===========  ===========  ===========  ===========
-Figure                 ff_low_hot  ss_high_hot  tt_low_cold  sf_low_cold  fs_low_cold
-=====================  ==========  ===========  ===========  ===========  ===========
-fullscale (mV)         515         421          1176         1179         1165
-linearity x (% FS)     0.54        0.15         0.81         0.83         0.79
-linearity y (% FS)     0.21        0.23         0.93         0.88         0.97
-headroom (mV)          69          123          89           **19**       69
-common-mode error (mV) 19          22           13           7            15
-=====================  ==========  ===========  ===========  ===========  ===========
+================  ===============  ==================  ==================  =============  ======================  =========
+Crossing          Full scale (mV)  Linearity x (% FS)  Linearity y (% FS)  Headroom (mV)  Common-mode error (mV)  Core
+================  ===============  ==================  ==================  =============  ======================  =========
+tt_1v7_cold_low   917.7            0.53                0.41                80.0           22.3                    extracted
+tt_1v7_cold_high  1194.0           0.72                0.87                90.6           17.9                    extracted
+tt_1v7_hot_low    445.5            0.07                0.29                81.1           29.7                    extracted
+tt_1v7_hot_high   598.0            0.06                0.10                129.4          25.1                    extracted
+tt_1v9_cold_low   926.5            0.50                0.39                82.2           28.0                    extracted
+tt_1v9_cold_high  1208.6           0.51                0.66                93.2           23.0                    extracted
+tt_1v9_hot_low    448.3            0.06                0.28                87.5           34.5                    extracted
+tt_1v9_hot_high   602.5            0.05                0.09                127.4          29.3                    extracted
+ss_1v7_cold_low   867.7            0.54                0.34                82.3           21.4                    extracted
+ss_1v7_cold_high  1137.0           0.60                0.70                93.1           17.1                    extracted
+ss_1v7_hot_low    422.7            0.07                0.35                73.2           29.3                    extracted
+ss_1v7_hot_high   569.3            0.06                0.15                113.4          24.8                    extracted
+ss_1v9_cold_low   875.8            0.52                0.34                85.3           27.6                    extracted
+ss_1v9_cold_high  1149.6           0.47                0.57                95.6           22.8                    extracted
+ss_1v9_hot_low    425.3            0.07                0.33                79.5           34.2                    extracted
+ss_1v9_hot_high   573.4            0.05                0.14                110.7          29.2                    extracted
+ff_1v7_cold_low   968.4            0.52                0.49                76.4           22.9                    extracted
+ff_1v7_cold_high  1249.6           0.94                1.14                61.7           18.3                    extracted
+ff_1v7_hot_low    468.7            0.09                0.20                89.0           29.7                    extracted
+ff_1v7_hot_high   627.6            0.08                0.03                115.0          25.0                    extracted
+ff_1v9_cold_low   977.9            0.48                0.45                78.7           28.2                    extracted
+ff_1v9_cold_high  1267.4           0.58                0.78                90.4           23.0                    extracted
+ff_1v9_hot_low    471.7            0.08                0.20                95.6           34.3                    extracted
+ff_1v9_hot_high   632.5            0.06                0.02                119.4          29.0                    extracted
+sf_1v7_cold_low   913.5            0.57                0.36                85.8           19.3                    extracted
+sf_1v7_cold_high  1192.3           0.75                0.84                88.8           15.0                    extracted
+sf_1v7_hot_low    441.5            0.08                0.21                69.3           27.9                    extracted
+sf_1v7_hot_high   594.4            0.08                0.05                89.4           23.6                    extracted
+sf_1v9_cold_low   922.9            0.54                0.35                91.2           26.1                    extracted
+sf_1v9_cold_high  1208.0           0.55                0.64                103.0          21.6                    extracted
+sf_1v9_hot_low    444.4            0.08                0.21                72.7           33.0                    extracted
+sf_1v9_hot_high   599.0            0.06                0.05                93.5           28.2                    extracted
+fs_1v7_cold_low   909.0            0.59                0.52                63.9           26.0                    extracted
+fs_1v7_cold_high  1188.9           0.68                0.89                71.9           20.9                    extracted
+fs_1v7_hot_low    441.9            0.28                0.21                83.6           28.3                    extracted
+fs_1v7_hot_high   595.4            0.17                0.06                109.2          24.0                    extracted
+fs_1v9_cold_low   926.9            0.44                0.43                71.8           29.3                    extracted
+fs_1v9_cold_high  1205.0           0.46                0.69                81.8           23.8                    extracted
+fs_1v9_hot_low    444.5            0.28                0.19                89.9           32.9                    extracted
+fs_1v9_hot_high   600.1            0.15                0.05                106.6          28.0                    extracted
+================  ===============  ==================  ==================  =============  ======================  =========
 
-The linearity rows hold at every crossing, where the former output stage
-missed them at tt, sf and fs at 1.7 V and −40 C (2.26, 2.06 and 2.57 % of
-FS in y). The headroom row misses at sf_low_cold, in bold, and stays open in
-signoff/pending (crossings_sf_low_cold).
+The worst of each figure over the 40 crossings is given below.
+
+======================  =====  ================
+Figure                  Worst  Crossing
+======================  =====  ================
+Full scale (mV)         422.7  ss_1v7_hot_low
+Linearity x (% FS)      0.94   ff_1v7_cold_high
+Linearity y (% FS)      1.14   ff_1v7_cold_high
+Headroom (mV)           61.7   ff_1v7_cold_high
+Common-mode error (mV)  34.5   tt_1v9_hot_low
+======================  =====  ================
+
+Every figure meets its limit.
+
+The former core (commit c9f34fc) missed full scale at fs, 125 C, low
+passives (361.4 and 364.4 mV) and headroom at fs, 125 C (10.9 to 18.7 mV)
+and at sf, 1.7 V, −40 C (34.9 and 18.9 mV). The common-mode error has no
+limit. It is largest at rest on 1.9 V at 125 C, where the output common
+mode sits up to 34.5 mV below VOCM (design note 31).
+
+The other benches were run at the crossings below: ff at 1.7 V, 125 C
+(ff_low_hot), ss at 1.9 V, 125 C with low passives (ss_high_hot), tt, sf
+and fs at 1.7 V, −40 C with high passives (tt_low_cold, sf_low_cold,
+fs_low_cold), and sf and fs at 1.7 V, 125 C with low passives (sf_low_hot,
+fs_low_hot). Every row holds at each.
+
+==========================  ==========  ===========  ===========  ===========  ===========  ==========  ==========
+Figure                      ff_low_hot  ss_high_hot  tt_low_cold  sf_low_cold  fs_low_cold  sf_low_hot  fs_low_hot
+==========================  ==========  ===========  ===========  ===========  ===========  ==========  ==========
+bandwidth x / y (kHz)       593 / 565   683 / 641    653 / 632    650 / 633    644 / 614    683 / 643   687 / 651
+CMFB margin (deg)           70.5        70.1         72.6         72.8         72.4         70.5        71.0
+follower margin (deg)       51.2        46.3         50.7         50.3         49.3         48.1        47.2
+power-up settling (us)      7.40        8.71         4.64         5.18         4.70         8.71        8.35
+largest DAC step (% FS)     0.81        0.81         0.57         0.57         0.54         0.78        0.78
+trim code                   31          31           31           31           31           31          31
+residual offset (% FS)      0.199       0.198        0.145        0.145        0.136        0.191       0.193
+total error (% FS)          0.38        0.37         0.27         0.27         0.25         0.36        0.36
+supply current (uA)         206         188          286          286          260          188         189
+==========================  ==========  ===========  ===========  ===========  ===========  ==========  ==========
+
+Calibration takes 14 cycles and the restart changes no code at every one
+of these crossings. The follower margin is the smallest of the signal and
+replica followers at rest and at the quadrant point.
 
 4. Offset and feedthrough spread
 ================================

@@ -13,7 +13,8 @@ linear-region quad: four triode nfet_01v8_lvt devices carry x on their gates,
 flipped voltage followers move their sources by ±y/2, and NMOS cascodes hold
 their drains. PMOS sources copied from a replica of two quad halves at the
 follower outputs return 70 % of each drain's common-mode current, y-squared
-part included, before the output mirrors, so the mirrors and sinks carry
+part included, between a lower and an upper pair of drain cascodes, where
+they keep about 1 V of VSD in strong inversion, so the mirrors and sinks carry
 little more than the signal and keep their saturation margin over the full
 output swing.
 At start-up a 6-bit successive-approximation search in SystemVerilog drives
@@ -28,7 +29,8 @@ offset nulled.
  YP YN ──┬─ series gates ──► flipped voltage followers ─► quad sources
          └─ averager (YMID) ─ shunt gates, VCN replica          │
                                  NMOS cascodes hold the drains ▼
-        DC return replica ─► VBPR ─► DC return sources   PMOS mirrors 1:1, cascoded
+        DC return replica ─► VBPR ─► DC return sources ─► QA QB between the cascodes
+                                                         PMOS mirrors 1:1, cascoded
         K replica ─► VBPT ─► CMFB tails, DAC reference (I_K/480 a unit)
         99k loads to the sensed mid-point, CMFB, NMOS sinks ───► OUTP OUTN
         trim DAC: 3 segments of 16 units, 8-4-2-1 units, half unit ──▲
@@ -111,15 +113,16 @@ by function_typical, the dummies with their gates on signal nets by lvs, a
 follower current source at a quarter of its width by model_grid_linearity,
 and the last decision taken on the wrong comparator sense by logic_bench.
 
-The runs kept out of CI are in doc/recorded_runs.rst. The transfer bench at
-the crossings of 1.7 V and −40 C with high resistors (tt, sf, fs) and at
-ff, 1.7 V, 125 C and ss, 1.9 V, 125 C holds both linearity rows, and misses
-the headroom row at sf, 1.7 V, −40 C (19 mV, in the CMFB tails). The static
-feedthrough bench over 50 samples at ss_cold and ff_hot gives 1.03 % of FS
-at most. The 50-sample calibrate runs of `make offset-sigma` and the other
-crossing benches were not run on this revision. These gaps, the trim step's
-spread over the corners and the missed stretch row are listed with their
-reasons in signoff/pending, which CI prints.
+The runs kept out of CI are in doc/recorded_runs.rst. The transfer bench
+at all 40 crossings of process, supply, temperature and passives holds full
+scale (422.7 mV at worst, at ss, 1.7 V, 125 C, low passives), headroom
+(61.7 mV at worst) and both linearity rows (0.94 / 1.14 % at worst), and
+bandwidth, both loop margins, power-up and calibrate hold at the seven
+crossings of the other benches (`make crossings`, extracted core). SIGMA_SENTENCE
+`make offset-split` gives the untrimmed offset's sensitivity to each
+device's threshold at −40 and 125 C. The trim step's spread over the
+corners and the missed stretch row are listed with their reasons in
+signoff/pending, which CI prints.
 
 ## 3. Set-up
 
@@ -146,6 +149,7 @@ build/layout. `make model`, `make logic` and `make flow` run one bench each
 curves and `make table RUN=...` writes the datasheet's table from the last
 `signoff run`; `make flow-image` draws the routed logic with KLayout.
 `make layout-image` redraws the core's plot from the current GDS.
-The recorded runs are `make live-input`, `make cm-step`, `make crossings`
-and `make offset-sigma` (50 mismatch samples at ss_cold and ff_hot); JOBS
+The recorded runs are `make live-input`, `make cm-step`, `make crossings`,
+`make offset-split` and `make offset-sigma` (50 mismatch samples at ss_cold
+and ff_hot); JOBS
 sets how many simulations run at once.
