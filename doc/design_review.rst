@@ -376,9 +376,9 @@ terms, both of which are later work.
      - Followers 24/6 and their sources 24/4, at the former W/L, both
        interdigitated with the replica follower in the layout (design
        note 26).
-     - The static feedthrough bench over 50 samples gives 0.92 % at most
-       (doc/recorded_runs.rst). make offset-sigma now covers ss_cold and
-       ff_hot; it was not run on this revision (signoff/pending).
+     - Met: make offset-sigma on the circuit with the new DC return gives
+       0.87 % (ss_cold) and 0.93 % (ff_hot) at most over 50 samples
+       (doc/recorded_runs.rst, section 4).
    * - H4
      - The layout plot showed three compensation capacitors of four.
      - ``make layout-image`` draws the plot from the current GDS.
@@ -457,8 +457,9 @@ stands. Figures are from the extracted core unless said otherwise.
      - ``make offset-split`` gives the split by device at −40 and 125 C for
        the former and the present return (design note 32). XPXB falls
        from 28.5 to 9.2 mV per mV of threshold at −40 C and from 17.4 to
-       6.2 at 125 C. The drift rows and the tracking trim unit are later
-       work.
+       6.2 at 125 C. Over 50 samples the RMS of the untrimmed offset is
+       2.31 % of FS at ss_cold and 2.64 % at ff_hot (make offset-sigma).
+       The drift rows and the tracking trim unit are later work.
    * - K3
      - transfer read full scale at the reset code, so the untrimmed offset
        counted (418.7 mV at ss_hot, 2.4 mV of it offset).

@@ -157,23 +157,43 @@ replica followers at rest and at the quadrant point.
 
 ``make offset-sigma`` runs the calibrate and trim_sweep benches over 50
 fixed-seed mismatch samples at ss_cold and at ff_hot, where the follower
-offset and the trim step are largest. It was not run on the circuit of this
-revision. The static feedthrough bench (benches/feedthrough.sp, the trim at
-100000 and CAL low) gives the feedthrough of either input over the same 50
-samples in a few seconds a run, because the trim adds the same current at
-every input. The table gives its largest values (``signoff sim
-runs/recorded.toml feedthrough --samples 50``).
+offset and the trim step are largest. The table gives its figures from the
+run of 2026-12-25 on commit 7ac761a (the circuit of section 3, core
+extracted). The target stopped at its summary, because the trim_sweep
+configuration keeps only the nominal value of dac_step_largest in
+values.csv, so tools/offset_sigma.py found no samples of it. The figures
+below were read from the same runs, the calibrate rows from values.csv and
+the DAC steps from each sample's post.log.
 
-====================================  ==================  =========  =========
-Figure (% FS, largest of 50)          ss_cold, followers  ss_cold    ff_hot
-                                      16/4 and 12/2
-====================================  ==================  =========  =========
-feedthrough of x                      **2.11**            0.97       1.03
-feedthrough of y                      1.62                1.33       1.30
-sigma of the offset at code 100000    2.67                3.17       3.77
-====================================  ==================  =========  =========
+=======================================  =========  =========
+Figure (50 samples)                      ss_cold    ff_hot
+=======================================  =========  =========
+untrimmed offset, RMS (% FS)             2.31       2.64
+untrimmed offset, largest (% FS)         5.57       6.30
+residual offset, largest (% FS)          0.32       0.58
+feedthrough of x, largest (% FS)         0.87       0.93
+feedthrough of y, largest (% FS)         0.89       0.83
+trim code                                23 to 41   24 to 39
+largest DAC step (% FS)                  0.66       0.91
+restart code change, largest (LSB)       **5**      0
+=======================================  =========  =========
 
-The first column is the former core with the former output stage. The
-other two are this revision. The x feedthrough is the follower pair's
-offset against 250 mV of y, and its sigma fell from 0.47 to 0.25 % of FS at
-ss_cold with the larger followers (design note 26).
+Every binding row holds over the 50 samples except the restart row at
+ss_cold, sample 37, where the second calibration ended at 100000 after the
+first had ended at 011011. The comparator decided correctly on the falling
+edge, but in the transient the SR latch of whamult_latch flipped on the
+next rising edge of CLK, inside one time step of 2.1 ns that spanned the
+precharge, and the logic read COMP low there. The same sample run again
+with a maximum step of 1 ns keeps the latch and ends both calibrations at
+011011 (scratch copy of the sample's deck, nominal settings otherwise). The
+miss is therefore placed in the transient's step control rather than in
+the circuit, but the calibrate bench still uses the longer step, so it
+stays listed in signoff/pending. The residual's stretch row (0.5 % FS) is
+missed in 4 of 50 samples at ff_hot (0.58 % at worst) and gates nothing.
+
+With the former return the static feedthrough bench gave a sigma of the
+offset at code 100000 of 3.17 % of FS at ss_cold and 3.77 % at ff_hot
+(``signoff sim runs/recorded.toml feedthrough --samples 50``, former
+circuit), against the RMS of 2.31 and 2.64 % above. The samples are drawn
+afresh for each circuit, so the two sets compare as spreads, not sample by
+sample.
