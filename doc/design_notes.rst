@@ -813,3 +813,19 @@ scratch copy with XP2's gate held 12.8 mV above VOCM, the new pair gives
 level and not from the pair itself. The CMFB loop gains 2.7 dB and its
 crossover moves from 4.1 to 5.7 MHz at sf_low_cold, for at most 1.1 deg
 of margin.
+
+34. Restart miss in one of 50 samples
+=====================================
+
+In ``make offset-sigma`` at ss_cold, sample 37 ended its first calibration
+at 011011 and its restart at 100000. The output had settled (30 mV at code
+100000, against 0.58 % of FS a step) and the comparator decided high on
+the falling edge of CLK, as in the first search. On the next rising edge
+the SR latch of whamult_latch lost its state: the transient took one step
+of 2.1 ns across the precharge, and the solution at its end had Q low with
+both latch inputs high. The logic read COMP low on that edge and kept the
+MSB. The same deck with a maximum step of 1 ns keeps Q high through the
+precharge and ends both calibrations at 011011, so the latch is sound and
+the miss belongs to the bench's step control. The calibrate bench is left
+as it is for now, because a 1 ns step over the whole transient takes four
+times as long, and the miss stays listed in signoff/pending.

@@ -107,7 +107,7 @@ at each corner.
 | Residual offset, stretch | ≤ 0.5 % FS | 0.44 % FS worst (met, gates nothing) | calibrate, tt sample 1 | extracted |
 | THD, stretch | ≤ −50 dBc | −48.2 dBc worst (not met, gates nothing) | model, ff_cold | model |
 
-The drawn core (249.3 × 263.5 µm) passes DRC in both decks and matches its
+The drawn core (209.0 × 284.8 µm) passes DRC in both decks and matches its
 schematic. The four planted faults are caught: the swapped comparator inputs
 by function_typical, the dummies with their gates on signal nets by lvs, a
 follower current source at a quarter of its width by model_grid_linearity,
