@@ -829,3 +829,12 @@ precharge and ends both calibrations at 011011, so the latch is sound and
 the miss belongs to the bench's step control. The calibrate bench is left
 as it is for now, because a 1 ns step over the whole transient takes four
 times as long, and the miss stays listed in signoff/pending.
+
+The ``.ci/run`` of 2026-12-25 (commit 5eb5e28) missed the same row at
+ff_cold, sample 1, by 1 LSB: the first search ended at 100000 and the
+restart at 011111. There the static null lies between 100000 (−4.8 mV)
+and 100001 (+2.8 mV), and the restart's MSB decision follows the
+full-scale test point (+1.25 V at ff_cold) by 2.5 us, so an output still
+5 mV from its final value at that decision is enough. The settling of the
+output after the restart, with the slower VBPR node of the present return
+as the first suspect, has not been analysed yet.

@@ -60,6 +60,16 @@ failures met so far, with the recorded runs of section 3.
 
 ## 2. Results
 
+The present revision (the DC return between the drain cascodes and the
+shorter CMFB pair) is not signed off. Its `.ci/run` on a fresh clone of
+commit 5eb5e28 (2026-12-25) ended SIGNOFF FAIL on whamult.toml: 30 of 31
+spec items passed, and restart_mismatch missed by 1 LSB at ff_cold sample 1.
+Its spec group alone took 1862 s on 8 cores, over the 25-minute budget.
+Both are listed in signoff/pending. The crossing, offset-split and
+50-sample figures of this revision are in doc/recorded_runs.rst and
+doc/design_notes.rst. The table below is still that of the former
+revision.
+
 The figures below come from the `signoff run` of `.ci/run` on a fresh
 clone of commit d410d10, made on 2026-12-24 (whamult.toml: spec 1167 s and
 faults 295 s; the whole of `.ci/run` 1499 s on 8 cores). Later commits
