@@ -64,8 +64,12 @@ The present revision (the DC return between the drain cascodes and the
 shorter CMFB pair) is not signed off. Its `.ci/run` on a fresh clone of
 commit 5eb5e28 (2026-12-25) ended SIGNOFF FAIL on whamult.toml: 30 of 31
 spec items passed, and restart_mismatch missed by 1 LSB at ff_cold sample 1.
-Its spec group alone took 1862 s on 8 cores, over the 25-minute budget.
-Both are listed in signoff/pending. The crossing, offset-split and
+The faults group passed (3 of 3, 530 s). The spec group took 1862 s and
+the whole `.ci/run` 2413 s on 8 cores, over the 25-minute budget, and
+`make test` stopped before whamult_core.toml. That configuration was run
+on its own on the present core (`signoff run signoff/whamult_core.toml`,
+DRC, LVS, extraction and the dummy-gate fault) and ended SIGNOFF PASS.
+The miss and the run time are listed in signoff/pending. The crossing, offset-split and
 50-sample figures of this revision are in doc/recorded_runs.rst and
 doc/design_notes.rst. The table below is still that of the former
 revision.
