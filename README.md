@@ -71,16 +71,11 @@ on its own on the present core (`signoff run signoff/whamult_core.toml`,
 DRC, LVS, extraction and the dummy-gate fault) and ended SIGNOFF PASS.
 The miss and the run time are listed in signoff/pending. The crossing, offset-split and
 50-sample figures of this revision are in doc/recorded_runs.rst and
-doc/design_notes.rst. The table below is still that of the former
-revision.
+doc/design_notes.rst. The table below gives the figures of that run
+(nominal at each corner, mismatch figures the worst of 8 fixed-seed samples
+a corner); the rows of the logic and its flow did not change.
 
-The figures below come from the `signoff run` of `.ci/run` on a fresh
-clone of commit d410d10, made on 2026-12-24 (whamult.toml: spec 1167 s and
-faults 295 s; the whole of `.ci/run` 1499 s on 8 cores). Later commits
-change only documents, comments and the datasheet table script. Both
-configurations ended SIGNOFF PASS, and `signoff run --release` on the same
-clone afterwards ended SIGNOFF PASS on both as well (spec 31 of 31 in
-994 s, faults 3 of 3 and 1 of 1) with the same figures. The view column
+The view column
 says what was simulated. In a bench marked extracted, the core is the
 netlist extracted from layout/whamult_core.tcl (capacitance only) and every
 other cell is its schematic. The calibrate bench runs the whole circuit on
@@ -91,35 +86,35 @@ at each corner.
 
 | Row | Limit | Result | Bench, corner | View |
 |---|---|---|---|---|
-| Full scale | ≥ 400 mV | 419 mV (ss_hot) to 1231 mV (ff_cold), 769 mV at tt | transfer, all corners | extracted |
-| Residual offset | ≤ 1.5 % FS | 0.44 % FS worst | calibrate, tt sample 1 | extracted |
-| Untrimmed offset (printed, at the reset code 100000 with the half unit on OUTN) | none | 9.69 % FS worst | calibrate, ff_hot sample 4 | extracted |
-| Linearity, x | ≤ 2 % FS | 0.33 % at tt, 0.98 % worst | transfer, ff_cold | extracted |
-| Linearity, y | ≤ 2 % FS | 0.23 % at tt, 1.15 % worst | transfer, ff_cold | extracted |
-| Feedthrough, x | ≤ 2 % FS | 0.49 % FS worst | calibrate, ss_hot sample 3 | extracted |
-| Feedthrough, y | ≤ 2 % FS | 1.04 % FS worst | calibrate, ss_cold sample 4 | extracted |
-| Bandwidth, 2 pF (x, y) | ≥ 500 kHz | 655 / 649 kHz worst | bandwidth, ff_cold (both configurations) | extracted |
+| Full scale | ≥ 400 mV | 423 mV (ss_hot) to 1250 mV (ff_cold), 781 mV at tt | transfer, all corners | extracted |
+| Residual offset | ≤ 1.5 % FS | 0.60 % FS worst | calibrate, ss_hot sample 8 | extracted |
+| Untrimmed offset (printed, at the reset code 100000 with the half unit on OUTN) | none | 3.96 % FS worst | calibrate, ss_hot sample 8 | extracted |
+| Linearity, x | ≤ 2 % FS | 0.23 % at tt, 0.94 % worst | transfer, ff_cold | extracted |
+| Linearity, y | ≤ 2 % FS | 0.13 % at tt, 1.14 % worst | transfer, ff_cold | extracted |
+| Feedthrough, x | ≤ 2 % FS | 0.85 % FS worst | calibrate, ss_hot sample 1 | extracted |
+| Feedthrough, y | ≤ 2 % FS | 0.79 % FS worst | calibrate, ss_cold sample 8 | extracted |
+| Bandwidth, 2 pF (x, y) | ≥ 500 kHz | 653 / 632 kHz worst | bandwidth, ss_cold (x) and ff_cold (y) | extracted |
 | Calibration latency | ≤ 16 cycles | 14 cycles | calibrate, all corners | extracted |
-| Supply current (VDD only; the 10 µA of IBIAS comes from its own bench rail) | ≤ 400 µA | 236 µA | calibrate, tt | extracted |
+| Supply current (VDD only; the 10 µA of IBIAS comes from its own bench rail) | ≤ 400 µA | 232 µA | calibrate, tt | extracted |
 | Supply current with EN low (project row) | ≤ 1 µA at tt | 9.1 nA | powerup, tt | extracted |
-| Total error, 8 points | ≤ 5 % FS | 0.31 % at tt, 0.40 % worst | calibrate, ff_hot | extracted |
-| Restart code change | 0 LSB | 0 LSB | calibrate, all corners and samples | extracted |
-| Search against its neighbour codes (project row) | ≤ 1 LSB | 1 LSB | calibrate, tt sample 1 | extracted |
-| Trim code clear of the ends (project row) | 1 to 62 | 19 to 35 | calibrate, all corners and samples | extracted |
-| CMFB phase margin (at rest and at the quadrant point) | ≥ 45 deg | 71.0 deg | cmfb_loop, ff_cold | extracted |
-| Follower phase margin (signal and replica follower) | ≥ 45 deg | 48.2 deg | follower_loop, ss_hot | extracted |
-| Power-up settling, trim at 000000 and 111111 | ≤ 10 µs | 8.9 µs | powerup, ss_hot | extracted |
-| Output headroom (project row) | ≥ 50 mV | 61.8 mV | transfer, ss_cold | extracted |
-| Largest DAC step (printed) | none | 0.59 % FS (ff_cold) to 0.86 % FS (ff_hot) | trim_sweep, all corners | extracted |
-| Model gain against the transistors (36 held-out points) | ≤ 3 % | 0.11 % worst | model, ff_cold | model |
-| Model grid linearity (project row) | ≤ 2 % FS | 0.95 % FS worst | model, ff_cold | model |
+| Total error, 8 points | ≤ 5 % FS | 0.31 % at tt, 0.37 % worst | calibrate, ff_hot | extracted |
+| Restart code change | 0 LSB | 0 LSB nominal; **1 LSB** in one sample (missed) | calibrate, ff_cold sample 1 | extracted |
+| Search against its neighbour codes (project row) | ≤ 1 LSB | 1 LSB | calibrate, tt sample 7 | extracted |
+| Trim code clear of the ends (project row) | 1 to 62 | 30 to 38 | calibrate, all corners and samples | extracted |
+| CMFB phase margin (at rest and at the quadrant point) | ≥ 45 deg | 69.9 deg | cmfb_loop, ff_hot | extracted |
+| Follower phase margin (both followers, at rest and at the quadrant point) | ≥ 45 deg | 47.0 deg | follower_loop, ss_hot | extracted |
+| Power-up settling, trim at 000000 and 111111 | ≤ 10 µs | 9.0 µs | powerup, ss_hot | extracted |
+| Output headroom (project row) | ≥ 50 mV | 61.7 mV | transfer, ff_cold | extracted |
+| Largest DAC step (printed) | none | 0.57 % FS (ff_cold) to 0.80 % FS (ff_hot) | trim_sweep, all corners | extracted |
+| Model gain against the transistors (36 held-out points) | ≤ 3 % | 0.13 % worst | model, ff_cold | model |
+| Model grid linearity (project row) | ≤ 2 % FS | 0.91 % FS worst | model, ff_cold | model |
 | Logic testbench failures | 0 | 0 | logic (Icarus, RTL) | RTL |
 | Unknown outputs after reset | 0 | 0 | logic (Icarus, RTL) | RTL |
 | Routing and antenna violations of the logic | 0 | 0 and 0 | flow (sky130hd) | routed logic |
 | Setup / hold slack, slow view, 5 % derate | ≥ 0 ns | 9.04 / 0.74 ns | flow | routed logic |
 | Setup / hold slack, fast view, 5 % derate | ≥ 0 ns | 9.62 / 0.18 ns | flow | routed logic |
-| Residual offset, stretch | ≤ 0.5 % FS | 0.44 % FS worst (met, gates nothing) | calibrate, tt sample 1 | extracted |
-| THD, stretch | ≤ −50 dBc | −48.2 dBc worst (not met, gates nothing) | model, ff_cold | model |
+| Residual offset, stretch | ≤ 0.5 % FS | 0.60 % FS worst (not met, gates nothing) | calibrate, ss_hot sample 8 | extracted |
+| THD, stretch | ≤ −50 dBc | −49.3 dBc worst (not met, gates nothing) | model, ff_cold | model |
 
 The drawn core (209.0 × 284.8 µm) passes DRC in both decks and matches its
 schematic. The four planted faults are caught: the swapped comparator inputs
