@@ -125,7 +125,9 @@ XPK VBPT VBPT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=160 L=2 nf=16 AD=23.2 AS=26.
 * replica at SR sees y = 0.
 XMRA RR XMID SA VSS sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1 AD=1.015 AS=1.015 PD=7.58 PS=7.58
 XMRB RR XMID SB VSS sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1 AD=1.015 AS=1.015 PD=7.58 PS=7.58
-* same current density as the drain cascodes, so RR sits at the drains' level
+* Same current density as the drain cascodes. Its VDS is near 0.7 V against
+* 0.2 V for XMCA, so RR sits about 7 mV above DA and the return takes about
+* 72 % of each drain's current, not 70 % (design note 31).
 XMCR VBPR VCN RR VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2 AD=3.2 AS=3.2 PD=22 PS=22
 * The diode's VSG reaches 1.0 V at sf, 1.7 V, -40 C, which leaves XMCR
 * 0.15 V of VDS, so its overdrive can't be higher than here.
