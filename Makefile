@@ -48,7 +48,7 @@ offset-sigma: rtl layout
 	        --out $(BUILD)/recorded/trim_sigma_$$corner > $(BUILD)/recorded_trim_sigma_$$corner.log 2>&1; \
 	    grep -E "^row " $(BUILD)/recorded_offset_sigma_$$corner.log $(BUILD)/recorded_trim_sigma_$$corner.log; \
 	    $(PYTHON) tools/offset_sigma.py $(BUILD)/recorded/offset_sigma_$$corner/spec/values.csv \
-	        $(BUILD)/recorded/trim_sigma_$$corner/spec/values.csv $$corner || exit 1; \
+	        $(BUILD)/recorded/trim_sigma_$$corner/spec/trim_sweep $$corner || exit 1; \
 	done
 
 # recorded runs outside CI, one folder a run, JOBS runs at a time; a run

@@ -2,61 +2,131 @@
 # ---------------------------------------------------------------------------
 # offset_sigma.py  offset and trim spread of a mismatch run
 # ---------------------------------------------------------------------------
-"""Usage: offset_sigma.py VALUES_CSV [VALUES_CSV ...] CORNER
+"""Usage: offset_sigma.py CALIBRATE_VALUES_CSV TRIM_SWEEP_DIR CORNER
 
-Reads every mismatch sample of CORNER from the signoff values.csv files of
-the calibrate and trim_sweep runs and prints the sample count, the RMS and
-largest untrimmed offset, the largest residual and feedthroughs (% FS), the
-largest DAC step (% FS) and the trim code range.
+Reads every mismatch sample of CORNER from the signoff values.csv of the
+calibrate run and from the sample folders of the trim_sweep run, and prints
+the sample count, the RMS and largest untrimmed offset, the largest residual
+and feedthroughs (% FS), the largest DAC step (% FS) and the trim code range.
 """
 
 import csv
 import math
+import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tools.whamult_measure import MeasureError  # noqa: E402
 
-ROW = "untrimmed_offset"
+CALIBRATE_ROWS  = ("untrimmed_offset", "residual_offset", "feedthrough_x", "feedthrough_y",
+                   "trim_code_inside")
+STEP_FIGURE     = "dac_step_max_pct"
+STEP_LOG        = "post.log"
 MINIMUM_SAMPLES = 8
+FIGURE_LINE     = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
+SAMPLE_NUMBER   = re.compile(r"[1-9][0-9]*")
 
 
-def untrimmed_offsets(path, corner):
-    return sample_values(path, corner, ROW)
+def magnitude(word, where):
+    try:
+        value = float(word)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{where}: value {word!r} is not a number") from None
+    if not math.isfinite(value) or value < 0:
+        raise MeasureError(f"{where}: value {word!r} is not a finite magnitude")
+    return value
 
 
-def sample_values(paths, corner, row):
-    paths = [Path(path) for path in (paths if isinstance(paths, (list, tuple)) else [paths])]
-    values = []
-    for path in paths:
-        values += file_values(path, corner, row)
-    if len(values) < MINIMUM_SAMPLES:
-        raise MeasureError(f"{', '.join(map(str, paths))}: {len(values)} samples of {row} "
-                           f"at {corner}, at least {MINIMUM_SAMPLES} needed")
-    return values
+# ---------------------------------------------------------------- calibrate run
 
-
-def file_values(path, corner, row):
+def calibrate_samples(path, corner):
+    path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: missing")
+
+    rows = {row: {} for row in CALIBRATE_ROWS}
+    prefix = f"{corner} sample "
     with path.open(newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise MeasureError(f"{path}: no row, where and value columns")
-        values = []
         for record in reader:
-            if record["row"] != row or not record["where"].startswith(f"{corner} sample "):
+            row, where = record["row"], record["where"] or ""
+            if row not in rows or not where.startswith(prefix):
                 continue
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                raise MeasureError(f"{path}: {record['where']}: value {record['value']!r}")
-            if not math.isfinite(value) or value < 0:
-                raise MeasureError(f"{path}: {record['where']}: value {value!r}")
-            values.append(value)
-    return values
+            number = where[len(prefix):]
+            if not SAMPLE_NUMBER.fullmatch(number):
+                raise MeasureError(f"{path}: {row}: sample {where!r}")
+            sample = int(number)
+            if sample in rows[row]:
+                raise MeasureError(f"{path}: {row}: {where} given twice")
+            rows[row][sample] = magnitude(record["value"], f"{path}: {row}: {where}")
 
+    for row, values in rows.items():
+        if len(values) < MINIMUM_SAMPLES:
+            raise MeasureError(f"{path}: {len(values)} samples of {row} at {corner}, "
+                               f"at least {MINIMUM_SAMPLES} needed")
+    first = CALIBRATE_ROWS[0]
+    for row, values in rows.items():
+        if set(values) != set(rows[first]):
+            raise MeasureError(f"{path}: samples of {row} and {first} at {corner} differ: "
+                               f"{describe(set(values) ^ set(rows[first]))}")
+    return rows
+
+
+def describe(samples):
+    return ", ".join(str(sample) for sample in sorted(samples))
+
+
+# ---------------------------------------------------------------- trim_sweep run
+
+def step_from_log(path):
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    value = None
+    for line, text in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        match = FIGURE_LINE.match(text)
+        if not match or match.group(1) != STEP_FIGURE:
+            continue
+        if value is not None:
+            raise MeasureError(f"{path}:{line}: {STEP_FIGURE} given twice")
+        value = magnitude(match.group(2).strip(), f"{path}:{line}: {STEP_FIGURE}")
+    if value is None:
+        raise MeasureError(f"{path}: no {STEP_FIGURE}")
+    return value
+
+
+# The sweep keeps one folder a run (CORNER for the nominal run, CORNER_sample_N
+# for each sample), and values.csv holds only the nominal step, so the
+# per-sample figure is read from each sample's own post.log.
+def sweep_steps(folder, corner, samples):
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise MeasureError(f"{folder}: no trim_sweep run folder")
+
+    prefix = f"{corner}_sample_"
+    found = set()
+    for entry in folder.iterdir():
+        if not entry.name.startswith(prefix):
+            continue
+        number = entry.name[len(prefix):]
+        if not SAMPLE_NUMBER.fullmatch(number):
+            raise MeasureError(f"{entry}: not a sample folder")
+        found.add(int(number))
+
+    missing = set(samples) - found
+    if missing:
+        raise MeasureError(f"{folder}: no folder for sample {describe(missing)} at {corner}")
+    extra = found - set(samples)
+    if extra:
+        raise MeasureError(f"{folder}: sample {describe(extra)} at {corner} "
+                           f"is not in the calibrate run")
+    return {sample: step_from_log(folder / f"{prefix}{sample}" / STEP_LOG)
+            for sample in sorted(samples)}
+
+
+# ---------------------------------------------------------------- figures
 
 # The figure is a magnitude, so the spread about zero is taken as the RMS.
 def offset_spread(values):
@@ -65,31 +135,28 @@ def offset_spread(values):
             "untrimmed_max_pct": max(values)}
 
 
-# Every row must hold the same samples, so a run that lost some is refused.
-def sample_report(paths, corner):
-    rows = {name: sample_values(paths, corner, name) for name in
-            ("untrimmed_offset", "residual_offset", "feedthrough_x", "feedthrough_y",
-             "trim_code_inside", "dac_step_largest")}
-    counts = {name: len(values) for name, values in rows.items()}
-    if len(set(counts.values())) != 1:
-        raise MeasureError(f"unequal sample counts at {corner}: {counts}")
-    figures = offset_spread(rows["untrimmed_offset"])
+def sample_report(calibrate, sweep, corner):
+    rows = calibrate_samples(calibrate, corner)
+    steps = sweep_steps(sweep, corner, rows["untrimmed_offset"])
+    values = {row: list(samples.values()) for row, samples in rows.items()}
+
+    figures = offset_spread(values["untrimmed_offset"])
     figures.update({
-        "residual_max_pct": max(rows["residual_offset"]),
-        "feedthrough_x_max_pct": max(rows["feedthrough_x"]),
-        "feedthrough_y_max_pct": max(rows["feedthrough_y"]),
-        "dac_step_max_pct": max(rows["dac_step_largest"]),
-        "code_min": min(rows["trim_code_inside"]),
-        "code_max": max(rows["trim_code_inside"]),
+        "residual_max_pct":      max(values["residual_offset"]),
+        "feedthrough_x_max_pct": max(values["feedthrough_x"]),
+        "feedthrough_y_max_pct": max(values["feedthrough_y"]),
+        "dac_step_max_pct":      max(steps.values()),
+        "code_min":              min(values["trim_code_inside"]),
+        "code_max":              max(values["trim_code_inside"]),
     })
     return figures
 
 
 def main(argv):
-    if len(argv) < 3:
+    if len(argv) != 4:
         sys.exit(__doc__)
     try:
-        figures = sample_report(argv[1:-1], argv[-1])
+        figures = sample_report(argv[1], argv[2], argv[3])
     except MeasureError as error:
         sys.exit(f"offset_sigma: {error}")
     for name, value in figures.items():
