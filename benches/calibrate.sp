@@ -12,12 +12,12 @@
 .param trel1 = {2u + thold + 0.25u}
 .param tpulse = {MC_MM_SWITCH > 0.5 ? 43.5u : 50.5u}
 .param trel2 = {tpulse + 0.75u}
-.param tquiet = {trel2 + 13.75u}
-.param tcheck = {trel2 + 17u}
+.param tquiet = {trel2 + 14.75u}
+.param tcheck = {trel2 + 18u}
 .param tenlo = 72.5u
 .param tenhi = 74.5u
 .param trel3 = {tenhi + thold + 0.25u}
-.param tstop = {MC_MM_SWITCH > 0.5 ? tcheck + 3.25u : trel3 + 14u}
+.param tstop = {MC_MM_SWITCH > 0.5 ? tcheck + 3.25u : trel3 + 15u}
 .csparam trel1_c = {trel1}
 .csparam tstop_c = {tstop}
 .csparam tcheck_c = {tcheck}

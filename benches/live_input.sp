@@ -3,13 +3,13 @@
 * ---------------------------------------------------------------------------
 * Six calibrations in one transient: the first from power-up with quiet
 * inputs, four with x and y held at the quadrant points (a 50 Hz input
-* barely moves in 14 us), and one with a 100 kHz, 250 mV sine on both.
+* barely moves in 15 us), and one with a 100 kHz, 250 mV sine on both.
 * Each code is compared with the quiet one.
 .csparam vdd_c = {vdd}
 .param trel1 = 12.25u
 .param tcase = 17u
-.param tsine = {trel1 + 14u + 4*tcase}
-.param tstop = {trel1 + 14u + 5*tcase + 1u}
+.param tsine = {trel1 + 15u + 4*tcase}
+.param tstop = {trel1 + 15u + 5*tcase + 1u}
 .csparam trel1_c = {trel1}
 .csparam tcase_c = {tcase}
 .csparam tstop_c = {tstop}
@@ -36,19 +36,19 @@ VCLKS CLKS 0 PULSE(0 {vdd} 0.5u 5n 5n 495n 1u)
 RCLK CLKS CLK 1k
 
 * reset: released at trel1, then a short pulse ahead of each case
-VRSTS RSTS 0 PULSE({vdd} 0 {trel1 + 14.75u} 10n 10n {0.25u - 10n} {tcase})
+VRSTS RSTS 0 PULSE({vdd} 0 {trel1 + 15.75u} 10n 10n {0.25u - 10n} {tcase})
 VRSTQ RSTQ 0 PWL(0 0 {trel1} 0 {trel1 + 10n} {vdd})
 BRST RSTB 0 V = min(V(RSTS), V(RSTQ))
 RRST RSTB RST_N 1k
 
 * inputs: quadrant points held through each case, then the sine
-VX XD 0 PWL(0 0 {trel1 + 14u} 0 {trel1 + 14u + 10n} 0.25
-+ {trel1 + 14u + 2*tcase} 0.25 {trel1 + 14u + 2*tcase + 10n} -0.25
+VX XD 0 PWL(0 0 {trel1 + 15u} 0 {trel1 + 15u + 10n} 0.25
++ {trel1 + 15u + 2*tcase} 0.25 {trel1 + 15u + 2*tcase + 10n} -0.25
 + {tsine} -0.25 {tsine + 10n} 0)
-VY YD 0 PWL(0 0 {trel1 + 14u} 0 {trel1 + 14u + 10n} 0.25
-+ {trel1 + 14u + tcase} 0.25 {trel1 + 14u + tcase + 10n} -0.25
-+ {trel1 + 14u + 2*tcase} -0.25 {trel1 + 14u + 2*tcase + 10n} 0.25
-+ {trel1 + 14u + 3*tcase} 0.25 {trel1 + 14u + 3*tcase + 10n} -0.25
+VY YD 0 PWL(0 0 {trel1 + 15u} 0 {trel1 + 15u + 10n} 0.25
++ {trel1 + 15u + tcase} 0.25 {trel1 + 15u + tcase + 10n} -0.25
++ {trel1 + 15u + 2*tcase} -0.25 {trel1 + 15u + 2*tcase + 10n} 0.25
++ {trel1 + 15u + 3*tcase} 0.25 {trel1 + 15u + 3*tcase + 10n} -0.25
 + {tsine} -0.25 {tsine + 10n} 0)
 VSN SN 0 SIN(0 0.25 100k {tsine})
 BXP XPS 0 V = 1.30 + (V(XD) + V(SN))/2

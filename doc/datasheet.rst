@@ -121,7 +121,7 @@ sinks take a little more than the mirrors deliver (design note 31).
 6. Calibration procedure
 ========================
 
-Calibration runs at every release of RST_N and takes 14 cycles of CLK:
+Calibration runs at every release of RST_N and takes 15 cycles of CLK:
 
 1. Hold RST_N low while VDD, IBIAS and EN come up, and for 10 µs after all
    three are valid. Hold it low in the same way for 10 µs after every rising
@@ -132,10 +132,10 @@ Calibration runs at every release of RST_N and takes 14 cycles of CLK:
    held at any of the four ±250 mV points, or carrying a 100 kHz, 250 mV
    sine, the search returns the quiet-input code (``make live-input``, tt and
    ss_cold, extracted core, nominal).
-3. After one settling cycle each bit takes two cycles. The code changes on a
+3. After two settling cycles each bit takes two cycles. The code changes on a
    rising edge of CLK, the comparator decides on the falling edge 1.5 µs
    later, and the bit is kept or cleared on the next rising edge.
-4. On the 14th rising edge the code is latched, CAL falls and CAL_DONE
+4. On the 15th rising edge the code is latched, CAL falls and CAL_DONE
    rises. The output is valid about 2 µs later.
 
 The 10 µs hold time covers the settling that the powerup bench measures

@@ -837,4 +837,29 @@ and 100001 (+2.8 mV), and the restart's MSB decision follows the
 full-scale test point (+1.25 V at ff_cold) by 2.5 us, so an output still
 5 mV from its final value at that decision is enough. The settling of the
 output after the restart, with the slower VBPR node of the present return
-as the first suspect, has not been analysed yet.
+as the first suspect, has not been analysed yet (see note 35).
+
+35. Restart tie after the full-scale point
+==========================================
+
+A scratch copy of the ff_cold, sample 1 deck that saves the core's internal
+nodes shows that VBPR, QA and QB settle within 2 us of CAL rising and are
+not the cause. With CAL high and the code at 100000 the output settles to
+−0.73 mV, and the comparator's threshold lies within 50 uV of it: the first
+search saw −0.73 mV at its MSB decision and kept the bit, the restart saw
+−0.68 mV and cleared it. The restart's MSB decision came 3 us after CAL
+rose from the +1.26 V full-scale point, and the output pole (about 0.3 us
+at ff_cold with the high capacitors) leaves 1.26 V · exp(−10), about
+50 uV, of that step. Any finite settling loses such a tie now and then, so
+the remedy is to make the tail small against the ties that the samples can
+produce.
+
+The logic now waits two rising edges after the release before the first
+trial is judged, so the decisions fall on edges 4, 6 … 14 and the code is
+latched on edge 15. The MSB decision then comes 4 us after CAL rises, and
+the tail falls to about 2 uV at ff_cold and 5 uV with a 320 ns pole. The
+latency is 15 cycles against the limit of 16. The same sample then ends
+both calibrations at 100000, and sample 2 at 100011 (calibrate, ff_cold,
+2 samples, extracted core). The logic bench, the reset test and the
+last-bit fault follow the new edge numbers, and the calibrate and
+live-input benches hold their inputs and clock one cycle longer.

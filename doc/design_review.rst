@@ -80,7 +80,8 @@ and where that test stands. Figures are from the schematic, from the
      - A decision 400 ns after the code change leaves 2.3 to 4.5 LSB of the
        previous step, which a binary search cannot undo.
      - blocks residual_offset and restart
-     - Two clock cycles a bit, 14 cycles in all.
+     - Two clock cycles a bit after two settling cycles, 15 cycles in all
+       (design note 35).
      - calibrate prints trim_code beside static_code from a static sweep of
        every code (project row search_static, at most 1 LSB); cal_latency;
        a logic bench with a 320 ns pole.

@@ -23,9 +23,11 @@ module whamult_cal (
 
     assign clear_n = RST_N & EN;
 
-    // decisions on edges 3, 5 ... 13, the code latched on edge 14
-    assign decide = (cycle != 4'd0) && !cycle[0] && (trial != 6'b000000);
-    assign finish = (cycle == 4'd13);
+    // Two edges of settling before the first trial is judged, because a
+    // restart can follow a full-scale output within one clock period.
+    // Decisions on edges 4, 6 ... 14, the code latched on edge 15.
+    assign decide = (cycle >= 4'd3) && cycle[0] && (trial != 6'b000000);
+    assign finish = (cycle == 4'd14);
 
     // search
     always_ff @(posedge CLK or negedge clear_n) begin

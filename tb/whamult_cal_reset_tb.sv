@@ -69,7 +69,7 @@ module whamult_cal_reset_case #(
         edge_count++;
 
     // Reset with COMP unknown, probed just after assertion, at the end of the
-    // hold and at four points after the release, all before edge 3 could
+    // hold and at four points after the release, all before edge 4 could
     // take COMP in. The next search then gets its own COMP.
     task automatic reset_by(input bit by_enable, input string point, input bit next_unknown);
         comp_unknown = 1'b1;
@@ -100,11 +100,11 @@ module whamult_cal_reset_case #(
 
     function automatic int point_edges(input int index);
         case (index)
-            0:       return 3;
+            0:       return 4;
             1:       return 6;
             2:       return 8;
-            3, 4:    return 13;
-            default: return 16;
+            3, 4:    return 14;
+            default: return 17;
         endcase
     endfunction
 

@@ -145,7 +145,7 @@ module whamult_cal_case #(
         case (RESTART)
             0: return $sformatf("offset %+.2f LSB", OFFSET / DAC_STEP);
             1: kind = "RST_N pulse mid-search";
-            2: kind = "RST_N pulse across edge 13";
+            2: kind = "RST_N pulse across edge 14";
             3: kind = "RST_N pulse after CAL_DONE";
             4: kind = "EN low mid-search";
             5: kind = "EN low after CAL_DONE";
@@ -196,14 +196,14 @@ module whamult_cal_case #(
         cal_edge  = 0;
         decided   = 6'bx;
         code      = 6'bx;
-        for (int edge_count = 1; edge_count <= 14 + HOLD_CYCLES; edge_count++) begin
+        for (int edge_count = 1; edge_count <= 15 + HOLD_CYCLES; edge_count++) begin
             @(posedge CLK);
-            if (edge_count >= 3 && edge_count <= 13 && edge_count % 2 == 1)
-                decided[(13 - edge_count) / 2] = ~COMP;
+            if (edge_count >= 4 && edge_count <= 14 && edge_count % 2 == 0)
+                decided[(14 - edge_count) / 2] = ~COMP;
             @(negedge CLK);
-            if (edge_count == 2)
+            if (edge_count == 3)
                 msb_ns = $realtime;
-            if (edge_count <= 2 && TRIM !== 6'b100000)
+            if (edge_count <= 3 && TRIM !== 6'b100000)
                 start_ok = 1'b0;
             if (cal_edge == 0 && CAL !== 1'b1)
                 cal_edge = edge_count;
@@ -217,8 +217,8 @@ module whamult_cal_case #(
         holding = 1'b0;
 
         check(start_ok, $sformatf("search %0d does not start from 100000", search));
-        check(done_edge == 14 && cal_edge == 14,
-              $sformatf("search %0d raises CAL_DONE on edge %0d and lowers CAL on edge %0d, not 14",
+        check(done_edge == 15 && cal_edge == 15,
+              $sformatf("search %0d raises CAL_DONE on edge %0d and lowers CAL on edge %0d, not 15",
                         search, done_edge, cal_edge));
         check(done_edge != 0 && !moved && CAL === 1'b0 && CAL_DONE === 1'b1 && TRIM === code,
               $sformatf("search %0d outputs not held after CAL_DONE", search));
@@ -297,7 +297,7 @@ module whamult_cal_case #(
 
             1: restart_search(7, PERIOD_NS / 5.0, 1'b0, PULSE_NS);
 
-            2: restart_search(12, PERIOD_NS - PULSE_NS / 2.0, 1'b0, PULSE_NS);
+            2: restart_search(13, PERIOD_NS - PULSE_NS / 2.0, 1'b0, PULSE_NS);
 
             3, 5: begin
                 RST_N = 1'b1;
