@@ -192,8 +192,8 @@ lists, at tt and at ff_cold. ``make plots`` redraws them from the last
 .. image:: plots/transfer_tt.png
 
 ff_cold has the largest full scale on the lowest supply. Each output swings
-from 0.17 to 1.41 V on 1.7 V there, and the linearity error is 0.98 % of FS
-for x and 1.15 % for y. Most of the y error is made in the sinks at the
+from 0.16 to 1.41 V on 1.7 V there, and the linearity error is 0.94 % of FS
+for x and 1.14 % for y. Most of the y error is made in the sinks at the
 bottom of the swing (design note 27).
 
 .. image:: plots/transfer_ff_cold.png

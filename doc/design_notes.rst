@@ -863,3 +863,57 @@ both calibrations at 100000, and sample 2 at 100011 (calibrate, ff_cold,
 2 samples, extracted core). The logic bench, the reset test and the
 last-bit fault follow the new edge numbers, and the calibrate and
 live-input benches hold their inputs and clock one cycle longer.
+
+36. CI run time
+===============
+
+The ``.ci/run`` of 2026-12-25 on commit 1fa8ef8 ended SIGNOFF PASS on both
+configurations but took 3193 s on 8 cores, against a budget of 25 minutes.
+The spec group took 2392 s and the faults group 744 s. Summed over their
+runs, the benches of the spec group took (run folder times, same run):
+
+==============  =====  ==========  ===========
+Bench           Runs   Total (s)   Longest (s)
+==============  =====  ==========  ===========
+calibrate       45     11789       554
+transfer        5      2702        641
+powerup         5      1384        312
+trim_sweep      5      701         185
+model           5      1367        363
+three loops     15     270         33
+==============  =====  ==========  ===========
+
+About 18200 s of simulation on 8 cores cannot end in 25 minutes. The
+calibrate bench holds two thirds of it, and 40 of its 45 runs are the
+mismatch samples that the rows with 8 samples at five corners ask for.
+
+A mismatch run simulates 65.5 us. In the ff_cold, sample 1 deck it took
+6418 time points before the extra settling cycle. Each clock edge during a
+search costs about 60 points, most of them in the StrongARM latch's
+regeneration, against about 20 for an edge outside the searches, so the two
+searches hold about two thirds of the points. The netlist holds 617
+transistors, 301 of them in the trim DAC, whose units are separate
+instances so that each draws its own mismatch. The device evaluations take
+two thirds of the run time, about 2.6 ms an iteration at 6.2 iterations a
+point. A run alone on the machine takes about 215 s, and about 1.4 times as
+long with eight runs at once. Neither trapezoidal against Gear integration
+(12 % faster, with more points) nor the KLU solver (far slower through the
+supply ramp) changes this much.
+
+The DC benches are slow for another reason. Every point of the transfer
+sweeps falls back to dynamic gmin stepping and takes 1.5 to 2 s. The
+continuation from the previous point fails even with 1 mV steps and 2000
+iterations, and the operating point from scratch then fails within the 100
+iterations of itl1. Scratch runs at tt on the extracted core (x = 0.1 V,
+y = 0.25 V) converge from scratch when the return diode XPR is a
+regular-VT device or carries no junction areas, and fail when it is the lvt
+device with its drawn junctions, at any length from 4 to 8 um. The model
+fits and trim_sweep pay the same cost.
+
+No bench was shortened to save time. What is left is fewer simulated runs
+in CI (a change of the locked sample counts, with the 8-sample runs at five
+corners moved to a recorded target), a cheaper calibrate transient (CLK
+held low through the test points, as it already is through the holds,
+saves about a tenth of a mismatch run), and a return diode that converges
+from scratch (a core change, with its crossings). The run time is listed in
+signoff/pending.

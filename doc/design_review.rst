@@ -85,7 +85,8 @@ and where that test stands. Figures are from the schematic, from the
      - calibrate prints trim_code beside static_code from a static sweep of
        every code (project row search_static, at most 1 LSB); cal_latency;
        a logic bench with a 320 ns pole.
-     - search_static met (1 LSB worst, 0 in most samples); cal_latency 14.
+     - search_static met (1 LSB worst, 0 in most samples); cal_latency 15
+       (.ci/run of 2026-12-25 on commit 1fa8ef8).
        The logic bench (tb/whamult_cal_tb.sv) sweeps the untrimmed offset
        in quarter steps over the DAC range and two steps past each end
        through the model with a 320 ns pole, and restarts by RST_N and EN:
@@ -107,11 +108,14 @@ and where that test stands. Figures are from the schematic, from the
        leaves a tail; EN had no effect on the logic.
      - blocks residual_offset at start-up; restart flaky
      - RST_N held low for the settling time that powerup measures; EN low
-       holds the logic in reset.
+       holds the logic in reset. Two settling cycles after the release,
+       since one left about 50 uV of the full-scale step at ff_cold, enough
+       to flip a tie (design note 35).
      - calibrate starts from a supply ramp with RST_N released 10 us after
        it, and restarts by a short reset after the full-scale point;
        restart and restart_mismatch.
-     - Met: restart change 0 LSB at every corner and sample. Power-up
+     - Met: restart change 0 LSB at every corner and sample (.ci/run of
+       2026-12-25 on commit 1fa8ef8). Power-up
        settling rose to 8.6 us (ss_cold, after EN) because the DAC's VBPD
        node now carries the gates of 63 large units (design note 14).
    * - R8

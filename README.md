@@ -60,20 +60,16 @@ failures met so far, with the recorded runs of section 3.
 
 ## 2. Results
 
-The present revision (the DC return between the drain cascodes and the
-shorter CMFB pair) is not signed off. Its `.ci/run` on a fresh clone of
-commit 5eb5e28 (2026-12-25) ended SIGNOFF FAIL on whamult.toml: 30 of 31
-spec items passed, and restart_mismatch missed by 1 LSB at ff_cold sample 1.
-The faults group passed (3 of 3, 530 s). The spec group took 1862 s and
-the whole `.ci/run` 2413 s on 8 cores, over the 25-minute budget, and
-`make test` stopped before whamult_core.toml. That configuration was run
-on its own on the present core (`signoff run signoff/whamult_core.toml`,
-DRC, LVS, extraction and the dummy-gate fault) and ended SIGNOFF PASS.
-The miss and the run time are listed in signoff/pending. The crossing, offset-split and
-50-sample figures of this revision are in doc/recorded_runs.rst and
-doc/design_notes.rst. The table below gives the figures of that run
+The present revision (the DC return between the drain cascodes, the
+shorter CMFB pair and two settling cycles before the first trial) ended
+SIGNOFF PASS on both configurations in a `.ci/run` on a fresh clone of
+commit 1fa8ef8 (2026-12-25): whamult.toml with spec 31 of 31 (2392 s) and
+faults 3 of 3 (744 s), and whamult_core.toml with DRC, LVS, extraction and
+the dummy-gate fault. The whole `.ci/run` took 3193 s on 8 cores, over the
+25-minute budget. Design note 36 gives the cause, and the run time is
+listed in signoff/pending. The table below gives the figures of that run
 (nominal at each corner, mismatch figures the worst of 8 fixed-seed samples
-a corner); the rows of the logic and its flow did not change.
+a corner).
 
 The view column
 says what was simulated. In a bench marked extracted, the core is the
@@ -94,11 +90,11 @@ at each corner.
 | Feedthrough, x | ≤ 2 % FS | 0.85 % FS worst | calibrate, ss_hot sample 1 | extracted |
 | Feedthrough, y | ≤ 2 % FS | 0.79 % FS worst | calibrate, ss_cold sample 8 | extracted |
 | Bandwidth, 2 pF (x, y) | ≥ 500 kHz | 653 / 632 kHz worst | bandwidth, ss_cold (x) and ff_cold (y) | extracted |
-| Calibration latency | ≤ 16 cycles | 14 cycles | calibrate, all corners | extracted |
+| Calibration latency | ≤ 16 cycles | 15 cycles | calibrate, all corners | extracted |
 | Supply current (VDD only; the 10 µA of IBIAS comes from its own bench rail) | ≤ 400 µA | 232 µA | calibrate, tt | extracted |
 | Supply current with EN low (project row) | ≤ 1 µA at tt | 9.1 nA | powerup, tt | extracted |
 | Total error, 8 points | ≤ 5 % FS | 0.31 % at tt, 0.37 % worst | calibrate, ff_hot | extracted |
-| Restart code change | 0 LSB | 0 LSB nominal; **1 LSB** in one sample (missed) | calibrate, ff_cold sample 1 | extracted |
+| Restart code change | 0 LSB | 0 LSB, nominal and every sample | calibrate, all corners | extracted |
 | Search against its neighbour codes (project row) | ≤ 1 LSB | 1 LSB | calibrate, tt sample 7 | extracted |
 | Trim code clear of the ends (project row) | 1 to 62 | 30 to 38 | calibrate, all corners and samples | extracted |
 | CMFB phase margin (at rest and at the quadrant point) | ≥ 45 deg | 69.9 deg | cmfb_loop, ff_hot | extracted |
@@ -111,8 +107,8 @@ at each corner.
 | Logic testbench failures | 0 | 0 | logic (Icarus, RTL) | RTL |
 | Unknown outputs after reset | 0 | 0 | logic (Icarus, RTL) | RTL |
 | Routing and antenna violations of the logic | 0 | 0 and 0 | flow (sky130hd) | routed logic |
-| Setup / hold slack, slow view, 5 % derate | ≥ 0 ns | 9.04 / 0.74 ns | flow | routed logic |
-| Setup / hold slack, fast view, 5 % derate | ≥ 0 ns | 9.62 / 0.18 ns | flow | routed logic |
+| Setup / hold slack, slow view, 5 % derate | ≥ 0 ns | 9.05 / 0.79 ns | flow | routed logic |
+| Setup / hold slack, fast view, 5 % derate | ≥ 0 ns | 9.63 / 0.18 ns | flow | routed logic |
 | Residual offset, stretch | ≤ 0.5 % FS | 0.60 % FS worst (not met, gates nothing) | calibrate, ss_hot sample 8 | extracted |
 | THD, stretch | ≤ −50 dBc | −49.3 dBc worst (not met, gates nothing) | model, ff_cold | model |
 
