@@ -901,19 +901,27 @@ long with eight runs at once. Neither trapezoidal against Gear integration
 supply ramp) changes this much.
 
 The DC benches are slow for another reason. Every point of the transfer
-sweeps falls back to dynamic gmin stepping and takes 1.5 to 2 s. The
-continuation from the previous point fails even with 1 mV steps and 2000
-iterations, and the operating point from scratch then fails within the 100
-iterations of itl1. Scratch runs at tt on the extracted core (x = 0.1 V,
-y = 0.25 V) converge from scratch when the return diode XPR is a
-regular-VT device or carries no junction areas, and fail when it is the lvt
-device with its drawn junctions, at any length from 4 to 8 um. The model
-fits and trim_sweep pay the same cost.
+sweeps falls back to dynamic gmin stepping and takes 1.5 to 2 s. The decks
+run in ngspice's HSPICE compatibility mode (ngbehavior=hsa, as signoff sets
+it), in which a DC sweep solves every point from scratch rather than from
+the previous point, and the operating point from scratch fails within the
+100 iterations of itl1. An 11-point sweep of x at y = 0.25 V takes 4443
+Newton iterations in that mode and 679 without it, where gmin stepping is
+needed at the first point only, with the same outputs to within 2 uV
+(scratch runs at tt on the extracted core). The mode is the sign-off's
+setting for every deck, so the benches keep it. From scratch,
+the operating point at x = 0.1 V, y = 0.25 V converges when the return
+diode XPR is a regular-VT device or carries no junction areas, and fails
+when it is the lvt device with its drawn junctions, at any length from 4
+to 8 um. Node sets at the rest point's voltages remove the gmin stepping
+at rest but slow the points near full scale. The model fits and
+trim_sweep pay the same cost.
 
 No bench was shortened to save time. What is left is fewer simulated runs
 in CI (a change of the locked sample counts, with the 8-sample runs at five
 corners moved to a recorded target), a cheaper calibrate transient (CLK
 held low through the test points, as it already is through the holds,
 saves about a tenth of a mismatch run), and a return diode that converges
-from scratch (a core change, with its crossings). The run time is listed in
+from scratch (a core change, with its crossings, which removes only part
+of the gmin stepping). The run time is listed in
 signoff/pending.
