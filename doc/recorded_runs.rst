@@ -14,7 +14,7 @@ schematic. Misses are kept. Sections 1 and 2 were run on the former output
 stage and trim DAC reference (the circuits before the DC return replica and
 the DAC's EN port) and were not run again on this revision. Sections 3 and
 4 were run on this revision, with the DC return between the drain
-cascodes.
+cascodes, and section 4 also with the 15-cycle search.
 
 1. Live input during calibration
 ================================
@@ -157,13 +157,10 @@ replica followers at rest and at the quadrant point.
 
 ``make offset-sigma`` runs the calibrate and trim_sweep benches over 50
 fixed-seed mismatch samples at ss_cold and at ff_hot, where the follower
-offset and the trim step are largest. The table gives its figures from the
-run of 2026-12-25 on commit 7ac761a (the circuit of section 3, core
-extracted). The target stopped at its summary, because the trim_sweep
-configuration keeps only the nominal value of dac_step_largest in
-values.csv, so tools/offset_sigma.py found no samples of it. The figures
-below were read from the same runs, the calibrate rows from values.csv and
-the DAC steps from each sample's post.log.
+offset and the trim step are largest, and tools/offset_sigma.py sums them
+up. The table gives its figures from the run of 2026-12-25 on commit
+1fa8ef8 (the circuit of section 3 with the 15-cycle search, core
+extracted). The whole target took 103 minutes on 8 cores.
 
 =======================================  =========  =========
 Figure (50 samples)                      ss_cold    ff_hot
@@ -174,22 +171,25 @@ residual offset, largest (% FS)          0.32       0.58
 feedthrough of x, largest (% FS)         0.87       0.93
 feedthrough of y, largest (% FS)         0.89       0.83
 trim code                                23 to 41   24 to 39
-largest DAC step (% FS)                  0.66       0.91
-restart code change, largest (LSB)       **5**      0
+search against its neighbours (LSB)      1          1
+largest DAC step (% FS)                  0.66       0.90
+restart code change, largest (LSB)       0          0
 =======================================  =========  =========
 
-Every binding row holds over the 50 samples except the restart row at
-ss_cold, sample 37, where the second calibration ended at 100000 after the
-first had ended at 011011. The comparator decided correctly on the falling
-edge, but in the transient the SR latch of whamult_latch flipped on the
-next rising edge of CLK, inside one time step of 2.1 ns that spanned the
-precharge, and the logic read COMP low there. The same sample run again
-with a maximum step of 1 ns keeps the latch and ends both calibrations at
-011011 (scratch copy of the sample's deck, nominal settings otherwise). The
-miss is therefore placed in the transient's step control rather than in
-the circuit, but the calibrate bench still uses the longer step, so it
-stays listed in signoff/pending. The residual's stretch row (0.5 % FS) is
-missed in 4 of 50 samples at ff_hot (0.58 % at worst) and gates nothing.
+Every binding row holds over the 50 samples at both corners, and the
+restart changes no code in any sample. The residual's stretch row
+(0.5 % FS) is missed in 4 of 50 samples at ff_hot (0.58 % at worst) and
+gates nothing.
+
+The run of the same target on commit 7ac761a, with the 14-cycle search and
+the same samples, missed the restart row at ss_cold, sample 37, by 5 LSB.
+There the SR latch of whamult_latch lost its state on a rising edge of CLK
+inside one time step of 2.1 ns that spanned the precharge, and the same
+deck with a maximum step of 1 ns kept it (design note 34). With the
+decisions one cycle later the sample ends both calibrations on the same
+code, so the step control no longer meets that edge, but the calibrate
+bench keeps its step and the hazard is not removed. The other figures of
+that run agree with the table.
 
 With the former return the static feedthrough bench gave a sigma of the
 offset at code 100000 of 3.17 % of FS at ss_cold and 3.77 % at ff_hot

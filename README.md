@@ -124,13 +124,13 @@ scale (422.7 mV at worst, at ss, 1.7 V, 125 C, low passives), headroom
 (61.7 mV at worst) and both linearity rows (0.94 / 1.14 % at worst), and
 bandwidth, both loop margins, power-up and calibrate hold at the seven
 crossings of the other benches (`make crossings`, extracted core). Over
-50 mismatch samples at ss_cold and ff_hot (`make offset-sigma`) every
-binding row holds except the restart row in one sample at ss_cold, which
-the same sample with a 1 ns time step meets; it stays in signoff/pending.
+50 mismatch samples at ss_cold and ff_hot (`make offset-sigma`, commit
+1fa8ef8) every binding row holds, and the restart changes no code in any
+sample.
 `make offset-split` gives the untrimmed offset's sensitivity to each
 device's threshold at −40 and 125 C. The trim step's spread over the
-corners, the 50-sample restart miss and the missed stretch row are listed
-with their reasons in signoff/pending, which CI prints.
+corners, the missed stretch rows and the CI run time are listed with their
+reasons in signoff/pending, which CI prints.
 
 ## 3. Set-up
 
