@@ -863,9 +863,11 @@ both calibrations at 100000, and sample 2 at 100011 (calibrate, ff_cold,
 2 samples, extracted core). The logic bench, the reset test and the
 last-bit fault follow the new edge numbers, and the calibrate and
 live-input benches hold their inputs and clock one cycle longer.
-``make live-input`` and the calibrate runs of ``make crossings`` were not
-run again with the new logic, so their recorded figures are those of the
-14-cycle search.
+``make live-input`` still returns the quiet code in every case at tt and
+ss_cold, and ``make offset-sigma`` changes no code on restart in any of its
+100 samples. The calibrate runs of ``make crossings`` were not run again
+with the new logic, so their recorded figures are those of the 14-cycle
+search.
 
 36. CI run time
 ===============

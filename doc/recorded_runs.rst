@@ -10,11 +10,11 @@ whamult recorded runs
 The runs below are too long for CI or lie outside its corners. Each is a
 make target over runs/recorded.toml or signoff/whamult.toml, with the core
 extracted from layout/whamult_core.tcl and every other cell from its
-schematic. Misses are kept. Sections 1 and 2 were run on the former output
-stage and trim DAC reference (the circuits before the DC return replica and
-the DAC's EN port) and were not run again on this revision. Sections 3 and
-4 were run on this revision, with the DC return between the drain
-cascodes, and section 4 also with the 15-cycle search.
+schematic. Misses are kept. Section 2 was run on the former output stage and trim
+DAC reference (the circuits before the DC return replica and the DAC's EN
+port) and was not run again on this revision. Sections 1, 3 and 4 were run
+on this revision, with the DC return between the drain cascodes, and
+sections 1 and 4 also with the 15-cycle search.
 
 1. Live input during calibration
 ================================
@@ -22,7 +22,11 @@ cascodes, and section 4 also with the 15-cycle search.
 ``make live-input`` calibrates six times in one transient: from power-up
 with quiet inputs, then with x and y held at each of the four ±250 mV
 points, then with a 100 kHz, 250 mV sine on both inputs. The codes are
-compared with the quiet one. Nominal devices, no mismatch samples.
+compared with the quiet one. Nominal devices, no mismatch samples. The
+table is from the run of 2026-12-25 on commit 1fa8ef8, which took 10
+minutes for both corners. A first attempt, run beside ``make offset-sigma``
+on the same 8 cores, passed the bench's 20-minute limit at both corners and
+gave no codes.
 
 =========  ==========  ====================  ====================
 Corner     Quiet code  Codes of the 5 cases  Largest change (LSB)
