@@ -66,8 +66,10 @@ SIGNOFF PASS on both configurations in a `.ci/run` on a fresh clone of
 commit 1fa8ef8 (2026-12-25): whamult.toml with spec 31 of 31 (2392 s) and
 faults 3 of 3 (744 s), and whamult_core.toml with DRC, LVS, extraction and
 the dummy-gate fault. The whole `.ci/run` took 3193 s on 8 cores, over the
-25-minute budget. Design note 36 gives the cause, and the run time is
-listed in signoff/pending. The table below gives the figures of that run
+25-minute budget. A second `.ci/run` on a fresh clone of commit 691360a
+(documents changed only) ended SIGNOFF PASS on both configurations in
+2446 s (spec 1984 s, faults 421 s), also over the budget. Design note 36
+gives the cause, and the run time is listed in signoff/pending. The table below gives the figures of that run
 (nominal at each corner, mismatch figures the worst of 8 fixed-seed samples
 a corner).
 
