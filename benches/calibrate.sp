@@ -41,11 +41,13 @@ REN ENS EN 1k
 VIBS IBS 0 {vdd}
 IBIAS IBS IBIAS 10u
 
-* 1 MHz clock, rising edges at 0.5 us + k us
+* 1 MHz clock, rising edges at 0.5 us + k us, 0.2 ns edges as from the
+* sky130_fd_sc_hd__buf_2 that drives CLK in the flow's constraints (its
+* transition is 0.05 to 0.1 ns at the logic's pin).
 * The clock is held low through each reset hold and the neighbour check,
 * where the logic makes no decision, because every edge costs the solver a
 * cluster of short steps. It starts 2 us before each release.
-VCLKR CLKR 0 PULSE(0 {vdd} 0.5u 5n 5n 495n 1u)
+VCLKR CLKR 0 PULSE(0 {vdd} 0.5u 0.2n 0.2n 499.8n 1u)
 VCLKG CLKG 0 PWL(0 0 {trel1 - 2u} 0 {trel1 - 2u + 10n} 1 {tquiet + 0.2u} 1
 + {tquiet + 0.2u + 10n} 0 {trel3 - 2u} 0 {trel3 - 2u + 10n} 1)
 BCLKS CLKS 0 V = V(CLKR) * V(CLKG)
@@ -95,10 +97,12 @@ AIN [CLK RST_N EN COMP] [DCLK DRSTN DEN DCOMP] tologic
 ACAL [DCOMP DEN DRSTN DCLK] [DDONE DCAL DT5 DT4 DT3 DT2 DT1 DT0] search
 .model search d_cosim simulation="ivlng" delay=1n
 + sim_args=["$ROOT/build/rtl/whamult_cal_cosim.vvp"]
+* The logic's outputs switch in 0.3 ns, as the routed logic gives them (CAL
+* into 20 fF: 0.33 ns at the slow corner, flow report 6_finish).
 AOUT [DT0 DT1 DT2 DT3 DT4 DT5 DCAL DDONE] [TD0 TD1 TD2 TD3 TD4 TD5 CALD
 + CAL_DONE] fromlogic
 .model fromlogic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2}
-+ t_rise=2n t_fall=2n)
++ t_rise=0.3n t_fall=0.3n)
 
 * neighbour check
 * The code in use is decoded from the logic's outputs. WM and WP blend in the
@@ -131,7 +135,13 @@ RCAL CALD CAL 1k
 * The transient runs at reltol 1e-3, ten times the project's setting, which
 * halves its time points. Every code agreed with a run at 1e-4, and every
 * test point and neighbour read to within 5 uV (tt, nominal and sample 1).
-.options reltol=1e-3
+* The charge tolerance of the step control is 1e-13 C, ten times ngspice's
+* default, so the fF nodes of the latch and the DAC switches no longer set
+* the step after every edge; it halves the run time again. Every code
+* agreed with a run at 1e-14, every test point and neighbour read to within
+* 2 uV (ss_hot, nominal and 8 samples, against the bench with 5 ns clock
+* and 2 ns logic edges at the default tolerance).
+.options reltol=1e-3 chgtol=1e-13
 
 .save v(outp) v(outn) v(rst_n) v(cal_done) v(cal) v(trim5) v(trim4) v(trim3)
 + v(trim2) v(trim1) v(trim0) i(vdd) v(comp) v(clk)

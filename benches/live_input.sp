@@ -31,8 +31,8 @@ REN ENS EN 1k
 VIBS IBS 0 {vdd}
 IBIAS IBS IBIAS 10u
 
-* 1 MHz clock, rising edges at 0.5 us + k us
-VCLKS CLKS 0 PULSE(0 {vdd} 0.5u 5n 5n 495n 1u)
+* 1 MHz clock, rising edges at 0.5 us + k us, 0.2 ns edges as in calibrate.sp
+VCLKS CLKS 0 PULSE(0 {vdd} 0.5u 0.2n 0.2n 499.8n 1u)
 RCLK CLKS CLK 1k
 
 * reset: released at trel1, then a short pulse ahead of each case
@@ -79,7 +79,7 @@ ACAL [DCOMP DEN DRSTN DCLK] [DDONE DCAL DT5 DT4 DT3 DT2 DT1 DT0] search
 AOUT [DT0 DT1 DT2 DT3 DT4 DT5 DCAL DDONE] [TD0 TD1 TD2 TD3 TD4 TD5 CALD
 + CAL_DONE] fromlogic
 .model fromlogic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2}
-+ t_rise=2n t_fall=2n)
++ t_rise=0.3n t_fall=0.3n)
 
 * logic outputs reach the pins through 1 kOhm
 RT5 TD5 TRIM5 1k

@@ -96,6 +96,14 @@ XQM4   cdb cxp csb 0 sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1
 XQMRA  crr cxm csa 0 sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1
 XQMRB  crr cxm csb 0 sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1
 
+* In the sign-off's HSPICE compatibility mode a DC sweep solves every point
+* from scratch, where Newton alone does not converge within itl1, so each
+* point goes straight to gmin stepping (noopiter), and KLU factors the
+* matrix of that stepping in less time than Sparse. Neither changes a value:
+* an 11-point sweep of x at y = 0.25 V printed the same outputs with both
+* and without (tt, nominal), in 9.9 s against 17.1 s.
+.option klu noopiter
+
 .control
 set wr_singlescale
 set wr_vecnames

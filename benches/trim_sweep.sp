@@ -18,7 +18,7 @@ VCLK CLK 0 0
 
 * trim code from one swept source, calibration off
 * Each bit is decoded from VCODE so that one DC sweep steps through every
-* code from the last operating point, which is far quicker than an op a code.
+* code.
 VCAL CAL 0 0
 VCODE CODE 0 0
 .func bit(code, weight) {floor(code / weight + 1e-3) - 2 * floor(code / (2 * weight) + 1e-3)}
@@ -53,6 +53,14 @@ XDUT VDD 0 XP XN YP YN IBIAS CLK EN OUTP OUTN COMP TRIM5 TRIM4 TRIM3 TRIM2
 * next stage
 CLP OUTP 0 2p
 CLN OUTN 0 2p
+
+* In the sign-off's HSPICE compatibility mode a DC sweep solves every point
+* from scratch, where Newton alone does not converge within itl1, so each
+* point goes straight to gmin stepping (noopiter), and KLU factors the
+* matrix of that stepping in less time than Sparse. Neither changes a value:
+* an 11-point sweep of x at y = 0.25 V printed the same outputs with both
+* and without (tt, nominal), in 9.9 s against 17.1 s.
+.option klu noopiter
 
 .control
 set wr_singlescale

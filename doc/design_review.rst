@@ -274,7 +274,8 @@ from the runs named, with the core extracted unless the entry says schematic.
    * - F8
      - The calibrate bench drove TRIM and CAL with no source impedance.
      - Logic outputs and the sweep sources reach TRIM and CAL through
-       1 kOhm with 2 ns edges.
+       1 kOhm, now with the 0.3 ns edges of the routed logic (2 ns at
+       first).
      - the calibrate bench.
      - Fixed.
    * - F9

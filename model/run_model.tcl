@@ -79,16 +79,18 @@ proc sweep {name swept held level range} {
         "wrdata $name xd yd vout"] \n]
 }
 
-set deck [open model.sp w]
-puts $deck "* model.sp  DC sweeps, trim sweep and output pole for the model fit
-.include $env(SIGNOFF_HEADER)
+# The points are independent, because the sign-off's compatibility mode
+# solves every DC point from scratch, so the runs are split into five decks
+# of 36 to 50 points that run at once. Each deck is the same circuit.
+set head ".include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
 .include $top
 .csparam vdd_c = {vdd}
 
-* Newton alone rarely converges here from one sweep point to the next, so
-* every point goes straight to gmin stepping. KLU gives the same values
-* (within 1 nV) in about half the time.
+* In the sign-off's HSPICE compatibility mode every DC point is solved from
+* scratch, where Newton alone rarely converges, so every point goes straight
+* to gmin stepping. KLU gives the same values (within 1 nV) in about half
+* the time.
 .option klu noopiter
 
 * supplies and bias
@@ -138,68 +140,91 @@ set wr_vecnames
 let high = vdd_c
 "
 
-puts $deck "* fit lines, CAL low, TRIM 100000"
+set part_lines [dict create fit_x {} fit_y {} held {} trim_low {} trim_high {}]
+
 set index 0
 foreach level $fit_levels {
-    puts $deck [sweep fit_x_$index.txt X Y $level $fit_sweep]
-    puts $deck "alter VY dc = 0"
-    puts $deck [sweep fit_y_$index.txt Y X $level $fit_sweep]
-    puts $deck "alter VX dc = 0"
+    dict lappend part_lines fit_x [sweep fit_x_$index.txt X Y $level $fit_sweep]
+    dict lappend part_lines fit_y [sweep fit_y_$index.txt Y X $level $fit_sweep]
     incr index
 }
 
-puts $deck "\n* held-out lines"
 set index 0
 foreach level $held_levels {
     foreach range $held_sweeps {
-        puts $deck [sweep held_$index.txt X Y $level $range]
+        dict lappend part_lines held [sweep held_$index.txt X Y $level $range]
         incr index
     }
 }
+dict lappend part_lines held "destroy all\nalter VX dc = 0\nalter VY dc = 0.25" \
+    "ac dec 20 1k 100meg" \
+    "let gain_re = real(v(outp) - v(outn))\nlet gain_im = imag(v(outp) - v(outn))" \
+    "wrdata ac.txt gain_re gain_im"
 
-# The first row carries the names, the rest are appended without them.
-puts $deck "\n* static trim sweep, CAL high, inputs at their common mode"
-puts $deck "alter VX dc = 0\nalter VY dc = 0"
+# The static trim sweep, CAL high with the inputs at their common mode, then
+# the half unit with CAL low at the middle code. Each half writes its own
+# file; the low half's first row carries the names, and trim.txt joins them.
 for {set code 0} {$code <= $codes} {incr code} {
+    set part [expr {$code < $mid_code ? "trim_low" : "trim_high"}]
     set cal [expr {$code < $codes}]
     set level [expr {$cal ? $code : $mid_code}]
-    if {!$cal} {
-        puts $deck "* half unit, CAL low at the middle code"
+    if {$code == $mid_code} {
+        dict lappend part_lines $part "set appendwrite\nunset wr_vecnames"
     }
-    puts $deck "destroy all\n[drive_logic $cal $level]\nop"
-    puts $deck "let code = $level\nlet cal = $cal\nlet vout = v(outp) - v(outn)"
-    puts $deck "wrdata trim.txt code cal vout"
+    dict lappend part_lines $part "destroy all\n[drive_logic $cal $level]\nop" \
+        "let code = $level\nlet cal = $cal\nlet vout = v(outp) - v(outn)" \
+        "wrdata $part.txt code cal vout"
     if {$code == 0} {
-        puts $deck "set appendwrite\nunset wr_vecnames"
+        dict lappend part_lines $part "set appendwrite\nunset wr_vecnames"
     }
 }
-puts $deck "unset appendwrite\nset wr_vecnames"
-
-puts $deck "\n* output pole, x path with y at +250 mV"
-puts $deck "destroy all\nalter VY dc = 0.25"
-puts $deck "ac dec 20 1k 100meg"
-puts $deck "let gain_re = real(v(outp) - v(outn))\nlet gain_im = imag(v(outp) - v(outn))"
-puts $deck "wrdata ac.txt gain_re gain_im"
-puts $deck "echo model deck complete"
-puts $deck ".endc\n.end"
-close $deck
 
 # ---------------------------------------------------------------- transistor runs
-file delete {*}[glob -nocomplain fit_*.txt held_*.txt trim.txt ac.txt]
-if {[catch {exec ngspice -b model.sp >& model.log} message]} {
-    fail "ngspice failed on model.sp ($message), see model.log"
+file delete {*}[glob -nocomplain fit_*.txt held_*.txt trim*.txt ac.txt model_*.log]
+set runs {}
+dict for {part lines} $part_lines {
+    set deck [open model_$part.sp w]
+    puts $deck "* model_$part.sp  transistor runs for the model fit, part $part"
+    puts $deck $head
+    puts $deck [join $lines \n]
+    puts $deck "echo model deck complete\n.endc\n.end"
+    close $deck
+    # the shell reports ngspice's exit status as the run's only output
+    set command "ngspice -b model_$part.sp > model_$part.log 2>&1; echo \$?"
+    lappend runs $part [open |[list sh -c $command] r]
 }
-set log [open model.log]
-set text [read $log]
-close $log
-foreach pattern {{(?n)^Error.*$} {(?n)^.*aborted.*$}} {
-    if {[regexp $pattern $text found]} {
-        fail "model.log: $found"
+set failed {}
+foreach {part channel} $runs {
+    set status [string trim [read $channel]]
+    if {[catch {close $channel} message]} {
+        lappend failed "$part ($message)"
+    } elseif {$status ne "0"} {
+        lappend failed "$part (exit status '$status')"
     }
 }
-if {![regexp {(?n)^model deck complete$} $text]} {
-    fail "model.log: the deck did not run to its end"
+if {[llength $failed] > 0} {
+    fail "ngspice failed on [join $failed {, }], see model_*.log"
 }
+foreach part [dict keys $part_lines] {
+    set log [open model_$part.log]
+    set text [read $log]
+    close $log
+    foreach pattern {{(?n)^Error.*$} {(?n)^.*aborted.*$}} {
+        if {[regexp $pattern $text found]} {
+            fail "model_$part.log: $found"
+        }
+    }
+    if {![regexp {(?n)^model deck complete$} $text]} {
+        fail "model_$part.log: the deck did not run to its end"
+    }
+}
+set trim [open trim.txt w]
+foreach part {trim_low trim_high} {
+    set handle [open $part.txt]
+    puts -nonewline $trim [read $handle]
+    close $handle
+}
+close $trim
 
 # ---------------------------------------------------------------- fit
 if {[catch {exec $python [file join $root tools model_fit.py] fit . 2>@1} message]} {
