@@ -46,11 +46,14 @@ IBIAS IBS IBIAS 10u
 * transition is 0.05 to 0.1 ns at the logic's pin).
 * The clock is held low through each reset hold and the neighbour check,
 * where the logic makes no decision, because every edge costs the solver a
-* cluster of short steps. It starts 2 us before each release.
-VCLKR CLKR 0 PULSE(0 {vdd} 0.5u 0.2n 0.2n 499.8n 1u)
-VCLKG CLKG 0 PWL(0 0 {trel1 - 2u} 0 {trel1 - 2u + 10n} 1 {tquiet + 0.2u} 1
-+ {tquiet + 0.2u + 10n} 0 {trel3 - 2u} 0 {trel3 - 2u + 10n} 1)
-BCLKS CLKS 0 V = V(CLKR) * V(CLKG)
+* cluster of short steps. It starts 2 us before each release. The two
+* trains are pulse sources with a count, because a source that keeps running
+* behind a gate still sets a breakpoint at each of its edges.
+.param tclk1 = {trel1 - 1.75u}
+.param nclk1 = {floor((tquiet + 0.2u - tclk1) / 1u) + 1}
+.param tclk2 = {trel3 - 1.25u}
+VCLK1 CLKA 0 PULSE(0 {vdd} {tclk1} 0.2n 0.2n 499.8n 1u {nclk1})
+VCLK2 CLKS CLKA PULSE(0 {vdd} {tclk2} 0.2n 0.2n 499.8n 1u)
 RCLK CLKS CLK 1k
 
 * reset: released after the hold time, a short pulse after the test points,

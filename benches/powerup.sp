@@ -84,10 +84,12 @@ foreach code 000000 111111
   alter ET1 gain = $&high
   alter ET0 gain = $&high
 
-  * supply ramp, 0 to VDD in 2 us, EN with it
+  * supply ramp, 0 to VDD in 2 us, EN with it. The step limit is 50 ns
+  * here: against 10 ns it moved each settling time by 8 ns at most (tt,
+  * ff_hot).
   alter @VDD[pwl] = [ 0 0 2u $&vdd_c ]
   alter @VEN[pwl] = [ 0 0 2u $&vdd_c ]
-  tran 10n 30u 0 10n
+  tran 10n 30u 0 50n
   * the TRIM pins must carry the code at the end of the ramp record
   let last = length(time) - 1
   let trim_hi = v(trim5)[last]
@@ -105,6 +107,10 @@ foreach code 000000 111111
   * EN restart with the supply up: EN low until 16 us. The operating point
   * that starts the record can leave the latch conducting for a few
   * microseconds (about 100 uA at ff_hot), so the standby window starts at 10 us.
+  * The latch, evaluating with equal inputs, starts on its unstable balance
+  * point, and only short steps let the trapezoidal rule grow the mode that
+  * leaves it: with a 50 ns limit the record held it and read 18.4 uA of
+  * standby current at tt, against 9 nA with 10 ns, so this record keeps 10 ns.
   alter @VDD[pwl] = [ 0 $&vdd_c 46u $&vdd_c ]
   alter @VEN[pwl] = [ 0 0 15.99u 0 16u $&vdd_c ]
   tran 10n 46u 0 10n
