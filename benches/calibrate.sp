@@ -46,14 +46,19 @@ IBIAS IBS IBIAS 10u
 * transition is 0.05 to 0.1 ns at the logic's pin).
 * The clock is held low through each reset hold and the neighbour check,
 * where the logic makes no decision, because every edge costs the solver a
-* cluster of short steps. It starts 2 us before each release. The two
-* trains are pulse sources with a count, because a source that keeps running
-* behind a gate still sets a breakpoint at each of its edges.
+* cluster of short steps. It starts 2 us before each release. Mismatch runs
+* also hold it low through their test points, from a cycle after the first
+* code is latched (27.5 us); the nominal run at each corner keeps it running
+* there. The trains are pulse sources with a count, because a source that
+* keeps running behind a gate still sets a breakpoint at each of its edges.
 .param tclk1 = {trel1 - 1.75u}
-.param nclk1 = {floor((tquiet + 0.2u - tclk1) / 1u) + 1}
-.param tclk2 = {trel3 - 1.25u}
+.param nclk1 = {MC_MM_SWITCH > 0.5 ? 18 : floor((tquiet + 0.2u - tclk1) / 1u) + 1}
+.param tclk2 = {MC_MM_SWITCH > 0.5 ? trel2 - 1.75u : 1}
+.param nclk2 = {floor((tquiet + 0.2u - (trel2 - 1.75u)) / 1u) + 1}
+.param tclk3 = {trel3 - 1.25u}
 VCLK1 CLKA 0 PULSE(0 {vdd} {tclk1} 0.2n 0.2n 499.8n 1u {nclk1})
-VCLK2 CLKS CLKA PULSE(0 {vdd} {tclk2} 0.2n 0.2n 499.8n 1u)
+VCLK2 CLKB CLKA PULSE(0 {vdd} {tclk2} 0.2n 0.2n 499.8n 1u {nclk2})
+VCLK3 CLKS CLKB PULSE(0 {vdd} {tclk3} 0.2n 0.2n 499.8n 1u)
 RCLK CLKS CLK 1k
 
 * reset: released after the hold time, a short pulse after the test points,

@@ -6,9 +6,9 @@
 * the code, where the differential output carries the whole DAC current and
 * so shows the start of the DAC reference (at the reset code 100000 it is
 * balanced). Each code gets a supply-ramp record and an EN-restart record,
-* and the post script takes the DAC step from their final values.
-* The EN-restart records hold EN low for 16 us with the supply up, and the
-* supply current over the last 6 us of that time is the standby current.
+* and the post script takes the DAC step from their final values. A third
+* record holds EN low for 16 us with the supply up, and the supply current
+* over its last 6 us is the standby current.
 * IBIAS comes from its own rail, so i(VDD) does not count it.
 .csparam vdd_c = {vdd}
 .include circuits/whamult_core.spice
@@ -26,7 +26,15 @@ VEN EN 0 PWL(0 0 2u {vdd})
 * bias current from its own bench rail, off the supply meter
 VIBS IBS 0 {vdd}
 IBIAS IBS IBIAS 10u
-VCLK CLK 0 0
+* CLK follows the supply (gain 1) in the settling records, so the latch
+* sits in reset, and is low (gain 0) in the standby record, where the
+* resolved latch leaks a little more. Held low, the latch evaluates two
+* equal inputs from the operating point that starts a record, and with
+* steps longer than about 10 ns the trapezoidal rule keeps it on that
+* unstable balance point, where it draws 18 uA at tt that no real latch
+* would. The standby record therefore keeps a 10 ns step limit, and the
+* settling records, with the latch in reset, run at 50 ns.
+ECLK CLK 0 VDD 0 1
 
 * CAL at its reset level, following the supply
 ECAL CAL 0 VDD 0 1
@@ -84,9 +92,8 @@ foreach code 000000 111111
   alter ET1 gain = $&high
   alter ET0 gain = $&high
 
-  * supply ramp, 0 to VDD in 2 us, EN with it. The step limit is 50 ns
-  * here: against 10 ns it moved each settling time by 8 ns at most (tt,
-  * ff_hot).
+  * supply ramp, 0 to VDD in 2 us, EN with it
+  alter ECLK gain = 1
   alter @VDD[pwl] = [ 0 0 2u $&vdd_c ]
   alter @VEN[pwl] = [ 0 0 2u $&vdd_c ]
   tran 10n 30u 0 50n
@@ -104,16 +111,22 @@ foreach code 000000 111111
   wrdata settle_supply_{$code}.txt vdiff vcm isupply
   destroy all
 
-  * EN restart with the supply up: EN low until 16 us. The operating point
-  * that starts the record can leave the latch conducting for a few
-  * microseconds (about 100 uA at ff_hot), so the standby window starts at 10 us.
-  * The latch, evaluating with equal inputs, starts on its unstable balance
-  * point, and only short steps let the trapezoidal rule grow the mode that
-  * leaves it: with a 50 ns limit the record held it and read 18.4 uA of
-  * standby current at tt, against 9 nA with 10 ns, so this record keeps 10 ns.
+  * standby, EN low with the supply up and the latch evaluating
+  alter ECLK gain = 0
+  alter @VDD[pwl] = [ 0 $&vdd_c 16u $&vdd_c ]
+  alter @VEN[pwl] = [ 0 0 16u 0 ]
+  tran 10n 16u 0 10n
+  let vdiff = v(outp) - v(outn)
+  let vcm = (v(outp) + v(outn)) / 2
+  let isupply = -i(vdd)
+  wrdata standby_{$code}.txt vdiff vcm isupply
+  destroy all
+
+  * EN restart with the supply up: EN low until 16 us
+  alter ECLK gain = 1
   alter @VDD[pwl] = [ 0 $&vdd_c 46u $&vdd_c ]
   alter @VEN[pwl] = [ 0 0 15.99u 0 16u $&vdd_c ]
-  tran 10n 46u 0 10n
+  tran 10n 46u 0 50n
   let vdiff = v(outp) - v(outn)
   let vcm = (v(outp) + v(outn)) / 2
   let isupply = -i(vdd)

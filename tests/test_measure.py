@@ -521,15 +521,20 @@ def test_window_mean_bad_window(window):
 
 
 def write_powerup(folder, taus, finals=None, standby=None):
-    """Four records of exponential settling, events at 2 us and the standby window before EN."""
+    """Four records of exponential settling, two standby records, events at 2 us and 10 us."""
     finals = finals or {"000000": -0.0315, "111111": 0.0315}
     standby = standby or {"000000": 0.2e-6, "111111": 0.2e-6}
     for (which, code), tau in taus.items():
         time, diff, common = exponential_record(tau, tau, event=(2e-6 if which == "supply" else 10e-6),
                                                 end=50e-6, final=finals[code])
-        supply = np.where(time < 10e-6, standby[code], 200e-6)
+        # the settling records carry a current the standby figure must not read
+        supply = np.where(time < 10e-6, 5e-6, 200e-6)
         write_table(folder / f"settle_{which}_{code}.txt", ["time", "vdiff", "vcm", "isupply"],
                     time, diff, common, supply)
+    for code in ("000000", "111111"):
+        time = np.linspace(0, 10e-6, 101)
+        write_table(folder / f"standby_{code}.txt", ["time", "vdiff", "vcm", "isupply"],
+                    time, np.zeros_like(time), np.full_like(time, 0.06), np.full_like(time, standby[code]))
     (folder / "events.txt").write_text("supply 2E-06\nenable 1E-05\nstandby 5E-06 9.5E-06\n")
 
 
@@ -615,12 +620,18 @@ def test_powerup_codes_swapped_fails(tmp_path, which):
         measure.powerup_figures(folder)
 
 
-@pytest.mark.parametrize("record", RECORDS)
-def test_powerup_missing_record_fails(tmp_path, record):
+@pytest.mark.parametrize("name", ["settle_{}_{}.txt".format(*record) for record in RECORDS]
+                         + ["standby_000000.txt", "standby_111111.txt"])
+def test_powerup_missing_record_fails(tmp_path, name):
     folder = copy_case("powerup", tmp_path)
-    (folder / "settle_{}_{}.txt".format(*record)).unlink()
+    (folder / name).unlink()
     with pytest.raises(MeasureError, match="missing"):
         measure.powerup_figures(folder)
+
+
+def test_powerup_standby_from_its_own_record():
+    # the enable records of the case read 0.9 uA with EN low, the standby records 0.45 and 0.6 uA
+    assert measure.powerup_figures(CASES / "powerup")["standby_current_ua"] == pytest.approx(0.6, rel=1e-9)
 
 
 BAD_POWERUPS = {
@@ -635,7 +646,9 @@ BAD_POWERUPS = {
     "time reversed": ("settle_enable_000000.txt", lambda text: text.replace(" 1.00000000e-05 ", " 3.00000000e-06 ")),
     "truncated record": ("settle_supply_000000.txt", lambda text: text[:-8]),
     "garbled record": ("settle_supply_111111.txt", lambda text: text.replace(" 9.00000000e-01", " 9.00000000e-01x", 1)),
-    "garbled current": ("settle_enable_111111.txt", lambda text: text.replace(" 6.00000000e-07", " 6.0000000e-07e", 1)),
+    "garbled current": ("standby_111111.txt", lambda text: text.replace(" 6.00000000e-07", " 6.0000000e-07e", 1)),
+    "short standby": ("standby_000000.txt", lambda text: "\n".join(text.splitlines()[:9]) + "\n"),
+    "standby three columns": ("standby_000000.txt", lambda text: text.replace("isupply", "")),
     "three columns": ("settle_enable_111111.txt", lambda text: text.replace("isupply", "")),
     "empty record": ("settle_enable_000000.txt", lambda text: ""),
 }

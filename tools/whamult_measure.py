@@ -515,8 +515,10 @@ def powerup_figures(folder):
             path, (time, diff, common, supply) = records[which, code]
             settle = settling_time(time, diff, common, events[which], STEP_BAND * steps[which], path)
             figures[f"settle_{which}_{code}_us"] = settle * 1e6
-            if which == "enable":
-                standby[code] = standby_current(time, supply, events["standby"], path)
+    for code in SETTLE_CODES:
+        path = folder / f"standby_{code}.txt"
+        time, _, _, supply = read_record(path)
+        standby[code] = standby_current(time, supply, events["standby"], path)
     for which in SETTLE_EVENTS:
         figures[f"dac_step_{which}_mv"] = steps[which] * 1e3
     figures["settle_us"] = max(figures[f"settle_{which}_{code}_us"]
