@@ -80,8 +80,8 @@ proc sweep {name swept held level range} {
 }
 
 # The points are independent, because the sign-off's compatibility mode
-# solves every DC point from scratch, so the runs are split into five decks
-# of 36 to 50 points that run at once. Each deck is the same circuit.
+# solves every DC point from scratch, so the runs are split into eleven
+# decks of 16 to 18 points that run at once. Each deck is the same circuit.
 set head ".include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
 .include $top
@@ -140,36 +140,42 @@ set wr_vecnames
 let high = vdd_c
 "
 
-set part_lines [dict create fit_x {} fit_y {} held {} trim_low {} trim_high {}]
+set part_lines [dict create]
 
 set index 0
 foreach level $fit_levels {
-    dict lappend part_lines fit_x [sweep fit_x_$index.txt X Y $level $fit_sweep]
-    dict lappend part_lines fit_y [sweep fit_y_$index.txt Y X $level $fit_sweep]
+    dict lappend part_lines fit_$index [sweep fit_x_$index.txt X Y $level $fit_sweep] \
+        [sweep fit_y_$index.txt Y X $level $fit_sweep]
     incr index
 }
 
 set index 0
+set half [expr {[llength $held_levels] * [llength $held_sweeps] / 2}]
 foreach level $held_levels {
     foreach range $held_sweeps {
-        dict lappend part_lines held [sweep held_$index.txt X Y $level $range]
+        dict lappend part_lines held_[expr {$index < $half ? 0 : 1}] [sweep held_$index.txt X Y $level $range]
         incr index
     }
 }
-dict lappend part_lines held "destroy all\nalter VX dc = 0\nalter VY dc = 0.25" \
+dict lappend part_lines held_1 "destroy all\nalter VX dc = 0\nalter VY dc = 0.25" \
     "ac dec 20 1k 100meg" \
     "let gain_re = real(v(outp) - v(outn))\nlet gain_im = imag(v(outp) - v(outn))" \
     "wrdata ac.txt gain_re gain_im"
 
 # The static trim sweep, CAL high with the inputs at their common mode, then
-# the half unit with CAL low at the middle code. Each half writes its own
-# file; the low half's first row carries the names, and trim.txt joins them.
+# the half unit with CAL low at the middle code, in four decks of 16 codes.
+# Each deck writes its own file; the first row of trim_0 carries the names,
+# and trim.txt joins the four.
+set trim_parts {}
 for {set code 0} {$code <= $codes} {incr code} {
-    set part [expr {$code < $mid_code ? "trim_low" : "trim_high"}]
+    set part trim_[expr {min($code / 16, 3)}]
     set cal [expr {$code < $codes}]
     set level [expr {$cal ? $code : $mid_code}]
-    if {$code == $mid_code} {
-        dict lappend part_lines $part "set appendwrite\nunset wr_vecnames"
+    if {$part ni $trim_parts} {
+        lappend trim_parts $part
+        if {$code > 0} {
+            dict lappend part_lines $part "set appendwrite\nunset wr_vecnames"
+        }
     }
     dict lappend part_lines $part "destroy all\n[drive_logic $cal $level]\nop" \
         "let code = $level\nlet cal = $cal\nlet vout = v(outp) - v(outn)" \
@@ -219,7 +225,7 @@ foreach part [dict keys $part_lines] {
     }
 }
 set trim [open trim.txt w]
-foreach part {trim_low trim_high} {
+foreach part $trim_parts {
     set handle [open $part.txt]
     puts -nonewline $trim [read $handle]
     close $handle
