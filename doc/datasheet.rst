@@ -170,16 +170,16 @@ the values of the named run.
 .. include:: electrical.rst
 
 Supply current with EN low. The standby_current row holds the supply
-current with EN low under 1 µA at tt, where it is 9.1 nA. It is the mean of
-the supply current over 10 to 15.9 µs of the powerup bench's EN-restart
-records, with VDD up, EN low since the start and IBIAS on its own rail. At
+current with EN low under 1 µA at tt, where it is 9.0 nA. It is the mean of
+the supply current over 10 to 15.9 µs of the powerup bench's standby
+records, with VDD up, EN low since the start, CLK low (the latch evaluating,
+which leaks a little more than in reset) and IBIAS on its own rail. At
 the hot corners it is the leakage of the whole circuit at 125 C: 0.21 µA at
 ss_hot and 6.4 µA at ff_hot, of which about 1 µA flows through the VBPD
 follower and its sink and the rest through off devices, the largest in
-the latch. The cold corners draw 0.4 nA (ss_cold) and 1.1 nA (ff_cold).
-These figures are from ``signoff sim signoff/whamult.toml powerup --corner
-C`` of the sources of this datasheet, with the core extracted, not from the
-run named under the table.
+the latch. The cold corners draw 0.35 nA (ss_cold) and 1.1 nA (ff_cold).
+These figures are printed by the powerup runs of the .ci/run named under
+the table, with the core extracted.
 
 
 8. Transfer curves

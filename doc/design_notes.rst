@@ -922,11 +922,90 @@ to 8 um. Node sets at the rest point's voltages remove the gmin stepping
 at rest but slow the points near full scale. The model fits and
 trim_sweep pay the same cost.
 
-No bench was shortened to save time. What is left is fewer simulated runs
-in CI (a change of the locked sample counts, with the 8-sample runs at five
-corners moved to a recorded target), a cheaper calibrate transient (CLK
-held low through the test points, as it already is through the holds,
-saves about a tenth of a mismatch run), and a return diode that converges
-from scratch (a core change, with its crossings, which removes only part
-of the gmin stepping). The run time is listed in
-signoff/pending.
+No bench was shortened. The runs were made cheaper where the bench itself
+cost time, and each change was checked against the bench it replaced
+(scratch decks and single-corner runs on the extracted core; counts are
+Newton iterations and time points of one run alone).
+
+- The calibrate bench drove CLK with 5 ns edges and the logic's outputs
+  with 2 ns edges. The routed logic gives 0.05 to 0.1 ns at its CLK pin
+  (a sky130_fd_sc_hd__buf_2 drives it in the constraints) and 0.33 ns at
+  CAL into 20 fF at the slow corner, so the bench now uses 0.2 and 0.3 ns.
+  A slow edge held the latch's input inverter and the DAC's steering
+  switches in their high-gain region for tens of short steps. Over the
+  first 27 us of the ff_cold, sample 2 deck the iterations fell from 22916
+  to 13205.
+- The charge tolerance of the step control is 1e-13 C in calibrate, ten
+  times ngspice's default, so the fF nodes of the latch and the switches no
+  longer set the step after every edge. Over the same 27 us the time points
+  fell from 3608 to 1933. With both changes the whole deck took 24081
+  iterations and 4452 points against 50623 and 8365, and 97 s against
+  143 s. The ss_hot runs (nominal and 8 samples) kept every code, and every
+  test point and neighbour moved by 2 uV at most. At 1e-12 C, 7 of the 8
+  ss_hot samples stopped with "time reversal in Icarus Shim VPI" and one
+  code changed, so 1e-13 C is kept with that margin only.
+- The gated clock was a pulse source times a gate, and the pulse source
+  set a breakpoint at each of its edges through the holds, each followed by
+  a dozen short steps. The clock is now a set of pulse trains with a count.
+  Mismatch runs also stop it through their test points, from a cycle after
+  the first code is latched until 2 us before the second release, and the
+  nominal run at each corner keeps it running there. The tt runs (nominal
+  and 8 samples) kept every code and moved every point by 1.5 uV at most,
+  and at ff_cold (nominal and 8 samples) every code held and the largest
+  change was 1 uV at x = 0, y = +250 mV, the running clock's share.
+  The ff_cold, sample 2 deck now takes 21366 iterations and 3484 points,
+  87 s alone.
+- powerup ran every record at a 10 ns step limit, because its EN records
+  start on the latch's unstable balance point (CLK low, equal inputs),
+  where the trapezoidal rule holds it at longer steps: with 50 ns the
+  record read 18.4 uA of standby current at tt against 9 nA. The settling
+  records now hold CLK high, the latch in reset, and run at 50 ns. Their
+  settling times moved by 61 ns at most (EN restart, ff_hot), the slower
+  with CLK high. The standby current comes from a record of its own with
+  CLK low and 10 ns steps, 9.04 nA at tt against 9.06 nA.
+- The DC benches (transfer, trim_sweep and the model's transistor runs) go
+  straight to gmin stepping at every point (noopiter), since Newton from
+  scratch does not converge even in 2000 iterations, and factor with KLU.
+  The 11-point sweep above took 3118 iterations and 9.9 s against 4443 and
+  17.1 s, with the same printed outputs. The transfer run at tt gave the same figures,
+  with every sweep point within 1 nV.
+- The model's transistor runs are eleven decks of 16 to 18 points (two fit
+  lines each, the held-out lines in two, the output pole with the second,
+  and the trim sweep in four) that run at once, because every DC point is
+  solved from scratch anyway. The model run at tt wrote the same files,
+  byte for byte, in 39 s against 244 s in the .ci/run of commit 691360a.
+
+Other settings were tried and left out. Restoring trtol to 7 (ngspice
+lowers it to 1 in any deck with XSPICE devices) stopped 4 of 8 ss_hot
+samples with the same time reversal. Device bypass moved the untrimmed
+offset by 230 uV. Gear integration took as long as the trapezoidal rule.
+A larger gmin (1e-10) lets Newton converge from scratch but moves the
+output by 200 uV. The transfer sweeps keep their 10 mV step, because every
+other point alone reads the linearity about 6 % lower, which would judge
+the row less strictly.
+
+The ``.ci/run`` of 2026-12-25 on commit 2b710b2, on a fresh clone with an
+empty HOME, ended SIGNOFF PASS on both configurations in 1364 s on 8 cores
+(spec group 1104 s, faults group 220 s), within the 25-minute budget.
+Against the .ci/run of commit 691360a (the same circuits), every one of
+the 45 calibrate runs ended on the same codes. Every test point after
+calibration agreed to within 1.2 uV, apart from the six-digit rounding
+(10 uV) of the full-scale and quadrant points, and every neighbour to
+within 1 uV. The untrimmed offset, read 50 ns before the release while the
+output still settles from power-up, moved by up to 17 uV (ff_cold,
+sample 8, of 41 mV). The DC benches agreed to within 1e-7 of each figure. The benches took (run folder times, the model's the wall time of
+its eleven decks):
+
+==============  =====  ==========  ===========
+Bench           Runs   Total (s)   Longest (s)
+==============  =====  ==========  ===========
+calibrate       45     4466        322
+transfer        5      1370        471
+powerup         5      1295        290
+trim_sweep      5      375         107
+model           5      444         116
+three loops     15     240         33
+==============  =====  ==========  ===========
+
+The margin is about 2 minutes. The faults group is set by the follower
+fault, whose model runs signoff starts two corners at a time.

@@ -63,13 +63,15 @@ failures met so far, with the recorded runs of section 3.
 The present revision (the DC return between the drain cascodes, the
 shorter CMFB pair and two settling cycles before the first trial) ended
 SIGNOFF PASS on both configurations in a `.ci/run` on a fresh clone of
-commit 1fa8ef8 (2026-12-25): whamult.toml with spec 31 of 31 (2392 s) and
-faults 3 of 3 (744 s), and whamult_core.toml with DRC, LVS, extraction and
-the dummy-gate fault. The whole `.ci/run` took 3193 s on 8 cores, over the
-25-minute budget. A second `.ci/run` on a fresh clone of commit 691360a
-(documents changed only) ended SIGNOFF PASS on both configurations in
-2446 s (spec 1984 s, faults 421 s), also over the budget. Design note 36
-gives the cause, and the run time is listed in signoff/pending. The table below gives the figures of that run
+commit 2b710b2 (2026-12-25): whamult.toml with spec 31 of 31 (1104 s) and
+faults 3 of 3 (220 s), and whamult_core.toml with DRC, LVS, extraction and
+the dummy-gate fault. The whole `.ci/run` took 1364 s on 8 cores, within
+the 25-minute budget. The benches reached it with real logic edges, a
+looser charge tolerance and a clock that stops where the logic decides
+nothing in calibrate, direct gmin stepping with KLU in the DC benches, and
+the model's transistor runs split into decks that run at once; none was
+shortened, every code agrees with the former runs, and every output
+reading to within 17 µV (design note 36). The table below gives the figures of that run
 (nominal at each corner, mismatch figures the worst of 8 fixed-seed samples
 a corner).
 
@@ -94,7 +96,7 @@ at each corner.
 | Bandwidth, 2 pF (x, y) | ≥ 500 kHz | 653 / 632 kHz worst | bandwidth, ss_cold (x) and ff_cold (y) | extracted |
 | Calibration latency | ≤ 16 cycles | 15 cycles | calibrate, all corners | extracted |
 | Supply current (VDD only; the 10 µA of IBIAS comes from its own bench rail) | ≤ 400 µA | 232 µA | calibrate, tt | extracted |
-| Supply current with EN low (project row) | ≤ 1 µA at tt | 9.1 nA | powerup, tt | extracted |
+| Supply current with EN low (project row) | ≤ 1 µA at tt | 9.0 nA | powerup, tt | extracted |
 | Total error, 8 points | ≤ 5 % FS | 0.31 % at tt, 0.37 % worst | calibrate, ff_hot | extracted |
 | Restart code change | 0 LSB | 0 LSB, nominal and every sample | calibrate, all corners | extracted |
 | Search against its neighbour codes (project row) | ≤ 1 LSB | 1 LSB | calibrate, tt sample 7 | extracted |
@@ -131,8 +133,8 @@ crossings of the other benches (`make crossings`, extracted core). Over
 sample.
 `make offset-split` gives the untrimmed offset's sensitivity to each
 device's threshold at −40 and 125 C. The trim step's spread over the
-corners, the missed stretch rows and the CI run time are listed with their
-reasons in signoff/pending, which CI prints.
+corners and the missed stretch rows are listed with their reasons in
+signoff/pending, which CI prints.
 
 ## 3. Set-up
 
