@@ -88,7 +88,7 @@ IBIAS                      10 µA into the pin
 Input common modes         x 1.30 V, y 1.00 V
 Source impedance           1 kΩ on every input pin
 Output load                2 pF on OUTP and on OUTN, plus the preamplifier
-CLK                        1 MHz, 0.2 ns edges, through 1 kΩ
+CLK                        1 MHz, 0.2 ns edges, through 1 kΩ, low through the reset holds, the neighbour check and the test points of mismatch runs
 TRIM, CAL                  from the logic, 0.3 ns edges, through 1 kΩ
 RST_N, EN                  10 ns edges, through 1 kΩ
 Core netlist               extracted from layout/whamult_core.tcl (C only)

@@ -10,11 +10,11 @@ whamult recorded runs
 The runs below are too long for CI or lie outside its corners. Each is a
 make target over runs/recorded.toml or signoff/whamult.toml, with the core
 extracted from layout/whamult_core.tcl and every other cell from its
-schematic. Misses are kept. Section 2 was run on the former output stage and trim
-DAC reference (the circuits before the DC return replica and the DAC's EN
-port) and was not run again on this revision. Sections 1, 3 and 4 were run
-on this revision, with the DC return between the drain cascodes, and
-sections 1 and 4 also with the 15-cycle search.
+schematic. Misses are kept. Every section was run on this revision, with
+the DC return between the drain cascodes. Sections 1, 2 and 4 were also run
+with the 15-cycle search, and sections 1 and 2 with the 0.2 ns clock and
+0.3 ns logic edges that the calibrate bench now uses (5 ns and 2 ns
+before).
 
 1. Live input during calibration
 ================================
@@ -23,10 +23,9 @@ sections 1 and 4 also with the 15-cycle search.
 with quiet inputs, then with x and y held at each of the four ±250 mV
 points, then with a 100 kHz, 250 mV sine on both inputs. The codes are
 compared with the quiet one. Nominal devices, no mismatch samples. The
-table is from the run of 2026-12-25 on commit 1fa8ef8, which took 10
-minutes for both corners. A first attempt, run beside ``make offset-sigma``
-on the same 8 cores, passed the bench's 20-minute limit at both corners and
-gave no codes.
+table is from the run of 2026-12-25 on commit 2b710b2, which took 9
+minutes for both corners beside ``make cm-step``. The run on commit 1fa8ef8,
+with 5 ns clock and 2 ns logic edges, gave the same codes.
 
 =========  ==========  ====================  ====================
 Corner     Quiet code  Codes of the 5 cases  Largest change (LSB)
@@ -41,15 +40,17 @@ ss_cold    31          31 31 31 31 31        0
 ``make cm-step`` calibrates from power-up at the datasheet common modes and
 then steps the x, the y and both pin common modes by +30 mV and −30 mV, 3 us
 each, with x = y = 0. The table gives the largest change of the output
-against the residual before the steps. Nominal devices.
+against the residual before the steps. Nominal devices. The table is from
+the run of 2026-12-25 on commit 2b710b2, with the bench's 0.2 ns clock and
+0.3 ns logic edges.
 
 =========  =====================  =============================
 Corner     Residual (% FS)        Largest change (% FS)
 =========  =====================  =============================
-tt         0.170                  0.023
-ss_cold    0.156                  0.020
-ss_hot     0.196                  0.024
-ff_hot     0.217                  0.028
+tt         0.163                  0.024
+ss_cold    0.146                  0.017
+ss_hot     0.189                  0.034
+ff_hot     0.197                  0.033
 =========  =====================  =============================
 
 Every change is under the 0.3 % of FS that the plan allows.
