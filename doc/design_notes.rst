@@ -1007,5 +1007,9 @@ model           5      444         116
 three loops     15     240         33
 ==============  =====  ==========  ===========
 
-The margin is about 2 minutes. The faults group is set by the follower
-fault, whose model runs signoff starts two corners at a time.
+A second ``.ci/run``, on a fresh clone of commit 2059a06 with the same
+benches, ended SIGNOFF PASS in 1074 s (spec 868 s, faults 171 s), and every
+bench took about a fifth less time than above, so the machine's own speed
+moves the total by that much. The margin is therefore between 2 and 7
+minutes. The faults group is set by the follower fault, whose model runs
+signoff starts two corners at a time.

@@ -66,7 +66,10 @@ SIGNOFF PASS on both configurations in a `.ci/run` on a fresh clone of
 commit 2b710b2 (2026-12-25): whamult.toml with spec 31 of 31 (1104 s) and
 faults 3 of 3 (220 s), and whamult_core.toml with DRC, LVS, extraction and
 the dummy-gate fault. The whole `.ci/run` took 1364 s on 8 cores, within
-the 25-minute budget. The benches reached it with real logic edges, a
+the 25-minute budget. A second `.ci/run` on a fresh clone of commit 2059a06
+(documents and recorded runs changed only) ended SIGNOFF PASS in 1074 s
+(spec 868 s, faults 171 s), every bench about a fifth quicker on the same
+machine. The benches reached it with real logic edges, a
 looser charge tolerance and a clock that stops where the logic decides
 nothing in calibrate, direct gmin stepping with KLU in the DC benches, and
 the model's transistor runs split into decks that run at once; none was
