@@ -47,12 +47,12 @@ IBIAS IBS IBIAS 10u
 * The clock is held low through each reset hold and the neighbour check,
 * where the logic makes no decision, because every edge costs the solver a
 * cluster of short steps. It starts 2 us before each release. Mismatch runs
-* also hold it low through their test points, from a cycle after the first
-* code is latched (27.5 us); the nominal run at each corner keeps it running
-* there. The trains are pulse sources with a count, because a source that
+* also hold it low through their test points, from the edge after the one
+* that latches the first code (15 edges after the release); the nominal run
+* at each corner keeps it running there. The trains are pulse sources with a count, because a source that
 * keeps running behind a gate still sets a breakpoint at each of its edges.
 .param tclk1 = {trel1 - 1.75u}
-.param nclk1 = {MC_MM_SWITCH > 0.5 ? 18 : floor((tquiet + 0.2u - tclk1) / 1u) + 1}
+.param nclk1 = {floor(((MC_MM_SWITCH > 0.5 ? trel1 + 15.75u : tquiet + 0.2u) - tclk1) / 1u) + 1}
 .param tclk2 = {MC_MM_SWITCH > 0.5 ? trel2 - 1.75u : 1}
 .param nclk2 = {floor((tquiet + 0.2u - (trel2 - 1.75u)) / 1u) + 1}
 .param tclk3 = {trel3 - 1.25u}

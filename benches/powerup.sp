@@ -34,7 +34,8 @@ IBIAS IBS IBIAS 10u
 * unstable balance point, where it draws 18 uA at tt that no real latch
 * would. The standby record therefore keeps a 10 ns step limit, and the
 * settling records, with the latch in reset, run at 50 ns.
-ECLK CLK 0 VDD 0 1
+ECLK CLKS 0 VDD 0 1
+RCLK CLKS CLK 1k
 
 * CAL at its reset level, following the supply
 ECAL CAL 0 VDD 0 1

@@ -401,7 +401,7 @@ low from 0 to 16 us, VDD up, IBIAS on its own rail), and checks that it no
 longer moves in that window: the operating point that starts those records
 can leave the latch drawing about 100 uA for the first 4 to 6 us at ff_hot.
 The project row standby_current holds it under 1 uA at tt, where it is now
-9.3 nA.
+9.3 nA. (Since note 36 the figure comes from a standby record of its own.)
 
 25. Calibrate run time at five corners
 ======================================

@@ -74,8 +74,8 @@ looser charge tolerance and a clock that stops where the logic decides
 nothing in calibrate, direct gmin stepping with KLU in the DC benches, and
 the model's transistor runs split into decks that run at once; none was
 shortened, every code agrees with the former runs, and every output
-reading to within 17 µV (design note 36). The table below gives the figures of that run
-(nominal at each corner, mismatch figures the worst of 8 fixed-seed samples
+reading to within 17 µV (design note 36). The table below gives the
+figures of the run of commit 2b710b2 (nominal at each corner, mismatch figures the worst of 8 fixed-seed samples
 a corner).
 
 The view column
