@@ -666,9 +666,117 @@ def test_bad_powerup_fails(tmp_path, case):
         measure.powerup_figures(folder)
 
 
+# ---------------------------------------------------------------- drift
+
+def drift_output(step, null):
+    return lambda code: step * (code - null)
+
+
+def search_lines(temp, output):
+    # the deck's search: a set bit raises the output, a trial below zero keeps it
+    code, lines = 0, []
+    for weight in (32, 16, 8, 4, 2, 1):
+        trial = code + weight
+        lines.append(f"search {temp} {trial} {output(trial):.9g}")
+        if output(trial) < 0:
+            code = trial
+    if code == 0:
+        lines.append(f"search {temp} 0 {output(0):.9g}")
+    return lines
+
+
+def write_drift(folder, outputs, fullscales, order=(-40, 125, 27)):
+    best = {}
+    lines = []
+    for temp in order:
+        tried = search_lines(temp, outputs[temp])
+        lines += tried
+        codes = [int(line.split()[2]) for line in tried]
+        best[temp] = min(codes, key=lambda code: abs(outputs[temp](code)))
+    for temp in (-40, 125):
+        lines.append(f"fullscale {temp} {best[temp]} {outputs[temp](best[temp]) + fullscales[temp]:.9g}")
+    for held in (-40, 125, 27):
+        for end in (-40, 125):
+            if held != end:
+                lines.append(f"hold {held} {end} {best[held]} {outputs[end](best[held]):.9g}")
+    (folder / "drift.txt").write_text("\n".join(lines) + "\n")
+    return best
+
+
+def test_drift_known(tmp_path):
+    outputs = {-40: drift_output(0.006, 33.3), 125: drift_output(0.004, 31.8), 27: drift_output(0.005, 32.6)}
+    best = write_drift(tmp_path, outputs, {-40: 1.0, 125: 0.5})
+    assert best == {-40: 33, 125: 32, 27: 33}
+    figures = measure.drift_figures(tmp_path)
+    assert figures["drift_cold_hot_pct"] == pytest.approx(0.004 * 1.2 / 0.5 * 100, rel=1e-6)
+    assert figures["drift_hot_cold_pct"] == pytest.approx(0.006 * 1.3 / 1.0 * 100, rel=1e-6)
+    assert figures["drift_room_cold_pct"] == pytest.approx(0.006 * 0.3 / 1.0 * 100, rel=1e-6)
+    assert figures["drift_room_hot_pct"] == pytest.approx(0.004 * 1.2 / 0.5 * 100, rel=1e-6)
+    assert figures["residual_cold_pct"] == pytest.approx(0.006 * 0.3 * 100, rel=1e-6)
+    assert figures["residual_hot_pct"] == pytest.approx(0.004 * 0.2 / 0.5 * 100, rel=1e-6)
+    assert (figures["code_cold"], figures["code_hot"], figures["code_room"]) == (33, 32, 33)
+
+
+@pytest.mark.parametrize("step", [0.005, -0.005])
+def test_drift_magnitudes(tmp_path, step):
+    # a falling output, as a reversed trim would give, still reads as a magnitude
+    outputs = {temp: drift_output(step, 40.4) for temp in (-40, 125, 27)}
+    (tmp_path / "drift.txt").write_text("".join(
+        f"search {temp} {code} {outputs[temp](code):.9g}\n" for temp in (-40, 125, 27) for code in (40, 41))
+        + "".join(f"fullscale {temp} 40 {outputs[temp](40) + 0.5:.9g}\n" for temp in (-40, 125))
+        + "".join(f"hold {held} {end} 40 {outputs[end](40):.9g}\n"
+                  for held, end in ((-40, 125), (125, -40), (27, -40), (27, 125))))
+    figures = measure.drift_figures(tmp_path)
+    assert figures["drift_cold_hot_pct"] == pytest.approx(0.005 * 0.4 / 0.5 * 100, rel=1e-6)
+    assert figures["code_cold"] == 40
+
+
+@pytest.mark.parametrize("order", [(-40, 125, 27), (27, 125, -40)])
+def test_drift_best_code_either_order(tmp_path, order):
+    outputs = {-40: drift_output(0.006, 20.45), 125: drift_output(0.004, 20.55), 27: drift_output(0.005, 20.5)}
+    write_drift(tmp_path, outputs, {-40: 1.0, 125: 0.5}, order)
+    figures = measure.drift_figures(tmp_path)
+    assert (figures["code_cold"], figures["code_hot"]) == (20, 21)
+    assert figures["drift_cold_hot_pct"] == pytest.approx(0.004 * 0.55 / 0.5 * 100, rel=1e-6)
+    assert figures["drift_hot_cold_pct"] == pytest.approx(0.006 * 0.55 * 100, rel=1e-6)
+
+
+BAD_DRIFTS = {
+    "garbled output": ("search -40 32 ", "search -40 32 0.00x"),
+    "unknown keyword": ("fullscale 125", "full 125"),
+    "short hold": ("hold -40 125 ", "hold -40 "),
+    "code out of range": ("search 125 32 ", "search 125 64 "),
+    "fractional code": ("search 125 32 ", "search 125 32.5 "),
+    "searched twice": ("search 125 16 ", "search 125 32 "),
+    "no hold cold to hot": ("hold -40 125 ", "hold -40 -40 "),
+    "hold at another code": ("hold -40 125 33", "hold -40 125 34"),
+    "fullscale at another code": ("fullscale 125 32", "fullscale 125 33"),
+    "no room search": ("search 27 ", "search 28 "),
+}
+
+
+@pytest.mark.parametrize("case", BAD_DRIFTS)
+def test_bad_drift_fails(tmp_path, case):
+    outputs = {-40: drift_output(0.006, 33.3), 125: drift_output(0.004, 31.8), 27: drift_output(0.005, 32.6)}
+    write_drift(tmp_path, outputs, {-40: 1.0, 125: 0.5})
+    old, new = BAD_DRIFTS[case]
+    text = (tmp_path / "drift.txt").read_text()
+    assert old in text, case
+    (tmp_path / "drift.txt").write_text(text.replace(old, new))
+    with pytest.raises(MeasureError):
+        measure.drift_figures(tmp_path)
+
+
+def test_drift_fullscale_not_positive(tmp_path):
+    outputs = {temp: drift_output(0.005, 32.5) for temp in (-40, 125, 27)}
+    write_drift(tmp_path, outputs, {-40: 1.0, 125: -0.5})
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.drift_figures(tmp_path)
+
+
 # ---------------------------------------------------------------- post scripts
 
-@pytest.mark.parametrize("name", ["transfer", "calibrate", "powerup", "trim_sweep"])
+@pytest.mark.parametrize("name", ["transfer", "calibrate", "powerup", "trim_sweep", "drift"])
 def test_post_script_end_to_end(name):
     result = run_script(name, CASES / name)
     assert result.returncode == 0, result.stderr
@@ -679,7 +787,7 @@ def test_post_script_end_to_end(name):
         assert figures[key] == pytest.approx(value, rel=1e-5), key
 
 
-@pytest.mark.parametrize("name", ["transfer", "calibrate", "powerup", "trim_sweep"])
+@pytest.mark.parametrize("name", ["transfer", "calibrate", "powerup", "trim_sweep", "drift"])
 def test_post_script_fails_without_input(tmp_path, name):
     result = run_script(name, tmp_path)
     assert result.returncode != 0

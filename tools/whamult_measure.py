@@ -398,6 +398,83 @@ def trim_sweep_figures(folder):
     }
 
 
+# ---------------------------------------------------------------- drift
+
+DRIFT_ENDS = (-40.0, 125.0)
+DRIFT_ROOM = 27.0
+
+
+def read_drift(path):
+    entries = read_keyed(path, {"search": 3, "fullscale": 3, "hold": 4})
+    searches, fullscales, holds = {}, {}, {}
+    for line, keyword, words in entries:
+        temp = number(path, line, words[0])
+        code = integer(path, line, words[2 if keyword == "hold" else 1])
+        if not 0 <= code < CODES:
+            raise MeasureError(f"{path}:{line}: code {code} outside the range")
+        if keyword == "search":
+            tried = searches.setdefault(temp, {})
+            if code in tried:
+                raise MeasureError(f"{path}:{line}: code {code} searched twice at {temp:g} C")
+            tried[code] = number(path, line, words[2])
+        elif keyword == "fullscale":
+            if temp in fullscales:
+                raise MeasureError(f"{path}:{line}: second fullscale at {temp:g} C")
+            fullscales[temp] = (code, number(path, line, words[2]))
+        else:
+            key = (temp, number(path, line, words[1]))
+            if key in holds:
+                raise MeasureError(f"{path}:{line}: second hold from {key[0]:g} C at {key[1]:g} C")
+            holds[key] = (code, number(path, line, words[3]))
+    return searches, fullscales, holds
+
+
+def drift_figures(folder):
+    path = Path(folder) / "drift.txt"
+    searches, fullscales, holds = read_drift(path)
+
+    best = {}
+    for temp in DRIFT_ENDS + (DRIFT_ROOM,):
+        if temp not in searches:
+            raise MeasureError(f"{path}: no search at {temp:g} C")
+        best[temp] = min(searches[temp], key=lambda code: abs(searches[temp][code]))
+
+    # full scale at each end, taken without the residual of the same code
+    fullscale = {}
+    for temp in DRIFT_ENDS:
+        if temp not in fullscales:
+            raise MeasureError(f"{path}: no fullscale at {temp:g} C")
+        code, output = fullscales[temp]
+        if code != best[temp]:
+            raise MeasureError(f"{path}: fullscale at {temp:g} C read at code {code}, "
+                               f"not at the best code {best[temp]}")
+        fullscale[temp] = output - searches[temp][code]
+        if fullscale[temp] <= 0:
+            raise MeasureError(f"{path}: fullscale at {temp:g} C is not positive")
+
+    def held(start, end):
+        if (start, end) not in holds:
+            raise MeasureError(f"{path}: no hold from {start:g} C at {end:g} C")
+        code, output = holds[(start, end)]
+        if code != best[start]:
+            raise MeasureError(f"{path}: hold from {start:g} C at code {code}, "
+                               f"not at the best code {best[start]}")
+        return abs(output) / fullscale[end] * 100
+
+    cold, hot = DRIFT_ENDS
+    return {
+        "drift_cold_hot_pct": held(cold, hot),
+        "drift_hot_cold_pct": held(hot, cold),
+        "drift_room_cold_pct": held(DRIFT_ROOM, cold),
+        "drift_room_hot_pct": held(DRIFT_ROOM, hot),
+        "residual_cold_pct": abs(searches[cold][best[cold]]) / fullscale[cold] * 100,
+        "residual_hot_pct": abs(searches[hot][best[hot]]) / fullscale[hot] * 100,
+        "code_cold": best[cold],
+        "code_hot": best[hot],
+        "code_room": best[DRIFT_ROOM],
+    }
+
+
 # ---------------------------------------------------------------- settling
 
 SETTLE_CODES  = ("000000", "111111")   # the ends of the code, where the output carries the DAC
