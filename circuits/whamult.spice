@@ -8,8 +8,8 @@
 XSW VDD VSS XP XN YP YN GXP GXN GYP GYN YMID XMID CAL whamult_cal_switch
 XCORE VDD VSS GXP GXN GYP GYN YMID XMID OUTP OUTN VBP VBPC VBPT
 + whamult_core
-XLOAD VDD VSS OUTP OUTN VOCM VBPT whamult_load
-XDAC VDD VSS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL EN OUTP OUTN VBPT
+XLOAD VDD VSS OUTP OUTN VOCM VBPT SGP SGN whamult_load
+XDAC VDD VSS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL EN SGN SGP VBPT VBP
 + whamult_trim_dac
 XPRE VDD VSS OUTP OUTN PO PN VBN CAL whamult_preamp
 XLAT VDD VSS PO PN CLK COMP CAL whamult_latch
@@ -26,4 +26,6 @@ CwPO PO VSS 10f
 CwPN PN VSS 10f
 CwVBPT VBPT VSS 30f
 CwVOCM VOCM VSS 20f
+CwSGP SGP VSS 20f
+CwSGN SGN VSS 20f
 .ends whamult

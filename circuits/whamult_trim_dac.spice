@@ -2,27 +2,26 @@
 * whamult_trim_dac.spice  segmented 6-bit trim DAC and its reference
 * ---------------------------------------------------------------------------
 
-.subckt whamult_trim_dac VDD VSS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL EN OUTP OUTN
-+ VBPT
+.subckt whamult_trim_dac VDD VSS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL EN SGN SGP
++ VBPT VBP
 
 * ---------------------------------------------------------------- reference
-* The unit is a fixed fraction of the K replica current I_K in the core's VBPT
-* diode (pfet_01v8_lvt, 16 fingers of W/L 10/2). Each mirror copies identical
-* devices at its own diode's density, so the fraction holds over the corners:
+* The unit is a fixed fraction of IBIAS, copied from the bias block's VBP
+* diode (pfet_01v8, W/L 8/2):
 *
-*   I_unit = I_K * (4/16) * (1/15) / 8 = I_K / 480
+*   I_unit = IBIAS * (4/8) * (1/15) / 8 = IBIAS / 240
 *
-* The number of XNRD instances (15) is the one ratio that sets the step against
-* full scale, and each instance more or less moves the step by about 7 %.
-* Note that the step also follows the finger count of the VBPT diode.
+* The units steer into the gates of the load's output sinks, SGN and SGP,
+* whose gate resistors turn them into a gate voltage. A step is therefore a
+* threshold shift of the sinks, and it moves the output as the sinks', mirrors'
+* and cascodes' own threshold mismatch does, at every temperature. IBIAS
+* times the kit's poly holds that voltage within 9 % from -40 to 125 C.
 
-* copy of four diode fingers
-* The cascode gate sits two diode drops below VDD, so the copy's drain stays
-* near VBPT and its VSD follows the diode's. The leak starts the stack.
-* EN low opens the stack at its top, so it draws leakage only, and the leak
-* then holds the cascode gate at VSS, which leaves the cascode on for the
-* next start.
-XPRC     ncopy       VBPT        VDD         VDD  sky130_fd_pr__pfet_01v8_lvt   W=40    L=2    nf=4  AD=5.8     AS=8.7     PD=41.16  PS=61.74
+* copy of half the VBP diode
+* The leak starts the stack. EN low opens the stack at its top, so it draws
+* leakage only, and the leak then holds the cascode gate at VSS, which leaves
+* the cascode on for the next start.
+XPRI     ncopy       VBP         VDD         VDD  sky130_fd_pr__pfet_01v8       W=4     L=2    nf=1  AD=1.16    AS=1.16    PD=8.58   PS=8.58   $ IBIAS / 2
 XPRK     nref        vcas        ncopy       VDD  sky130_fd_pr__pfet_01v8_lvt   W=40    L=2    nf=4  AD=5.8     AS=8.7     PD=41.16  PS=61.74
 XPSE     nsupply     enb         VDD         VDD  sky130_fd_pr__pfet_01v8       W=2     L=0.15 nf=1  AD=0.58    AS=0.58    PD=4.58   PS=4.58   $ about 10 mV at the stack current
 XPSA     nstack      nstack      nsupply     VDD  sky130_fd_pr__pfet_01v8_lvt   W=40    L=2    nf=4  AD=5.8     AS=8.7     PD=41.16  PS=61.74
@@ -49,6 +48,19 @@ XNRD13   nref        nref        VSS         VSS  sky130_fd_pr__nfet_01v8_lvt   
 XNRD14   nref        nref        VSS         VSS  sky130_fd_pr__nfet_01v8_lvt   W=2     L=8    nf=1  AD=0.58    AS=0.58    PD=4.58   PS=4.58
 XNRD15   nref        nref        VSS         VSS  sky130_fd_pr__nfet_01v8_lvt   W=2     L=8    nf=1  AD=0.58    AS=0.58    PD=4.58   PS=4.58
 XNRM     dbank       nref        VSS         VSS  sky130_fd_pr__nfet_01v8_lvt   W=2     L=8    nf=1  AD=0.58    AS=0.58    PD=4.58   PS=4.58
+
+* common-current return, four copies at each gate
+* Each copy carries eight units, so half of the DAC's 64.5 units leaves each
+* sink gate to VSS and only the steered difference flows in the gate
+* resistors. The load's common-mode loop then keeps its operating point.
+XNRP1    SGP         nref        VSS         VSS  sky130_fd_pr__nfet_01v8_lvt   W=2     L=8    nf=1  AD=0.58    AS=0.58    PD=4.58   PS=4.58
+XNRP2    SGP         nref        VSS         VSS  sky130_fd_pr__nfet_01v8_lvt   W=2     L=8    nf=1  AD=0.58    AS=0.58    PD=4.58   PS=4.58
+XNRP3    SGP         nref        VSS         VSS  sky130_fd_pr__nfet_01v8_lvt   W=2     L=8    nf=1  AD=0.58    AS=0.58    PD=4.58   PS=4.58
+XNRP4    SGP         nref        VSS         VSS  sky130_fd_pr__nfet_01v8_lvt   W=2     L=8    nf=1  AD=0.58    AS=0.58    PD=4.58   PS=4.58
+XNRN1    SGN         nref        VSS         VSS  sky130_fd_pr__nfet_01v8_lvt   W=2     L=8    nf=1  AD=0.58    AS=0.58    PD=4.58   PS=4.58
+XNRN2    SGN         nref        VSS         VSS  sky130_fd_pr__nfet_01v8_lvt   W=2     L=8    nf=1  AD=0.58    AS=0.58    PD=4.58   PS=4.58
+XNRN3    SGN         nref        VSS         VSS  sky130_fd_pr__nfet_01v8_lvt   W=2     L=8    nf=1  AD=0.58    AS=0.58    PD=4.58   PS=4.58
+XNRN4    SGN         nref        VSS         VSS  sky130_fd_pr__nfet_01v8_lvt   W=2     L=8    nf=1  AD=0.58    AS=0.58    PD=4.58   PS=4.58
 
 * VBPD reference, 8 units
 XPD1A    pd1_1       VBPD        VDD         VDD  sky130_fd_pr__pfet_01v8       W=1.5   L=20   nf=1  AD=0.435   AS=0.435   PD=3.58   PS=3.58
@@ -88,7 +100,7 @@ XPD8C    dbank       VBPD        pd8_2       VDD  sky130_fd_pr__pfet_01v8       
 * and carries dbank down with it. A supply ramp gives the same start through
 * the VDD and VSS parts. The kick draws no current.
 XNF      VDD         dbank       VBPD        VSS  sky130_fd_pr__nfet_01v8_lvt   W=40    L=0.5  nf=4  AD=5.8     AS=8.7     PD=41.16  PS=61.74  $ pole at VBPD above the loop's unity gain
-XNB      VBPD        nref        VSS         VSS  sky130_fd_pr__nfet_01v8_lvt   W=90    L=1    nf=6  AD=13.05   AS=17.4    PD=91.74  PS=122.32 $ about 3.3 I_K, slews VBPD at start-up
+XNB      VBPD        nref        VSS         VSS  sky130_fd_pr__nfet_01v8_lvt   W=52    L=1    nf=4  AD=7.54    AS=10.05   PD=53.0   PS=70.7   $ about 42 uA, slews VBPD at start-up
 XCDK     VBPT        dbank       sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1   $ 0.74 of the dbank capacitance, the kick
 XCDP     VDD         dbank       sky130_fd_pr__cap_mim_m3_1 w=15 l=15 mult=1
 XCDN     dbank       VSS         sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=1
@@ -99,7 +111,7 @@ XENP     enb         EN          VDD         VDD  sky130_fd_pr__pfet_01v8       
 
 * ---------------------------------------------------------------- segment decoder
 * Bits 5 and 4 become three 16-unit segments: t1 = b5 | b4, t2 = b5, t3 = b5 & b4.
-* The first gate of each path gives the OUTP switch gate, low when the segment is on.
+* The first gate of each path gives the SGN switch gate, low when the segment is on.
 * Series devices are twice as wide as a single inverter's.
 XDN1A    gate_p_s1   TRIM5       VSS         VSS  sky130_fd_pr__nfet_01v8       W=0.42  L=0.15 nf=1  AD=0.1218  AS=0.1218  PD=1.42   PS=1.42
 XDN1B    gate_p_s1   TRIM4       VSS         VSS  sky130_fd_pr__nfet_01v8       W=0.42  L=0.15 nf=1  AD=0.1218  AS=0.1218  PD=1.42   PS=1.42
@@ -121,8 +133,8 @@ XDN3C    gate_n_s3   gate_p_s3   VSS         VSS  sky130_fd_pr__nfet_01v8       
 XDP3C    gate_n_s3   gate_p_s3   VDD         VDD  sky130_fd_pr__pfet_01v8       W=0.84  L=0.15 nf=1  AD=0.2436  AS=0.2436  PD=2.26   PS=2.26
 
 * ---------------------------------------------------------------- bit drivers
-* A high TRIM bit steers its units to OUTP. Each NMOS is minimum for one switch
-* gate, each PMOS twice as wide to trip near mid-rail.
+* A high TRIM bit steers its units to SGN, which raises OUTP. Each NMOS is
+* minimum for one switch gate, each PMOS twice as wide to trip near mid-rail.
 * bit 3
 XDB3NA   gate_p3     TRIM3       VSS         VSS  sky130_fd_pr__nfet_01v8       W=0.42  L=0.15 nf=1  AD=0.1218  AS=0.1218  PD=1.42   PS=1.42
 XDB3PA   gate_p3     TRIM3       VDD         VDD  sky130_fd_pr__pfet_01v8       W=0.84  L=0.15 nf=1  AD=0.2436  AS=0.2436  PD=2.26   PS=2.26
@@ -148,7 +160,7 @@ XDB0NB   gate_n0     gate_p0     VSS         VSS  sky130_fd_pr__nfet_01v8       
 XDB0PB   gate_n0     gate_p0     VDD         VDD  sky130_fd_pr__pfet_01v8       W=0.84  L=0.15 nf=1  AD=0.2436  AS=0.2436  PD=2.26   PS=2.26
 
 * ---------------------------------------------------------------- half-unit driver
-* The half unit sinks into OUTN while CAL is high and moves to OUTP when CAL
+* The half unit sinks into SGP while CAL is high and moves to SGN when CAL
 * falls, which centres the search's end point on zero.
 XDHNA    cal_n       CAL         VSS         VSS  sky130_fd_pr__nfet_01v8       W=0.42  L=0.15 nf=1  AD=0.1218  AS=0.1218  PD=1.42   PS=1.42
 XDHPA    cal_n       CAL         VDD         VDD  sky130_fd_pr__pfet_01v8       W=0.84  L=0.15 nf=1  AD=0.2436  AS=0.2436  PD=2.26   PS=2.26
@@ -156,24 +168,23 @@ XDHNB    cal_p       cal_n       VSS         VSS  sky130_fd_pr__nfet_01v8       
 XDHPB    cal_p       cal_n       VDD         VDD  sky130_fd_pr__pfet_01v8       W=0.84  L=0.15 nf=1  AD=0.2436  AS=0.2436  PD=2.26   PS=2.26
 
 * ---------------------------------------------------------------- steering switches
-* Minimum length keeps the drop at 16 units to a few mV. The units keep about
-* 0.25 V at OUTP = 1.45 V on a 1.7 V supply.
-XSPS1    OUTP        gate_p_s1   seg1        VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15 nf=1  AD=0.29    AS=0.29    PD=2.58   PS=2.58
-XSNS1    OUTN        gate_n_s1   seg1        VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15 nf=1  AD=0.29    AS=0.29    PD=2.58   PS=2.58
-XSPS2    OUTP        gate_p_s2   seg2        VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15 nf=1  AD=0.29    AS=0.29    PD=2.58   PS=2.58
-XSNS2    OUTN        gate_n_s2   seg2        VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15 nf=1  AD=0.29    AS=0.29    PD=2.58   PS=2.58
-XSPS3    OUTP        gate_p_s3   seg3        VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15 nf=1  AD=0.29    AS=0.29    PD=2.58   PS=2.58
-XSNS3    OUTN        gate_n_s3   seg3        VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15 nf=1  AD=0.29    AS=0.29    PD=2.58   PS=2.58
-XSPB3    OUTP        gate_p3     common3     VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15 nf=1  AD=0.29    AS=0.29    PD=2.58   PS=2.58
-XSNB3    OUTN        gate_n3     common3     VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15 nf=1  AD=0.29    AS=0.29    PD=2.58   PS=2.58
-XSPB2    OUTP        gate_p2     common2     VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15 nf=1  AD=0.29    AS=0.29    PD=2.58   PS=2.58
-XSNB2    OUTN        gate_n2     common2     VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15 nf=1  AD=0.29    AS=0.29    PD=2.58   PS=2.58
-XSPB1    OUTP        gate_p1     common1     VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15 nf=1  AD=0.29    AS=0.29    PD=2.58   PS=2.58
-XSNB1    OUTN        gate_n1     common1     VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15 nf=1  AD=0.29    AS=0.29    PD=2.58   PS=2.58
-XSPB0    OUTP        gate_p0     common0     VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15 nf=1  AD=0.29    AS=0.29    PD=2.58   PS=2.58
-XSNB0    OUTN        gate_n0     common0     VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15 nf=1  AD=0.29    AS=0.29    PD=2.58   PS=2.58
-XSPH     OUTP        cal_p       common_half VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15 nf=1  AD=0.29    AS=0.29    PD=2.58   PS=2.58
-XSNH     OUTN        cal_n       common_half VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15 nf=1  AD=0.29    AS=0.29    PD=2.58   PS=2.58
+* Minimum length keeps the drop at 16 units to a few mV.
+XSPS1    SGN         gate_p_s1   seg1        VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15 nf=1  AD=0.29    AS=0.29    PD=2.58   PS=2.58
+XSNS1    SGP         gate_n_s1   seg1        VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15 nf=1  AD=0.29    AS=0.29    PD=2.58   PS=2.58
+XSPS2    SGN         gate_p_s2   seg2        VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15 nf=1  AD=0.29    AS=0.29    PD=2.58   PS=2.58
+XSNS2    SGP         gate_n_s2   seg2        VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15 nf=1  AD=0.29    AS=0.29    PD=2.58   PS=2.58
+XSPS3    SGN         gate_p_s3   seg3        VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15 nf=1  AD=0.29    AS=0.29    PD=2.58   PS=2.58
+XSNS3    SGP         gate_n_s3   seg3        VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15 nf=1  AD=0.29    AS=0.29    PD=2.58   PS=2.58
+XSPB3    SGN         gate_p3     common3     VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15 nf=1  AD=0.29    AS=0.29    PD=2.58   PS=2.58
+XSNB3    SGP         gate_n3     common3     VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15 nf=1  AD=0.29    AS=0.29    PD=2.58   PS=2.58
+XSPB2    SGN         gate_p2     common2     VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15 nf=1  AD=0.29    AS=0.29    PD=2.58   PS=2.58
+XSNB2    SGP         gate_n2     common2     VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15 nf=1  AD=0.29    AS=0.29    PD=2.58   PS=2.58
+XSPB1    SGN         gate_p1     common1     VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15 nf=1  AD=0.29    AS=0.29    PD=2.58   PS=2.58
+XSNB1    SGP         gate_n1     common1     VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15 nf=1  AD=0.29    AS=0.29    PD=2.58   PS=2.58
+XSPB0    SGN         gate_p0     common0     VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15 nf=1  AD=0.29    AS=0.29    PD=2.58   PS=2.58
+XSNB0    SGP         gate_n0     common0     VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15 nf=1  AD=0.29    AS=0.29    PD=2.58   PS=2.58
+XSPH     SGN         cal_p       common_half VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15 nf=1  AD=0.29    AS=0.29    PD=2.58   PS=2.58
+XSNH     SGP         cal_n       common_half VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15 nf=1  AD=0.29    AS=0.29    PD=2.58   PS=2.58
 
 * ---------------------------------------------------------------- unit current sources
 * A unit is a stack of 3 pfet_01v8 W/L 1.5/20, one device of 1.5/60. The long
@@ -392,8 +403,8 @@ XUH_01E  uh_01_5     VBPD        uh_01_4     VDD  sky130_fd_pr__pfet_01v8       
 XUH_01F  common_half VBPD        uh_01_5     VDD  sky130_fd_pr__pfet_01v8       W=1.5   L=20   nf=1  AD=0.435   AS=0.435   PD=3.58   PS=3.58
 
 * ---------------------------------------------------------------- wire loads (estimate)
-CwOUTP        OUTP        VSS 10f
-CwOUTN        OUTN        VSS 10f
+CwSGN         SGN         VSS 10f
+CwSGP         SGP         VSS 10f
 CwVBPD        VBPD        VSS 80f
 Cwseg1        seg1        VSS 6f
 Cwseg2        seg2        VSS 6f

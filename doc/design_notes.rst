@@ -1013,3 +1013,99 @@ bench took about a fifth less time than above, so the machine's own speed
 moves the total by that much. The margin is therefore between 2 and 7
 minutes. The faults group is set by the follower fault, whose model runs
 signoff starts two corners at a time.
+
+37. Offset drift after a change of temperature
+==============================================
+
+The drift bench (benches/drift.sp) finds the best code at −40 C with the
+search of the logic, one operating point a trial, and holds it at 125 C,
+then does the same from 125 C to −40 C and from 27 C to both ends, all in
+one deck, so each mismatch sample keeps its draw. With the former trim, a
+current-steering DAC into the outputs whose unit was I_K/480, a code found
+at −40 C left up to 1.19 % of FS at 125 C (drift bench, 8 samples a corner,
+extracted core, commit 1ee8efd). The worst samples are given below in % of
+FS at the temperature of use.
+
+=========  ===================  ===================
+Corner     −40 → 125 C          125 → −40 C
+=========  ===================  ===================
+tt         1.19 (sample 8)      0.38 (sample 2)
+ss_cold    1.09 (sample 8)      0.57 (sample 2)
+ss_hot     0.89 (sample 8)      0.51 (sample 8)
+ff_hot     0.48 (sample 8)      0.66 (sample 8)
+ff_cold    0.64 (sample 2)      0.81 (sample 8)
+=========  ===================  ===================
+
+Sample 8 at tt needs code 38 at −40 C and code 37 at 125 C. Its untrimmed
+offset is six steps at both ends, but the step moved by a different factor
+than the offset. The table gives the larger device of each pair from the
+offset split (``make offset-split``, tt, 1.8 V, nominal, schematic core, runs
+of 2026-12-25), with the sigma of each device's threshold from the kit's
+mismatch coefficient (A_VT/sqrt(2WL)) and its share of the offset in steps
+per sigma at each end. The former step was 5.995 mV at −40 C and 4.397 mV at
+125 C at the output (drift bench, tt, nominal).
+
+======================  ==========  ==============  =====  ===============  ==================
+Device                  Sigma (mV)  mV/mV −40/125   Ratio  Steps −40/125    Drift (steps/sigma)
+======================  ==========  ==============  =====  ===============  ==================
+XNSP, sink              0.37        18.55 / 10.95   1.69   1.14 / 0.92      0.22
+XMCB, drain cascode     0.87        8.32 / 5.10     1.63   1.21 / 1.01      0.20
+XPOB, mirror output     0.39        11.96 / 7.27    1.65   0.77 / 0.64      0.13
+XPB, mirror diode       0.39        11.69 / 7.08    1.65   0.75 / 0.62      0.13
+XPXB, DC return         0.33        9.16 / 6.21     1.47   0.50 / 0.46      0.04
+XM2A, quad half         0.74        1.76 / 1.11     1.59   0.22 / 0.19      0.03
+======================  ==========  ==============  =====  ===============  ==================
+
+Summed over every device of the core and the load, the offset is 2.95 steps
+(one sigma) at −40 C and 2.45 at 125 C, and the code moves by 0.51 steps
+(one sigma) between the two. Every large share is a threshold mismatch that
+reaches the output through a transconductance: the sinks' and the mirrors'
+in weak and moderate inversion, and the quad's drain conductance behind the
+drain cascodes. Their sensitivities fall by 1.63 to 1.69 from −40 to 125 C.
+The former unit fell by only 1.36, because I_K = K(Vov − VDS0/2)VDS0 keeps
+part of its current as the quad's overdrive grows with the falling
+threshold. The dominant share therefore scales with the transconductance of
+the sinks and mirrors, which is their standing current over the slope
+factor times U_T, and not with I_K.
+
+The trim now acts as a threshold. The DAC's units steer into the gates of
+the output sinks, each of which is fed from the common-mode node NG through
+its own res_high_po of about 3.7 kΩ, so one step moves the two sink gates
+apart by twice 0.16 mV. The unit is IBIAS/240 (41.7 nA), copied from the
+VBP diode of the bias cell, so the step is IBIAS times the kit's poly
+(within 9 % from −40 to 125 C) times the sinks' transconductance. At tt the
+step falls by 1.66 from −40 to 125 C (6.18 and 3.73 mV), against the
+devices' 1.63 to 1.69, and the same sum gives 0.10 steps (one sigma) of
+code movement. Most of what is left comes from the DC return pair, whose
+strong inversion gives it a ratio of 1.47. Eight return copies from the
+DAC's divider take half of the DAC's 64.5 units from each sink gate to VSS,
+so only the steered difference flows in the gate resistors and the CMFB pair
+keeps its balance (8.8 against 10.3 µA in XP2 at tt, 2.3 µA without the
+return). The VBPD slew device XNB is resized to keep its 42 µA with the
+larger reference.
+
+A first cut copied all of IBIAS (unit 83 nA) into 2.7 kΩ gate resistors and
+gave steps of 0.73 to 0.95 % of FS over the corners (trim_sweep, nominal),
+too coarse for the residual row. The present values give the steps below
+(trim_sweep, nominal, extracted core, scratch runs of 2026-12-25), against
+the former ones of the .ci/run of commit 2b710b2.
+
+=========  ==============  ===========
+Corner     Former (% FS)   Now (% FS)
+=========  ==============  ===========
+tt         0.65            0.62
+ss_cold    0.57            0.64
+ss_hot     0.77            0.52
+ff_hot     0.80            0.59
+ff_cold    0.57            0.72
+=========  ==============  ===========
+
+With the new trim the worst drift of 8 samples is 0.43 / 0.48 % of FS at tt
+(−40 → 125 C and back), 0.35 / 0.33 % at ss_cold, 0.33 / 0.25 % at ss_hot,
+0.31 / 0.27 % at ff_hot (6 samples) and 0.51 / 0.40 % at ff_cold (drift
+bench, extracted core, scratch runs of 2026-12-25). The code moves by one
+step at most, and only where the null lies near the middle of two codes.
+The calibrate bench at tt (nominal, extracted core) gives code 31, a
+residual of 0.16 % of FS and 237.7 µA of supply current against 232.3 µA
+before. The CMFB phase margin at tt falls from 71.0 to 66.1 deg, because
+the gate resistors and the DAC's switch capacitance add a pole in the loop.
