@@ -68,12 +68,13 @@ CLP OUTP 0 2p
 CLN OUTN 0 2p
 
 * calibration logic
-AIN [CLK RST_N EN COMP] [DCLK DRSTN DEN DCOMP] tologic
+VRECAL RECAL 0 0
+AIN [CLK RST_N EN COMP RECAL] [DCLK DRSTN DEN DCOMP DRECAL] tologic
 .model tologic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1n
 + fall_delay=1n)
 * no unknown band: a rising clock through X would count as two edges
 * d_cosim maps each vector most significant bit first
-ACAL [DCOMP DEN DRSTN DCLK] [DDONE DCAL DT5 DT4 DT3 DT2 DT1 DT0] search
+ACAL [DRECAL DCOMP DEN DRSTN DCLK] [DDONE DCAL DT5 DT4 DT3 DT2 DT1 DT0] search
 .model search d_cosim simulation="ivlng" delay=1n
 + sim_args=["$ROOT/build/rtl/whamult_cal_cosim.vvp"]
 AOUT [DT0 DT1 DT2 DT3 DT4 DT5 DCAL DDONE] [TD0 TD1 TD2 TD3 TD4 TD5 CALD

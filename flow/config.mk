@@ -24,6 +24,6 @@ export FAST_LIB_FILES = $(HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # ---------------------------------------------------------------- floorplan
-export DIE_AREA         = 0 0 80 80
-export CORE_AREA        = 10 10 70 70
+export DIE_AREA         = 0 0 100 100
+export CORE_AREA        = 10 10 90 90
 export PLACE_DENSITY    = 0.45

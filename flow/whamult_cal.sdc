@@ -16,7 +16,7 @@ set_timing_derate -late  1.05
 # COMP comes from the latch's output inverter (1 um NMOS, 2 um PMOS), the
 # other inputs from the pins.
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports COMP]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {CLK RST_N EN}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {CLK RST_N EN RECAL}]
 
 # TRIM and CAL drive the inverters of the DAC, switches, preamplifier and
 # latch (under 10 fF of gate), plus their wires. CAL_DONE leaves at a pin.
@@ -27,6 +27,13 @@ set_load 0.050 [get_ports CAL_DONE]
 # The latch decides on the falling edge and holds COMP until the next one.
 set_input_delay -clock clk -clock_fall -max [expr {0.05 * $period}] [get_ports COMP]
 set_input_delay -clock clk -clock_fall -min 0.0                      [get_ports COMP]
+
+# ---------------------------------------------------------------- recalibration
+# RECAL is a slow level from the pin, timed as an input that settles within
+# half a period of a rising edge. A change closer to an edge shifts one
+# interval by a cycle at most, because RECAL feeds the interval counter alone.
+set_input_delay -clock clk -max [expr {0.5 * $period}] [get_ports RECAL]
+set_input_delay -clock clk -min 0.0                     [get_ports RECAL]
 
 # ---------------------------------------------------------------- outputs
 # The DAC and the switches settle for 1.5 us after each rising edge, so the

@@ -12,7 +12,7 @@ set codes       64
 set mid_code    32
 
 # Icarus parts of the testbench, as its PART parameter numbers them
-set parts {grid 0 thd 1 residual 2}
+set parts {grid 0 thd 1 residual 2 recal 3}
 
 proc fail {message} {
     puts stderr "run_model: $message"
@@ -252,7 +252,7 @@ close $handle
 # ---------------------------------------------------------------- model runs
 set sources [list [file join $root model whamult_model_tb.sv] [file join $root model whamult.sv] \
              [file join $root rtl whamult_cal.sv]]
-file delete -force grid.txt thd.txt residual.txt
+file delete -force grid.txt thd.txt residual.txt recal.txt
 foreach {part number} $parts {
     if {[catch {exec iverilog -g2012 -s whamult_model_tb -Pwhamult_model_tb.PART=$number \
                     {*}$overrides -o model_$part.vvp {*}$sources 2>@1} message]} {

@@ -5,7 +5,7 @@
 `timescale 1ns/1ps
 
 module whamult_model_tb #(
-    parameter int  PART        = 0,         // 0 grid, 1 THD, 2 residual sweep
+    parameter int  PART        = 0,         // 0 grid, 1 THD, 2 residual sweep, 3 re-search
 
     // fitted model, overridden by run_model.tcl
     parameter real GAIN        = 12.8,
@@ -33,6 +33,9 @@ module whamult_model_tb #(
     localparam real CLOCK_NS       = 1000.0;
     localparam real RELEASE_NS     = 2250.0;
     localparam real READ_NS        = 30000.0;
+
+    localparam int  RECAL_INTERVAL = 256;   // cycles, as in whamult_cal_cosim
+    localparam int  RECAL_CYCLES   = RECAL_INTERVAL + 64;
 
     localparam real STEP_NS    = 5.0;       // input update, as the model's step
     localparam real PI         = 3.14159265358979323846;
@@ -114,7 +117,7 @@ module whamult_model_tb #(
         // One model and one search per untrimmed offset, all on one clock.
         // The offsets run in quarter steps over the range that the DAC can
         // null, centred in each quarter so that no trial lands on a tie.
-        else begin : residual
+        else if (PART == 2) begin : residual
             logic clk;
             logic rst_n;
 
@@ -152,7 +155,7 @@ module whamult_model_tb #(
                 );
 
                 whamult_cal search (
-                    .CLK(clk), .RST_N(rst_n), .EN(1'b1), .COMP(comp),
+                    .CLK(clk), .RST_N(rst_n), .EN(1'b1), .RECAL(1'b0), .COMP(comp),
                     .TRIM(trim), .CAL(cal), .CAL_DONE(cal_done)
                 );
 
@@ -164,6 +167,71 @@ module whamult_model_tb #(
                 file = $fopen("residual.txt", "w");
                 $fdisplay(file, "offset code done out");
                 #(READ_NS + 1.0);
+                $fclose(file);
+                $finish;
+            end
+        end
+
+        // ------------------------------------------------------------ re-search
+        // The fitted model with RECAL high from the release: the first search
+        // and the re-search that follows it, with the code and CAL_DONE of
+        // each read as CAL falls.
+        else begin : recal
+            logic clk;
+            logic rst_n;
+            real out;
+            logic comp;
+            logic [5:0] trim;
+            logic cal;
+            logic cal_done;
+            int   searches;
+
+            whamult_model #(
+                .GAIN(GAIN), .CUBIC_X(CUBIC_X), .CUBIC_Y(CUBIC_Y), .CUBIC_XY(CUBIC_XY),
+                .FEED_X(FEED_X), .FEED_Y(FEED_Y), .OFFSET(OFFSET), .TAU_NS(TAU_NS),
+                .DAC_STEP(DAC_STEP), .DAC_HALF(DAC_HALF)
+            ) model (
+                .x(0.0), .y(0.0), .CLK(clk), .CAL(cal), .TRIM(trim), .out(out), .COMP(comp)
+            );
+
+            whamult_cal #(
+                .RECAL_INTERVAL(RECAL_INTERVAL)
+            ) search (
+                .CLK(clk), .RST_N(rst_n), .EN(1'b1), .RECAL(1'b1), .COMP(comp),
+                .TRIM(trim), .CAL(cal), .CAL_DONE(cal_done)
+            );
+
+            initial begin
+                clk = 1'b0;
+                #(CLOCK_NS / 2);
+                forever begin
+                    clk = 1'b1;
+                    #(CLOCK_NS / 2);
+                    clk = 1'b0;
+                    #(CLOCK_NS / 2);
+                end
+            end
+
+            initial begin
+                searches = 0;
+                rst_n    = 1'b0;
+                file = $fopen("recal.txt", "w");
+                $fdisplay(file, "search code done");
+                #(RELEASE_NS) rst_n = 1'b1;
+            end
+
+            // CAL_DONE rises on the edge on which CAL falls, so the row is
+            // read 1 ns later to avoid the race.
+            always @(negedge cal) begin
+                #(1.0);
+                searches++;
+                $fdisplay(file, "%0d %0d %0d", searches, trim, cal_done);
+            end
+
+            // Ends by cycle count, whether or not the re-search came. The
+            // count covers the first search, the interval and the re-search.
+            initial begin
+                repeat (RECAL_CYCLES) @(posedge clk);
                 $fclose(file);
                 $finish;
             end

@@ -7,7 +7,7 @@
 // One input vector and one output vector, so the port order survives every
 // d_cosim back end.
 module whamult_cal_cosim (
-    input  logic [3:0] din,
+    input  logic [4:0] din,
     output logic [7:0] dout
 );
 
@@ -15,11 +15,15 @@ module whamult_cal_cosim (
     logic       cal;
     logic       cal_done;
 
-    whamult_cal calibration (
+    // a short interval, so that a transistor run reaches a search
+    whamult_cal #(
+        .RECAL_INTERVAL (256)
+    ) calibration (
         .CLK      (din[0]),
         .RST_N    (din[1]),
         .EN       (din[2]),
         .COMP     (din[3]),
+        .RECAL    (din[4]),
         .TRIM     (trim),
         .CAL      (cal),
         .CAL_DONE (cal_done)

@@ -6,19 +6,23 @@
 
 // ---------------------------------------------------------------- one case
 // The logic alone with its own clock. SCENARIO picks the sequence:
-//   0..4  power-up from unknown outputs, reset once
-//   5..8  a search interrupted at several points, by RST_N or EN, with the
-//         clock running or stopped at each point
+//   0..4   power-up from unknown outputs and RECAL, reset once
+//   5..8   a search interrupted at several points, by RST_N or EN, with the
+//          clock running or stopped at each point
+//   9..12  the same with RECAL high, at points of the interval count and of
+//          the re-search that follows it
 module whamult_cal_reset_case #(
     parameter int SCENARIO = 0
 );
 
     localparam real PERIOD_NS = 1000.0;
     localparam real HOLD_NS   = 2300.0;
+    localparam int  INTERVAL  = 8;
 
     logic       CLK;
     logic       RST_N;
     logic       EN;
+    logic       RECAL;
     logic       COMP;
     logic [5:0] TRIM;
     logic       CAL;
@@ -29,10 +33,13 @@ module whamult_cal_reset_case #(
     int          edge_count;
     logic [15:0] lfsr;
 
-    whamult_cal dut (
+    whamult_cal #(
+        .RECAL_INTERVAL (INTERVAL)
+    ) dut (
         .CLK      (CLK),
         .RST_N    (RST_N),
         .EN       (EN),
+        .RECAL    (RECAL),
         .COMP     (COMP),
         .TRIM     (TRIM),
         .CAL      (CAL),
@@ -95,16 +102,22 @@ module whamult_cal_reset_case #(
         end
     endtask
 
-    // reset points of a search: rising edges after the release, delay, COMP
+    // Reset points of a search: rising edges after the release, delay, COMP.
+    // With RECAL high the points move into the re-search, which starts
+    // INTERVAL edges after the first search ends on edge 15, and point 0
+    // falls inside the count.
     localparam int POINTS = 7;
+    localparam bit AGAIN  = SCENARIO >= 9;
 
     function automatic int point_edges(input int index);
+        int base;
+        base = AGAIN ? 15 + INTERVAL : 0;
         case (index)
-            0:       return 4;
-            1:       return 6;
-            2:       return 8;
-            3, 4:    return 14;
-            default: return 17;
+            0:       return AGAIN ? 15 + INTERVAL / 2 : 4;
+            1:       return base + 6;
+            2:       return base + 8;
+            3, 4:    return base + 14;
+            default: return base + 17;
         endcase
     endfunction
 
@@ -140,6 +153,7 @@ module whamult_cal_reset_case #(
         CLK          = 1'b0;
         RST_N        = 1'bx;
         EN           = 1'b1;
+        RECAL        = (SCENARIO <= 4) ? 1'bx : AGAIN;
         COMP         = 1'bx;
         running      = 1'b0;
         comp_unknown = 1'b1;
@@ -179,6 +193,14 @@ module whamult_cal_reset_case #(
                 for (int index = 0; index < POINTS; index++)
                     interrupt(index, SCENARIO % 2 == 0, SCENARIO >= 7);
             end
+
+            9, 10, 11, 12: begin
+                // by RST_N (9, 11) or EN (10, 12), clock running (9, 10) or stopped
+                running = 1'b1;
+                reset_by(1'b0, "power-up", point_comp(0));
+                for (int index = 0; index < POINTS; index++)
+                    interrupt(index, SCENARIO % 2 == 0, SCENARIO >= 11);
+            end
         endcase
 
         whamult_cal_reset_tb.case_done();
@@ -189,8 +211,8 @@ endmodule
 // ---------------------------------------------------------------- top
 module whamult_cal_reset_tb;
 
-    localparam int SCENARIOS    = 9;
-    localparam int LIMIT_CYCLES = 200;
+    localparam int SCENARIOS    = 13;
+    localparam int LIMIT_CYCLES = 500;
 
     int  unknowns = 0;
     int  probes   = 0;

@@ -325,6 +325,41 @@ def test_residual_bad(case):
         fit.residual_sweep_pct(offset, code, done, out, 0.005, 0.8)
 
 
+# ---------------------------------------------------------------- re-search record
+
+@pytest.mark.parametrize("first, again", [(31, 33), (33, 31)])
+def test_recal_change_known(first, again):
+    change = fit.recal_code_change(np.array([1.0, 2.0]), np.array([first, again], float), np.ones(2))
+    assert change == again - first
+
+
+@pytest.mark.parametrize("case", ["one search", "three searches", "reversed", "code too high",
+                                  "code not whole", "not done"])
+def test_recal_bad(case):
+    search, code, done = np.array([1.0, 2.0]), np.array([20.0, 21.0]), np.ones(2)
+    if case == "one search":
+        search, code, done = search[:1], code[:1], done[:1]
+    elif case == "three searches":
+        search, code, done = np.arange(1.0, 4.0), np.full(3, 20.0), np.ones(3)
+    elif case == "reversed":
+        search = search[::-1]
+    elif case == "code too high":
+        code[1] = 64
+    elif case == "code not whole":
+        code[0] = 20.5
+    else:
+        done[1] = 0
+    with pytest.raises(MeasureError):
+        fit.recal_code_change(search, code, done)
+
+
+def test_recal_garbled_fails_figures(tmp_path):
+    folder = copy_case(tmp_path)
+    edit(folder / "recal.txt", "2 30 1", "2 3O 1")
+    with pytest.raises(MeasureError):
+        fit.model_figures(folder)
+
+
 # ---------------------------------------------------------------- parameters file
 
 def test_parameters_round_trip(tmp_path):
@@ -394,7 +429,8 @@ def test_missing_file_fails_fit(tmp_path, name):
         fit.fit_parameters(folder)
 
 
-@pytest.mark.parametrize("name", ["grid.txt", "thd.txt", "residual.txt", "params.txt", "held_3.txt"])
+@pytest.mark.parametrize("name", ["grid.txt", "thd.txt", "residual.txt", "recal.txt", "params.txt",
+                                  "held_3.txt"])
 def test_missing_file_fails_figures(tmp_path, name):
     folder = copy_case(tmp_path)
     (folder / name).unlink()
@@ -402,7 +438,7 @@ def test_missing_file_fails_figures(tmp_path, name):
         fit.model_figures(folder)
 
 
-@pytest.mark.parametrize("name", ["grid.txt", "thd.txt", "residual.txt"])
+@pytest.mark.parametrize("name", ["grid.txt", "thd.txt", "residual.txt", "recal.txt"])
 def test_truncated_model_run_fails(tmp_path, name):
     folder = copy_case(tmp_path)
     path = folder / name
@@ -439,6 +475,7 @@ def test_figures_known_values():
     assert figures["gain_error_pct"] == pytest.approx((1 / 0.98 - 1) * 100, rel=1e-5)
     fullscale = 12.0 * 0.25**2 + (-1.5 + 2.5) * 0.25**4 - 20.0 * 0.25**6
     assert figures["residual_sweep_pct"] == pytest.approx(0.003 / fullscale * 100, rel=1e-5)
+    assert figures["recal_code_change"] == -1
     cubic = -1.5 * 0.2 - 20.0 * 0.2**3
     linear = 12.0 * 0.2 + 2.5 * 0.2**3 + 0.004
     expected = 20 * math.log10(abs(cubic * 0.25**3 / 4) / abs(linear * 0.25 + 0.75 * cubic * 0.25**3))

@@ -274,6 +274,18 @@ def residual_sweep_pct(offset, code, done, out, step, scale):
     return float(np.max(np.abs(out))) / abs(scale) * 100
 
 
+def recal_code_change(search, code, done):
+    """Code of the re-search less the code of the first search, in LSB."""
+    if list(search) != [1, 2]:
+        raise MeasureError(f"re-search record: searches {', '.join(f'{s:g}' for s in search)}, "
+                           f"expected 1 and 2")
+    if np.any(code != np.round(code)) or np.any((code < 0) | (code >= CODES)):
+        raise MeasureError(f"re-search record: code outside 0..{CODES - 1}")
+    if not np.all(done == 1):
+        raise MeasureError("re-search record: CAL_DONE low at the end of a search")
+    return int(code[1] - code[0])
+
+
 def model_figures(folder):
     folder = Path(folder)
     parameters = read_parameters(folder / "params.txt")
@@ -295,6 +307,7 @@ def model_figures(folder):
 
     record = read_named(folder / "thd.txt", ("time", "out"))
     residual = read_named(folder / "residual.txt", ("offset", "code", "done", "out"))
+    recal = read_named(folder / "recal.txt", ("search", "code", "done"))
 
     return parameters, {
         "gain_error_pct": gain_error_pct(transistor, model),
@@ -302,6 +315,7 @@ def model_figures(folder):
         "grid_linearity_pct": grid_linearity_pct(xs, ys, output, scale),
         "residual_sweep_pct": residual_sweep_pct(residual["offset"], residual["code"], residual["done"],
                                                  residual["out"], parameters["DAC_STEP"], scale),
+        "recal_code_change": recal_code_change(recal["search"], recal["code"], recal["done"]),
     }
 
 
