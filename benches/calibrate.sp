@@ -6,7 +6,8 @@
 * use, so the search can be compared with its static neighbours. d_cosim
 * cannot run a second analysis, so the check stays inside the one transient.
 * Mismatch runs (MC_MM_SWITCH = 1) stop after that check, because the EN
-* restart and the third calibration feed only rows without samples.
+* restart, the third calibration and the RECAL search feed only rows without
+* samples.
 .csparam vdd_c = {vdd}
 .param thold = 10u
 .param trel1 = {2u + thold + 0.25u}
@@ -17,11 +18,14 @@
 .param tenlo = 72.5u
 .param tenhi = 74.5u
 .param trel3 = {tenhi + thold + 0.25u}
-.param tstop = {MC_MM_SWITCH > 0.5 ? tcheck + 3.25u : trel3 + 15u}
+.param trecal = {trel3 + 16u}
+.param nrecal = 256
+.param tstop = {MC_MM_SWITCH > 0.5 ? tcheck + 3.25u : trecal + (nrecal + 18) * 1u}
 .csparam trel1_c = {trel1}
 .csparam tstop_c = {tstop}
 .csparam tcheck_c = {tcheck}
 .csparam mismatch_c = {MC_MM_SWITCH}
+.csparam trecal_c = {trecal}
 .include circuits/whamult_core.spice
 .include circuits/whamult_load.spice
 .include circuits/whamult_trim_dac.spice
@@ -71,7 +75,8 @@ RRST RSTS RST_N 1k
 * test points, 2.5 us each from 28 us: origin, half axes, full scale, then
 * the other three quadrants, which mismatch runs skip by holding full scale.
 * Full scale stays on through the second calibration, drops to zero for the
-* neighbour check and returns for the EN restart.
+* neighbour check and returns for the EN restart. y goes to -250 mV for the
+* RECAL search.
 .func quadrant(level) {MC_MM_SWITCH > 0.5 ? 0.25 : level}
 VX XD 0 PWL(0 0 30.5u 0 30.6u 0.25 33u 0.25 33.1u -0.25 35.5u -0.25 35.6u 0
 + 40.5u 0 40.6u 0.25 43u 0.25 43.1u {quadrant(-0.25)} 45.5u {quadrant(-0.25)}
@@ -79,7 +84,8 @@ VX XD 0 PWL(0 0 30.5u 0 30.6u 0.25 33u 0.25 33.1u -0.25 35.5u -0.25 35.6u 0
 + {tquiet} 0.25 {tquiet + 0.1u} 0 {tcheck + 3.2u} 0 {tcheck + 3.3u} 0.25)
 VY YD 0 PWL(0 0 35.5u 0 35.6u 0.25 38u 0.25 38.1u -0.25 40.5u -0.25 40.6u 0.25
 + 43u 0.25 43.1u {quadrant(-0.25)} 48u {quadrant(-0.25)} 48.1u 0.25
-+ {tquiet} 0.25 {tquiet + 0.1u} 0 {tcheck + 3.2u} 0 {tcheck + 3.3u} 0.25)
++ {tquiet} 0.25 {tquiet + 0.1u} 0 {tcheck + 3.2u} 0 {tcheck + 3.3u} 0.25
++ {trecal} 0.25 {trecal + 0.1u} -0.25)
 BXP XPS 0 V = 1.30 + V(XD)/2
 BXN XNS 0 V = 1.30 - V(XD)/2
 BYP YPS 0 V = 1.00 + V(YD)/2
@@ -97,7 +103,12 @@ CLP OUTP 0 2p
 CLN OUTN 0 2p
 
 * calibration logic
-VRECAL RECAL 0 0
+* RECAL rises 16 us after the third release, and the logic's cosim wrapper
+* starts a search 256 cycles later. The inputs sit at x = +250 mV,
+* y = -250 mV from the same time, which is how a 50 Hz signal near its peak
+* looks over one search.
+VRECALS RECALS 0 PWL(0 0 {trecal} 0 {trecal + 10n} {MC_MM_SWITCH > 0.5 ? 0 : vdd})
+RRECAL RECALS RECAL 1k
 AIN [CLK RST_N EN COMP RECAL] [DCLK DRSTN DEN DCOMP DRECAL] tologic
 .model tologic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1n
 + fall_delay=1n)
@@ -153,7 +164,7 @@ RCAL CALD CAL 1k
 .options reltol=1e-3 chgtol=1e-13
 
 .save v(outp) v(outn) v(rst_n) v(cal_done) v(cal) v(trim5) v(trim4) v(trim3)
-+ v(trim2) v(trim1) v(trim0) i(vdd) v(comp) v(clk)
++ v(trim2) v(trim1) v(trim0) i(vdd) v(comp) v(clk) v(recal)
 
 .control
 tran 5n $&tstop_c 0 100n
@@ -194,6 +205,23 @@ foreach n $runs
     echo "code third $&code" >> codes.txt
     echo "calibration third $&trel_3 $&tdone_3" >> codes.txt
   end
+end
+
+* RECAL search, CAL_DONE held through it
+if mismatch_c < 0.5
+  meas tran tcal_on when v(cal) = $&half rise = 1 td = $&trecal_c
+  meas tran tcal_off when v(cal) = $&half fall = 1 td = $&trecal_c
+  let tread = tcal_off + 200n
+  let code = 0
+  foreach bit 5 4 3 2 1 0
+    meas tran bitv find v(trim$bit) at = $&tread
+    let code = 2 * code + (bitv gt half)
+  end
+  meas tran done_low min v(cal_done) from = $&tcal_on to = $&tread
+  let held = done_low gt half
+  echo "code recal $&code" >> codes.txt
+  echo "calibration recal $&tcal_on $&tcal_off" >> codes.txt
+  echo "done_held recal $&held" >> codes.txt
 end
 
 * test points

@@ -21,11 +21,15 @@ difference of the two drain currents, is mirrored into two 99 kΩ
 res_high_po loads (tt) whose mid-point is held at VOCM by common-mode
 feedback. At start-up the inputs
 are shorted to their own common modes and a 6-bit successive-approximation
-search trims the output offset with a segmented current-steering DAC whose
-unit is a fixed fraction of the replica current. A half-weight unit moves
-across when calibration ends, so the search's end point is centred on the
-null. The supply is 1.7 to 1.9 V and the temperature range
-is −40 to 125 C.
+search trims the output offset with a segmented current-steering DAC. Its
+units (IBIAS/240 each) steer into the gates of the output sinks, which are
+fed through 3.7 kΩ res_high_po resistors, so the trim shifts the sinks'
+thresholds against each other. The untrimmed offset is threshold mismatch
+of the sinks, mirrors and cascodes, so the code found at one temperature
+still nulls the output at another. A half-weight unit moves across when
+calibration ends, so the search's end point is centred on the null, and
+RECAL repeats the search at a fixed interval while the part runs. The supply
+is 1.7 to 1.9 V and the temperature range is −40 to 125 C.
 
 2. Block diagram
 ================
@@ -42,11 +46,14 @@ is one SPICE subcircuit under circuits/, and the search is rtl/whamult_cal.sv.
                                    NMOS cascodes hold the drains         v
           DC return replica --> VBPR --> DC return sources --> QA QB between the cascodes
                                                               PMOS mirrors 1:1, cascoded
-          K replica --> VBPT --> CMFB tails, DAC reference (I_K/480 a unit)
+          K replica --> VBPT --> CMFB tails
           99 kOhm loads to the sensed mid-point, CMFB, NMOS sinks --> OUTP OUTN
-          trim DAC: 3 segments of 16 units, 8-4-2-1 units, half unit --^
+          sink gates SGP SGN, each 3.7 kOhm from the CMFB node --^
+          trim DAC: 3 segments of 16 units, 8-4-2-1 units, half unit --> SGP SGN
+          IBIAS --> VBP --> DAC reference (IBIAS/240 a unit)
    OUTP OUTN --> preamplifier --> StrongARM latch --> COMP --> search logic
    search logic --> TRIM[5:0], CAL, CAL_DONE        IBIAS --> bias cell
+   RECAL --> search logic: a new search every RECAL_INTERVAL cycles
 
 3. Pins
 =======
@@ -62,8 +69,9 @@ XP, XN         input      x, common mode 1.30 V, ±250 mV differential
 YP, YN         input      y, common mode 1.00 V, ±250 mV differential
 IBIAS          input      bias current, 10 µA into the pin
 EN             input      high to operate; low powers the bias and the DAC reference down and resets the logic
-CLK            input      1 MHz calibration clock
+CLK            input      1 MHz calibration clock, running while RECAL is high
 RST_N          input      logic reset, active low (logic only)
+RECAL          input      high to repeat the search every RECAL_INTERVAL cycles (logic only)
 OUTP, OUTN     output     differential output, common mode near 0.47·VDD
 COMP           output     comparator decision, high when OUTP > OUTN
 TRIM[5:0]      logic      trim code from the logic to the DAC
@@ -145,6 +153,35 @@ with TRIM held at 000000 and at 111111, where the output carries the whole
 DAC current and so shows the start of the DAC reference. The output settles
 within 0.4 of a DAC step in 8.9 µs at worst (ss_hot, after EN, in the run
 that the README lists).
+
+RECAL keeps the code in step with the die temperature. While RECAL is high
+and a code has been latched, the logic counts rising edges of CLK and starts
+a new search every RECAL_INTERVAL of them (2^20 in the product, about 1.05 s
+at 1 MHz). The search is the one above: CAL rises, the inputs are shorted
+to their averagers, TRIM restarts at 100000 and the new code is latched 15
+cycles later. CAL_DONE stays high throughout, because the code in use was
+valid before the search and is valid after it. The count restarts from the
+edge on which a search ends, and RECAL low holds it at zero. RST_N low or
+EN low still reset the logic, the count included, and the next search is
+the ordinary first one. CLK must therefore keep running while RECAL is
+high.
+
+===================================  ===========================================
+Item                                 Value
+===================================  ===========================================
+Interval, RECAL held high            RECAL_INTERVAL + 15 cycles (1.048591 s)
+CAL high                             15 cycles (15 µs)
+Output invalid                       about 17 µs (CAL high and the settling after)
+Signal removed                       14.3 ppm (15 µs in 1.048576 s), 16.2 ppm with the settling
+First search after RECAL rises       RECAL_INTERVAL cycles after the first edge that sees it
+===================================  ===========================================
+
+Each search leaves the residual of a calibration made at the temperature of
+that moment, so the offset of the mean power stays at the residual of
+section 7 as the die warms, for 14.3 ppm of the signal.
+The calibrate bench runs one RECAL search at every corner with the inputs
+held at x = +250 mV, y = −250 mV, as a 50 Hz signal near its peak looks over
+15 µs, with an interval of 256 cycles set in the logic's cosim wrapper.
 
 The diagram below is the first calibration after the supply ramp in the
 calibrate bench at tt (nominal devices, extracted core, logic in d_cosim).

@@ -1109,3 +1109,18 @@ The calibrate bench at tt (nominal, extracted core) gives code 31, a
 residual of 0.16 % of FS and 237.7 µA of supply current against 232.3 µA
 before. The CMFB phase margin at tt falls from 71.0 to 66.1 deg, because
 the gate resistors and the DAC's switch capacitance add a pole in the loop.
+
+38. Calibration logic outgrowing its die
+========================================
+
+RECAL adds a 20-bit interval counter to the logic (RECAL_INTERVAL = 2^20),
+which grows from 18 to 38 flip-flops and from 965 to 2092 µm² of placed
+cells. At the flow's placement density of 0.45 the cells no longer fit the
+60 × 60 µm core of the former 80 × 80 µm die, so the die is now
+100 × 100 µm with an 80 × 80 µm core (33 % utilisation). The search starts
+from the count alone and RECAL reaches only the counter, so a RECAL edge
+near a clock edge can move one interval by a cycle but never start half a
+search. The cosim wrapper of the transistor benches sets the interval to
+256 cycles, because a transistor run cannot reach 2^20. At that interval
+the RECAL search adds about 270 µs to the nominal calibrate run at each
+corner, in which CAL is low and the clock runs with the comparator idle.

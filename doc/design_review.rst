@@ -417,8 +417,15 @@ terms, both of which are later work.
      - H1 above.
    * - J4
      - A RECAL search every 2^20 cycles lies beyond any transistor run.
-     - The interval becomes a parameter of the logic.
-     - Later work, with H6.
+     - The interval is a parameter of the logic (RECAL_INTERVAL, 2^20 in
+       the product, 256 in the cosim wrapper of the transistor benches,
+       64 and 256 in the logic bench).
+     - calibrate runs one RECAL search with x = +250 mV, y = −250 mV at
+       every corner (rows recal_code and recal_done_held), the logic bench
+       checks the interval, RECAL edges in every state and resets inside a
+       search, and the model bench runs the logic's RECAL against the model
+       (row model_recal_code). A counter that is never cleared after a
+       search is a planted fault caught by logic_bench.
    * - J5
      - At five corners calibrate alone takes 25 minutes of the 8-core
        budget.
@@ -465,7 +472,12 @@ stands. Figures are from the extracted core unless said otherwise.
        from 28.5 to 9.2 mV per mV of threshold at −40 C and from 17.4 to
        6.2 at 125 C. Over 50 samples the RMS of the untrimmed offset is
        2.31 % of FS at ss_cold and 2.64 % at ff_hot (make offset-sigma).
-       The drift rows and the tracking trim unit are later work.
+       The shares that drift are the sinks', the drain cascodes' and the
+       mirrors' transconductances, which fall by 1.63 to 1.69 from −40 to
+       125 C against 1.36 for the former I_K/480 unit. The trim now shifts
+       the sinks' gates (design note 37), and the drift bench's rows
+       drift_cold_hot and drift_hot_cold judge it at five corners with 8
+       samples.
    * - K3
      - transfer read full scale at the reset code, so the untrimmed offset
        counted (418.7 mV at ss_hot, 2.4 mV of it offset).

@@ -287,9 +287,35 @@ def test_calibration_signs(tmp_path):
 def test_calibration_two_runs_only(tmp_path):
     folder = copy_case("calibrate", tmp_path)
     edit_case(folder, "codes.txt", "calibration third 6E-05 7.4E-05\ncode third 30\n", "")
+    edit_case(folder, "codes.txt", "calibration recal 1.005E-04 1.155E-04\ncode recal 31\ndone_held recal 1\n", "")
     figures = measure.calibration_figures(folder)
     assert figures["restart_code_change"] == 2
     assert figures["cal_cycles"] == 15
+    assert "recal_code_change" not in figures
+
+
+@pytest.mark.parametrize("code, change", [("31", 2), ("36", 3), ("33", 0)])
+def test_recal_code_change(tmp_path, code, change):
+    folder = copy_case("calibrate", tmp_path)
+    edit_case(folder, "codes.txt", "code recal 31", f"code recal {code}")
+    figures = measure.calibration_figures(folder)
+    assert figures["recal_code_change"] == change
+    assert figures["restart_code_change"] == 3
+
+
+def test_recal_kept_out_of_latency(tmp_path):
+    # a longer RECAL search moves its own count only
+    folder = copy_case("calibrate", tmp_path)
+    edit_case(folder, "codes.txt", "recal 1.005E-04 1.155E-04", "recal 1.005E-04 1.205E-04")
+    figures = measure.calibration_figures(folder)
+    assert figures["recal_cycles"] == 20
+    assert figures["cal_cycles"] == 15
+
+
+def test_recal_done_dropped(tmp_path):
+    folder = copy_case("calibrate", tmp_path)
+    edit_case(folder, "codes.txt", "done_held recal 1", "done_held recal 0")
+    assert measure.calibration_figures(folder)["recal_done_drop"] == 1
 
 
 def test_calibration_mismatch_points(tmp_path):
@@ -325,6 +351,12 @@ BAD_CALIBRATIONS = {
     "no clock period": ("codes.txt", "clock_period 1E-06\n", ""),
     "time without code": ("codes.txt", "code third 30\n", ""),
     "unknown keyword": ("codes.txt", "clock_period", "clock_periods"),
+    "recal without done_held": ("codes.txt", "done_held recal 1\n", ""),
+    "done_held without recal": ("codes.txt", "calibration recal 1.005E-04 1.155E-04\ncode recal 31\n", ""),
+    "done_held not 0 or 1": ("codes.txt", "done_held recal 1", "done_held recal 2"),
+    "done_held of a first search": ("codes.txt", "done_held recal 1", "done_held first 1"),
+    "done_held twice": ("codes.txt", "done_held recal 1", "done_held recal 1\ndone_held recal 1"),
+    "unknown search": ("codes.txt", "code recal 31", "code again 31"),
     "missing neighbour": ("neighbours.txt", "neighbour 1 0.0045\n", ""),
     "duplicate neighbour": ("neighbours.txt", "neighbour -1 -0.0005", "neighbour 0 -0.0005"),
     "far neighbour": ("neighbours.txt", "neighbour 1 0.0045", "neighbour 2 0.0045"),

@@ -34,6 +34,7 @@ TEST_POINTS = {
 }
 SKIPPED_IN_MISMATCH = ("minus_minus", "plus_minus", "minus_plus")
 CALIBRATIONS = ("first", "second", "third")
+RESEARCH     = "recal"   # a search started by RECAL, with CAL_DONE held high
 NEIGHBOURS   = (-1, 0, 1)
 
 
@@ -252,8 +253,8 @@ def read_points(path):
 
 
 def read_codes(path):
-    codes, times, period = {}, {}, None
-    counts = {"code": 2, "calibration": 3, "clock_period": 1}
+    codes, times, period, held = {}, {}, None, None
+    counts = {"code": 2, "calibration": 3, "clock_period": 1, "done_held": 2}
     for line, keyword, words in read_keyed(path, counts):
         if keyword == "clock_period":
             if period is not None:
@@ -264,8 +265,15 @@ def read_codes(path):
             continue
 
         which = words[0]
-        if which not in CALIBRATIONS:
+        if which not in CALIBRATIONS + (RESEARCH,):
             raise MeasureError(f"{path}:{line}: unknown calibration '{which}'")
+        if keyword == "done_held":
+            if which != RESEARCH or held is not None:
+                raise MeasureError(f"{path}:{line}: done_held is read once, for the {RESEARCH} search")
+            held = integer(path, line, words[1])
+            if held not in (0, 1):
+                raise MeasureError(f"{path}:{line}: done_held must be 0 or 1")
+            continue
         table = codes if keyword == "code" else times
         if which in table:
             raise MeasureError(f"{path}:{line}: duplicate {keyword} {which}")
@@ -288,7 +296,9 @@ def read_codes(path):
             raise MeasureError(f"{path}: no code {which}")
     if set(codes) != set(times):
         raise MeasureError(f"{path}: codes for {sorted(codes)} but times for {sorted(times)}")
-    return codes, times, period
+    if (RESEARCH in codes) != (held is not None):
+        raise MeasureError(f"{path}: the {RESEARCH} search needs both its code and done_held")
+    return codes, times, period, held
 
 
 def read_trim_sweep(path):
@@ -337,7 +347,9 @@ def read_fullscale(path):
 def calibration_figures(folder):
     folder = Path(folder)
     untrimmed, points = read_points(folder / "points.txt")
-    codes, times, period = read_codes(folder / "codes.txt")
+    codes, times, period, held = read_codes(folder / "codes.txt")
+    research = times.pop(RESEARCH, None)
+    research_code = codes.pop(RESEARCH, None)
     neighbours = read_neighbours(folder / "neighbours.txt")
 
     fullscale = points["plus_plus"]
@@ -379,6 +391,13 @@ def calibration_figures(folder):
     }
     if "minus_minus" not in points:
         del figures["total_error_pct"]
+
+    # a RECAL search is counted while CAL is high, from its first edge
+    if research is not None:
+        start, end = research
+        figures["recal_cycles"] = math.ceil((end - start) / period - CYCLE_SLACK)
+        figures["recal_code_change"] = abs(research_code - trim_code)
+        figures["recal_done_drop"] = 1 - held
     return figures
 
 

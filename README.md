@@ -19,7 +19,9 @@ little more than the signal and keep their saturation margin over the full
 output swing.
 At start-up a 6-bit successive-approximation search in SystemVerilog drives
 a segmented current-steering trim DAC until a comparator sees the output
-offset nulled.
+offset nulled. The DAC steers into the gates of the output sinks, so the
+trim is a threshold shift, as the offset is, and the code holds when the die
+warms. RECAL repeats the search at a fixed interval while the part runs.
 
 ## 1. Block diagram
 
@@ -31,24 +33,26 @@ offset nulled.
                                  NMOS cascodes hold the drains ▼
         DC return replica ─► VBPR ─► DC return sources ─► QA QB between the cascodes
                                                          PMOS mirrors 1:1, cascoded
-        K replica ─► VBPT ─► CMFB tails, DAC reference (I_K/480 a unit)
+        K replica ─► VBPT ─► CMFB tails
         99k loads to the sensed mid-point, CMFB, NMOS sinks ───► OUTP OUTN
-        trim DAC: 3 segments of 16 units, 8-4-2-1 units, half unit ──▲
+        sink gates SGP SGN, 3.7k each from the CMFB node ──▲
+        trim DAC: 3 segments of 16 units, 8-4-2-1 units, half unit ─► SGP SGN
  OUTP OUTN ─► preamplifier ─► StrongARM latch ─► COMP ─► SAR logic (rtl/)
- SAR logic ─► TRIM[5:0], CAL, CAL_DONE          IBIAS ─► bias block
+ SAR logic ─► TRIM[5:0], CAL, CAL_DONE          IBIAS ─► bias block, VBP ─► DAC reference
+ RECAL ─► SAR logic: a new search every RECAL_INTERVAL cycles
 ```
 
 | Cell | File | Contents |
 |---|---|---|
 | whamult_core (drawn, layout/whamult_core.tcl) | circuits/whamult_core.spice | quad, level-shifted followers, cascodes, VCN, K and DC return replicas, DC return sources, PMOS mirrors |
-| whamult_load | circuits/whamult_load.spice | res_high_po loads, CMFB amplifier, NMOS sinks |
-| whamult_trim_dac | circuits/whamult_trim_dac.spice | reference from VBPT, segment decoder, 63 units and a half unit with steering switches |
+| whamult_load | circuits/whamult_load.spice | res_high_po loads, CMFB amplifier, NMOS sinks and their gate resistors |
+| whamult_trim_dac | circuits/whamult_trim_dac.spice | reference from VBP (IBIAS), segment decoder, 63 units and a half unit with steering switches into the sink gates, common-current return |
 | whamult_preamp | circuits/whamult_preamp.spice | resistively loaded preamplifier |
 | whamult_latch | circuits/whamult_latch.spice | StrongARM latch and SR latch |
 | whamult_cal_switch | circuits/whamult_cal_switch.spice | series gates, averagers, shunt gates |
 | whamult_bias | circuits/whamult_bias.spice | bias lines and VOCM from IBIAS |
 | whamult (top) | circuits/whamult.spice | instances of the cells above |
-| whamult_cal | rtl/whamult_cal.sv | successive-approximation search |
+| whamult_cal | rtl/whamult_cal.sv | successive-approximation search, RECAL interval counter |
 | whamult_model | model/whamult.sv | real-number model of the analog part |
 
 The datasheet (doc/datasheet.rst) gives the pins, the conditions, the
