@@ -9,7 +9,7 @@ VVP      := $(BUILD)/rtl/whamult_cal_cosim.vvp
 RTL      := rtl/whamult_cal.sv rtl/whamult_cal_cosim.sv
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout-image calibrate offset-sigma offset-split live-input cm-step crossings model logic flow flow-image plots table pytest test clean
+.PHONY: all rtl layout layout-image calibrate offset-sigma drift-sigma offset-split live-input cm-step crossings model logic flow flow-image plots table pytest test clean
 
 all: rtl
 
@@ -49,6 +49,15 @@ offset-sigma: rtl layout
 	    grep -E "^row " $(BUILD)/recorded_offset_sigma_$$corner.log $(BUILD)/recorded_trim_sigma_$$corner.log; \
 	    $(PYTHON) tools/offset_sigma.py $(BUILD)/recorded/offset_sigma_$$corner/spec/values.csv \
 	        $(BUILD)/recorded/trim_sigma_$$corner/spec/trim_sweep $$corner || exit 1; \
+	done
+
+# drift bench over 50 mismatch samples a corner: the spread of the drift rows
+# and the range of codes that the untrimmed offset needs at both ends
+drift-sigma: layout
+	for corner in $(SIGMA_CORNERS); do \
+	    signoff sim signoff/whamult.toml drift --corner $$corner --samples 50 -j $(JOBS) \
+	        --out $(BUILD)/recorded/drift_sigma_$$corner > $(BUILD)/recorded_drift_sigma_$$corner.log 2>&1; \
+	    grep -E "^(row |drift )" $(BUILD)/recorded_drift_sigma_$$corner.log || exit 1; \
 	done
 
 # recorded runs outside CI, one folder a run, JOBS runs at a time; a run

@@ -17,7 +17,7 @@
 * triode quad
 * W/L 7/8 a device, drawn as two 3.5 um halves for the common-centroid
 * quad: K near 230 uA/V2 at tt keeps FS above 400 mV at ss_hot with
-* R = 99k; long L for matching
+* R = 97k; long L for matching
 XM1A DA GXP SA VSS sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1 AD=1.015 AS=1.015 PD=7.58 PS=7.58
 XM1B DA GXP SA VSS sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1 AD=1.015 AS=1.015 PD=7.58 PS=7.58
 XM2A DB GXN SA VSS sky130_fd_pr__nfet_01v8_lvt W=3.5 L=8 nf=1 AD=1.015 AS=1.015 PD=7.58 PS=7.58

@@ -10,10 +10,10 @@
 .subckt whamult_load VDD VSS OUTP OUTN VOCM VBPT SGP SGN
 
 * loads and mid-point sense
-* 99k (tt) sets FS above 400 mV at ss_hot, and with the sinks' conductance
+* 97k (tt) sets FS above 400 mV at ss_hot, and with the sinks' conductance
 * the 2 pF output pole stays above 500 kHz
-XRLP OUTP VMID VSS sky130_fd_pr__res_high_po_0p69 l=208 mult=1
-XRLN OUTN VMID VSS sky130_fd_pr__res_high_po_0p69 l=208 mult=1
+XRLP OUTP VMID VSS sky130_fd_pr__res_high_po_0p69 l=204 mult=1
+XRLN OUTN VMID VSS sky130_fd_pr__res_high_po_0p69 l=204 mult=1
 * sense bypass, moves the VMID pole out of the common-mode loop
 XCBP OUTP VMID sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=1
 XCBN OUTN VMID sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=1

@@ -17,7 +17,7 @@ followers driven by y set their sources, NMOS cascodes hold their drains,
 and PMOS sources copied from a replica of two quad halves at the follower
 outputs return 70 % of each drain's common-mode current between the lower
 and an upper pair of drain cascodes. The rest, with the
-difference of the two drain currents, is mirrored into two 99 kΩ
+difference of the two drain currents, is mirrored into two 97 kΩ
 res_high_po loads (tt) whose mid-point is held at VOCM by common-mode
 feedback. At start-up the inputs
 are shorted to their own common modes and a 6-bit successive-approximation
@@ -47,7 +47,7 @@ is one SPICE subcircuit under circuits/, and the search is rtl/whamult_cal.sv.
           DC return replica --> VBPR --> DC return sources --> QA QB between the cascodes
                                                               PMOS mirrors 1:1, cascoded
           K replica --> VBPT --> CMFB tails
-          99 kOhm loads to the sensed mid-point, CMFB, NMOS sinks --> OUTP OUTN
+          97 kOhm loads to the sensed mid-point, CMFB, NMOS sinks --> OUTP OUTN
           sink gates SGP SGN, each 3.7 kOhm from the CMFB node --^
           trim DAC: 3 segments of 16 units, 8-4-2-1 units, half unit --> SGP SGN
           IBIAS --> VBP --> DAC reference (IBIAS/240 a unit)
@@ -98,7 +98,8 @@ Source impedance           1 kΩ on every input pin
 Output load                2 pF on OUTP and on OUTN, plus the preamplifier
 CLK                        1 MHz, 0.2 ns edges, through 1 kΩ, low through the reset holds, the neighbour check and the test points of mismatch runs
 TRIM, CAL                  from the logic, 0.3 ns edges, through 1 kΩ
-RST_N, EN                  10 ns edges, through 1 kΩ
+RST_N, EN, RECAL           10 ns edges, through 1 kΩ
+RECAL                      low, except for the RECAL search of each nominal calibrate run
 Core netlist               extracted from layout/whamult_core.tcl (C only)
 Other cells                schematic, with estimated wire loads
 =========================  ==================================================
@@ -320,6 +321,10 @@ compression of x at full scale gives the third harmonic. The model's
 residual has no comparator offset and no mismatch, so it shows the search
 and the settling alone. The calibrate bench gives the residual on
 transistors (section 7).
+
+The model bench also runs rtl/whamult_cal.sv against the model with RECAL
+high and an interval of 256 cycles, and the model_recal_code row holds the
+code of the RECAL search equal to the first at every corner.
 
 To use the model, instantiate whamult_model with the parameters of the
 corner, drive x and y as differential volts and connect CLK, CAL and TRIM to

@@ -1102,13 +1102,29 @@ ff_cold    0.57            0.72
 
 With the new trim the worst drift of 8 samples is 0.43 / 0.48 % of FS at tt
 (−40 → 125 C and back), 0.35 / 0.33 % at ss_cold, 0.33 / 0.25 % at ss_hot,
-0.31 / 0.27 % at ff_hot (6 samples) and 0.51 / 0.40 % at ff_cold (drift
-bench, extracted core, scratch runs of 2026-12-25). The code moves by one
+0.31 / 0.27 % at ff_hot and 0.51 / 0.40 % at ff_cold (drift
+bench, extracted core, scratch runs of 2026-12-25, with the CMFB diodes and
+loads of the former circuit, which the next paragraph changes). The code moves by one
 step at most, and only where the null lies near the middle of two codes.
 The calibrate bench at tt (nominal, extracted core) gives code 31, a
 residual of 0.16 % of FS and 237.7 µA of supply current against 232.3 µA
 before. The CMFB phase margin at tt falls from 71.0 to 66.1 deg, because
 the gate resistors and the DAC's switch capacitance add a pole in the loop.
+
+The outputs no longer carry the DAC's current (about 2 µA at tt), so the
+sinks carry that much less, the CMFB pair moved further from balance (XP2
+8.8 µA against 10.3 µA before) and the output common mode sat 40 mV below
+VOCM at tt (transfer, tt, nominal, extracted core). The CMFB diodes XND1 and
+XND2 are now W/L 90/2 instead of 80/2, which puts the pair back near its
+former split and the common-mode error at 29 mV. The sinks' smaller
+standing current also lowers their output conductance, so full scale rose:
+the transfer bench at the 40 crossings gave 1272.7 mV and 50.9 mV of
+headroom at ff, 1.7 V, −40 C, high passives, against 1249.6 mV and 61.7 mV
+before. The loads are now l = 204 instead of 208 (97 kΩ at tt), which
+brings that crossing back to 1255.0 mV and 59.7 mV, and full scale at its
+lowest crossing (ss, 1.7 V, 125 C, low passives) to 418.1 mV against
+422.7 mV before (``make crossings``, transfer part, extracted core,
+2026-12-25).
 
 38. Calibration logic outgrowing its die
 ========================================

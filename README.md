@@ -34,7 +34,7 @@ warms. RECAL repeats the search at a fixed interval while the part runs.
         DC return replica ─► VBPR ─► DC return sources ─► QA QB between the cascodes
                                                          PMOS mirrors 1:1, cascoded
         K replica ─► VBPT ─► CMFB tails
-        99k loads to the sensed mid-point, CMFB, NMOS sinks ───► OUTP OUTN
+        97k loads to the sensed mid-point, CMFB, NMOS sinks ───► OUTP OUTN
         sink gates SGP SGN, 3.7k each from the CMFB node ──▲
         trim DAC: 3 segments of 16 units, 8-4-2-1 units, half unit ─► SGP SGN
  OUTP OUTN ─► preamplifier ─► StrongARM latch ─► COMP ─► SAR logic (rtl/)
@@ -139,7 +139,8 @@ crossings of the other benches (`make crossings`, extracted core). Over
 1fa8ef8) every binding row holds, and the restart changes no code in any
 sample.
 `make offset-split` gives the untrimmed offset's sensitivity to each
-device's threshold at −40 and 125 C. The trim step's spread over the
+device's threshold at −40 and 125 C, and `make drift-sigma` runs the drift
+bench over 50 samples at ss_cold and ff_hot. The trim step's spread over the
 corners and the missed stretch rows are listed with their reasons in
 signoff/pending, which CI prints.
 
