@@ -10,11 +10,10 @@ whamult recorded runs
 The runs below are too long for CI or lie outside its corners. Each is a
 make target over runs/recorded.toml or signoff/whamult.toml, with the core
 extracted from layout/whamult_core.tcl and every other cell from its
-schematic. Misses are kept. Every section was run on this revision, with
-the DC return between the drain cascodes. Sections 1, 2 and 4 were also run
-with the 15-cycle search, and sections 1 and 2 with the 0.2 ns clock and
-0.3 ns logic edges that the calibrate bench now uses (5 ns and 2 ns
-before).
+schematic. Misses are kept. Sections 1 to 3 and 5 were run with the trim at
+the sink gates (design note 37). The rest of section 3 and section 4 were
+run with the former trim into the outputs, with the DC return between the
+drain cascodes, and section 4 also with the 15-cycle search.
 
 1. Live input during calibration
 ================================
@@ -23,9 +22,9 @@ before).
 with quiet inputs, then with x and y held at each of the four ±250 mV
 points, then with a 100 kHz, 250 mV sine on both inputs. The codes are
 compared with the quiet one. Nominal devices, no mismatch samples. The
-table is from the run of 2026-12-25 on commit 2b710b2, which took 9
-minutes for both corners beside ``make cm-step``. The run on commit 1fa8ef8,
-with 5 ns clock and 2 ns logic edges, gave the same codes.
+table is from the run of 2026-12-25 on commit a7b6eb1, with the trim at the
+sink gates. The runs on commits 2b710b2 (trim into the outputs) and 1fa8ef8
+(5 ns clock and 2 ns logic edges) gave the same codes.
 
 =========  ==========  ====================  ====================
 Corner     Quiet code  Codes of the 5 cases  Largest change (LSB)
@@ -41,17 +40,19 @@ ss_cold    31          31 31 31 31 31        0
 then steps the x, the y and both pin common modes by +30 mV and −30 mV, 3 us
 each, with x = y = 0. The table gives the largest change of the output
 against the residual before the steps. Nominal devices. The table is from
-the run of 2026-12-25 on commit 2b710b2, with the bench's 0.2 ns clock and
-0.3 ns logic edges.
+the run of 2026-12-25 on commit a7b6eb1, with the trim at the sink gates.
 
 =========  =====================  =============================
 Corner     Residual (% FS)        Largest change (% FS)
 =========  =====================  =============================
-tt         0.163                  0.024
-ss_cold    0.146                  0.017
-ss_hot     0.189                  0.034
-ff_hot     0.197                  0.033
+tt         0.156                  0.009
+ss_cold    0.163                  0.010
+ss_hot     0.131                  0.007
+ff_hot     0.146                  0.007
 =========  =====================  =============================
+
+The run on commit 2b710b2, with the trim into the outputs, gave changes of
+0.017 to 0.034 % of FS. The cause of the smaller change was not analysed.
 
 Every change is under the 0.3 % of FS that the plan allows.
 
@@ -62,55 +63,55 @@ Every change is under the 0.3 % of FS that the plan allows.
 (tt, ss, ff, sf, fs), supply (1.7, 1.9 V), temperature (−40, 125 C) and
 passives (low, high), from the configuration that runs/crossings.tcl
 writes, and the other benches at seven crossings of runs/recorded.toml.
-Every run has nominal devices and the core extracted. The tables below are
-from the run of 2026-12-25 on commit 4ab2894 (the DC return between the
-drain cascodes and the shorter CMFB pair), and the first two are written by
-tools/crossings_table.py from the run folders. Crossings are named
-process_supply_temperature_passives.
+Every run has nominal devices and the core extracted. The first two tables
+are from the transfer part of the target, run on 2026-12-25 with the trim
+at the sink gates, the 90/2 CMFB diodes and the 97 kΩ loads (the circuits
+of commit 705cc84), and are written by tools/crossings_table.py from the run
+folders. Crossings are named process_supply_temperature_passives.
 
 ================  ===============  ==================  ==================  =============  ======================  =========
 Crossing          Full scale (mV)  Linearity x (% FS)  Linearity y (% FS)  Headroom (mV)  Common-mode error (mV)  Core
 ================  ===============  ==================  ==================  =============  ======================  =========
-tt_1v7_cold_low   917.7            0.53                0.41                80.0           22.3                    extracted
-tt_1v7_cold_high  1194.0           0.72                0.87                90.6           17.9                    extracted
-tt_1v7_hot_low    445.5            0.07                0.29                81.1           29.7                    extracted
-tt_1v7_hot_high   598.0            0.06                0.10                129.4          25.1                    extracted
-tt_1v9_cold_low   926.5            0.50                0.39                82.2           28.0                    extracted
-tt_1v9_cold_high  1208.6           0.51                0.66                93.2           23.0                    extracted
-tt_1v9_hot_low    448.3            0.06                0.28                87.5           34.5                    extracted
-tt_1v9_hot_high   602.5            0.05                0.09                127.4          29.3                    extracted
-ss_1v7_cold_low   867.7            0.54                0.34                82.3           21.4                    extracted
-ss_1v7_cold_high  1137.0           0.60                0.70                93.1           17.1                    extracted
-ss_1v7_hot_low    422.7            0.07                0.35                73.2           29.3                    extracted
-ss_1v7_hot_high   569.3            0.06                0.15                113.4          24.8                    extracted
-ss_1v9_cold_low   875.8            0.52                0.34                85.3           27.6                    extracted
-ss_1v9_cold_high  1149.6           0.47                0.57                95.6           22.8                    extracted
-ss_1v9_hot_low    425.3            0.07                0.33                79.5           34.2                    extracted
-ss_1v9_hot_high   573.4            0.05                0.14                110.7          29.2                    extracted
-ff_1v7_cold_low   968.4            0.52                0.49                76.4           22.9                    extracted
-ff_1v7_cold_high  1249.6           0.94                1.14                61.7           18.3                    extracted
-ff_1v7_hot_low    468.7            0.09                0.20                89.0           29.7                    extracted
-ff_1v7_hot_high   627.6            0.08                0.03                115.0          25.0                    extracted
-ff_1v9_cold_low   977.9            0.48                0.45                78.7           28.2                    extracted
-ff_1v9_cold_high  1267.4           0.58                0.78                90.4           23.0                    extracted
-ff_1v9_hot_low    471.7            0.08                0.20                95.6           34.3                    extracted
-ff_1v9_hot_high   632.5            0.06                0.02                119.4          29.0                    extracted
-sf_1v7_cold_low   913.5            0.57                0.36                85.8           19.3                    extracted
-sf_1v7_cold_high  1192.3           0.75                0.84                88.8           15.0                    extracted
-sf_1v7_hot_low    441.5            0.08                0.21                69.3           27.9                    extracted
-sf_1v7_hot_high   594.4            0.08                0.05                89.4           23.6                    extracted
-sf_1v9_cold_low   922.9            0.54                0.35                91.2           26.1                    extracted
-sf_1v9_cold_high  1208.0           0.55                0.64                103.0          21.6                    extracted
-sf_1v9_hot_low    444.4            0.08                0.21                72.7           33.0                    extracted
-sf_1v9_hot_high   599.0            0.06                0.05                93.5           28.2                    extracted
-fs_1v7_cold_low   909.0            0.59                0.52                63.9           26.0                    extracted
-fs_1v7_cold_high  1188.9           0.68                0.89                71.9           20.9                    extracted
-fs_1v7_hot_low    441.9            0.28                0.21                83.6           28.3                    extracted
-fs_1v7_hot_high   595.4            0.17                0.06                109.2          24.0                    extracted
-fs_1v9_cold_low   926.9            0.44                0.43                71.8           29.3                    extracted
-fs_1v9_cold_high  1205.0           0.46                0.69                81.8           23.8                    extracted
-fs_1v9_hot_low    444.5            0.28                0.19                89.9           32.9                    extracted
-fs_1v9_hot_high   600.1            0.15                0.05                106.6          28.0                    extracted
+tt_1v7_cold_low   914.6            0.52                0.43                80.0           25.4                    extracted
+tt_1v7_cold_high  1198.1           0.69                0.84                90.6           20.4                    extracted
+tt_1v7_hot_low    440.8            0.07                0.30                81.1           33.6                    extracted
+tt_1v7_hot_high   594.0            0.06                0.11                129.4          28.2                    extracted
+tt_1v9_cold_low   923.9            0.49                0.42                82.2           32.6                    extracted
+tt_1v9_cold_high  1213.1           0.50                0.68                93.2           26.8                    extracted
+tt_1v9_hot_low    443.7            0.06                0.29                87.5           39.8                    extracted
+tt_1v9_hot_high   598.6            0.05                0.10                127.4          33.7                    extracted
+ss_1v7_cold_low   864.2            0.53                0.37                82.3           24.7                    extracted
+ss_1v7_cold_high  1139.8           0.58                0.69                93.1           19.8                    extracted
+ss_1v7_hot_low    418.1            0.07                0.36                73.2           33.4                    extracted
+ss_1v7_hot_high   565.1            0.06                0.16                113.4          28.2                    extracted
+ss_1v9_cold_low   872.8            0.52                0.37                85.3           32.4                    extracted
+ss_1v9_cold_high  1152.9           0.46                0.59                95.6           26.9                    extracted
+ss_1v9_hot_low    420.8            0.07                0.35                79.5           39.7                    extracted
+ss_1v9_hot_high   569.4            0.05                0.15                110.7          33.8                    extracted
+ff_1v7_cold_low   965.9            0.51                0.50                76.4           25.8                    extracted
+ff_1v7_cold_high  1255.0           0.90                1.10                59.7           20.6                    extracted
+ff_1v7_hot_low    464.0            0.09                0.22                89.0           33.3                    extracted
+ff_1v7_hot_high   623.6            0.08                0.05                115.0          27.8                    extracted
+ff_1v9_cold_low   975.9            0.47                0.48                78.7           32.6                    extracted
+ff_1v9_cold_high  1273.2           0.56                0.78                90.4           26.7                    extracted
+ff_1v9_hot_low    467.0            0.08                0.21                95.6           39.3                    extracted
+ff_1v9_hot_high   628.7            0.06                0.04                119.4          33.1                    extracted
+sf_1v7_cold_low   910.4            0.56                0.39                85.8           22.1                    extracted
+sf_1v7_cold_high  1196.2           0.72                0.81                87.6           17.3                    extracted
+sf_1v7_hot_low    436.9            0.08                0.23                69.3           31.6                    extracted
+sf_1v7_hot_high   590.4            0.08                0.07                89.4           26.6                    extracted
+sf_1v9_cold_low   920.3            0.54                0.38                91.2           30.6                    extracted
+sf_1v9_cold_high  1212.6           0.54                0.66                103.0          25.4                    extracted
+sf_1v9_hot_low    439.9            0.08                0.23                72.7           38.1                    extracted
+sf_1v9_hot_high   595.1            0.07                0.06                93.5           32.4                    extracted
+fs_1v7_cold_low   905.3            0.58                0.54                64.0           29.6                    extracted
+fs_1v7_cold_high  1191.9           0.65                0.86                71.9           23.7                    extracted
+fs_1v7_hot_low    437.3            0.28                0.22                83.6           31.8                    extracted
+fs_1v7_hot_high   591.3            0.17                0.08                109.2          26.8                    extracted
+fs_1v9_cold_low   924.3            0.44                0.46                71.8           34.0                    extracted
+fs_1v9_cold_high  1209.3           0.45                0.70                81.8           27.8                    extracted
+fs_1v9_hot_low    440.0            0.28                0.21                89.9           37.7                    extracted
+fs_1v9_hot_high   596.2            0.15                0.07                106.6          32.0                    extracted
 ================  ===============  ==================  ==================  =============  ======================  =========
 
 The worst of each figure over the 40 crossings is given below.
@@ -118,22 +119,29 @@ The worst of each figure over the 40 crossings is given below.
 ======================  =====  ================
 Figure                  Worst  Crossing
 ======================  =====  ================
-Full scale (mV)         422.7  ss_1v7_hot_low
-Linearity x (% FS)      0.94   ff_1v7_cold_high
-Linearity y (% FS)      1.14   ff_1v7_cold_high
-Headroom (mV)           61.7   ff_1v7_cold_high
-Common-mode error (mV)  34.5   tt_1v9_hot_low
+Full scale (mV)         418.1  ss_1v7_hot_low
+Linearity x (% FS)      0.90   ff_1v7_cold_high
+Linearity y (% FS)      1.10   ff_1v7_cold_high
+Headroom (mV)           59.7   ff_1v7_cold_high
+Common-mode error (mV)  39.8   tt_1v9_hot_low
 ======================  =====  ================
 
 Every figure meets its limit.
 
-The former core (commit c9f34fc) missed full scale at fs, 125 C, low
-passives (361.4 and 364.4 mV) and headroom at fs, 125 C (10.9 to 18.7 mV)
-and at sf, 1.7 V, −40 C (34.9 and 18.9 mV). The common-mode error has no
-limit. It is largest at rest on 1.9 V at 125 C, where the output common
-mode sits up to 34.5 mV below VOCM (design note 31).
+The same transfer runs on commit 4ab2894, with the trim into the outputs,
+gave 422.7 mV at worst (ss_1v7_hot_low), 0.94 / 1.14 % and 61.7 mV
+(ff_1v7_cold_high). With the trim at the sink gates and the former loads
+they gave 425.7 mV, 0.99 / 1.20 % and 50.9 mV at the same crossings, which
+the 97 kΩ loads corrected (design note 37). The former core (commit
+c9f34fc) missed full scale at fs, 125 C, low passives (361.4 and 364.4 mV)
+and headroom at fs, 125 C (10.9 to 18.7 mV) and at sf, 1.7 V, −40 C (34.9
+and 18.9 mV). The common-mode error has no limit. It is largest at rest on
+1.9 V at 125 C, where the output common mode sits up to 39.8 mV below VOCM
+(design note 31).
 
-The other benches were run at the crossings below: ff at 1.7 V, 125 C
+The other benches were not run again with the trim at the sink gates. The
+table below is from the run on commit 4ab2894, with the trim into the
+outputs and the 14-cycle search, at the crossings below: ff at 1.7 V, 125 C
 (ff_low_hot), ss at 1.9 V, 125 C with low passives (ss_high_hot), tt, sf
 and fs at 1.7 V, −40 C with high passives (tt_low_cold, sf_low_cold,
 fs_low_cold), and sf and fs at 1.7 V, 125 C with low passives (sf_low_hot,
