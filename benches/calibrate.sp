@@ -19,7 +19,7 @@
 .param tenhi = 74.5u
 .param trel3 = {tenhi + thold + 0.25u}
 .param trecal = {trel3 + 16u}
-.param nrecal = 256
+.param nrecal = 64
 .param tstop = {MC_MM_SWITCH > 0.5 ? tcheck + 3.25u : trecal + (nrecal + 18) * 1u}
 .csparam trel1_c = {trel1}
 .csparam tstop_c = {tstop}
@@ -104,7 +104,7 @@ CLN OUTN 0 2p
 
 * calibration logic
 * RECAL rises 16 us after the third release, and the logic's cosim wrapper
-* starts a search 256 cycles later. The inputs sit at x = +250 mV,
+* starts a search 64 cycles later. The inputs sit at x = +250 mV,
 * y = -250 mV from the same time, which is how a 50 Hz signal near its peak
 * looks over one search.
 VRECALS RECALS 0 PWL(0 0 {trecal} 0 {trecal + 10n} {MC_MM_SWITCH > 0.5 ? 0 : vdd})

@@ -182,7 +182,7 @@ that moment, so the offset of the mean power stays at the residual of
 section 7 as the die warms, for 14.3 ppm of the signal.
 The calibrate bench runs one RECAL search at every corner with the inputs
 held at x = +250 mV, y = −250 mV, as a 50 Hz signal near its peak looks over
-15 µs, with an interval of 256 cycles set in the logic's cosim wrapper.
+15 µs, with an interval of 64 cycles set in the logic's cosim wrapper.
 
 The diagram below is the first calibration after the supply ramp in the
 calibrate bench at tt (nominal devices, extracted core, logic in d_cosim).

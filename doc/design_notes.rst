@@ -1106,6 +1106,11 @@ With the new trim the worst drift of 8 samples is 0.43 / 0.48 % of FS at tt
 bench, extracted core, scratch runs of 2026-12-25, with the CMFB diodes and
 loads of the former circuit, which the next paragraph changes). The code moves by one
 step at most, and only where the null lies near the middle of two codes.
+In the .ci/run of commit 2c1b7ba, three of the 40 drift runs (ff_cold
+samples 2 and 4, ff_hot sample 1) solved one operating point at 125 C only
+through ngspice's transient fallback, after gmin and source stepping
+failed. Each such point lies on the straight line of its neighbouring codes
+to within 0.1 mV, and each hold repeats its search point exactly.
 The calibrate bench at tt (nominal, extracted core) gives code 31, a
 residual of 0.16 % of FS and 237.7 µA of supply current against 232.3 µA
 before. The CMFB phase margin at tt falls from 71.0 to 66.1 deg, because
@@ -1137,6 +1142,10 @@ cells. At the flow's placement density of 0.45 the cells no longer fit the
 from the count alone and RECAL reaches only the counter, so a RECAL edge
 near a clock edge can move one interval by a cycle but never start half a
 search. The cosim wrapper of the transistor benches sets the interval to
-256 cycles, because a transistor run cannot reach 2^20. At that interval
-the RECAL search adds about 270 µs to the nominal calibrate run at each
-corner, in which CAL is low and the clock runs with the comparator idle.
+64 cycles, because a transistor run cannot reach 2^20. With 256 cycles the
+nominal calibrate run grew from about 100 to 374 us of simulated time, the
+longest nominal run of the .ci/run to 608 s, and the whole .ci/run of
+commit 2c1b7ba to 1966 s on 8 cores (SIGNOFF PASS on both configurations),
+over the 25-minute budget. With 64 cycles the RECAL search adds about 82 us
+to the nominal run, in which CAL is low and the clock runs with the
+comparator idle until the search starts.

@@ -418,7 +418,7 @@ terms, both of which are later work.
    * - J4
      - A RECAL search every 2^20 cycles lies beyond any transistor run.
      - The interval is a parameter of the logic (RECAL_INTERVAL, 2^20 in
-       the product, 256 in the cosim wrapper of the transistor benches,
+       the product, 64 in the cosim wrapper of the transistor benches,
        64 and 256 in the logic bench).
      - calibrate runs one RECAL search with x = +250 mV, y = −250 mV at
        every corner (rows recal_code and recal_done_held), the logic bench

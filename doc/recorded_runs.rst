@@ -168,6 +168,9 @@ replica followers at rest and at the quadrant point.
 4. Offset and feedthrough spread
 ================================
 
+This section was not run again with the trim at the sink gates. Section 5
+gives the code range of the present trim over 50 samples.
+
 ``make offset-sigma`` runs the calibrate and trim_sweep benches over 50
 fixed-seed mismatch samples at ss_cold and at ff_hot, where the follower
 offset and the trim step are largest, and tools/offset_sigma.py sums them
@@ -210,3 +213,28 @@ offset at code 100000 of 3.17 % of FS at ss_cold and 3.77 % at ff_hot
 circuit), against the RMS of 2.31 and 2.64 % above. The samples are drawn
 afresh for each circuit, so the two sets compare as spreads, not sample by
 sample.
+
+5. Drift over 50 samples
+========================
+
+``make drift-sigma`` runs the drift bench over 50 fixed-seed mismatch
+samples at ss_cold and at ff_hot. The table gives the worst of each figure
+and the range of the best codes, from the run of 2026-12-25 on commit
+705cc84 (trim at the sink gates, core extracted), which took about
+11 minutes on 8 cores.
+
+=======================================  ====================  ====================
+Figure (50 samples)                      ss_cold               ff_hot
+=======================================  ====================  ====================
+−40 → 125 C, largest (% FS)              0.54 (sample 25)      0.43 (sample 24)
+125 → −40 C, largest (% FS)              0.53 (sample 26)      0.36 (sample 44)
+27 → −40 C, largest (% FS)               0.45                  0.35
+27 → 125 C, largest (% FS)               0.50                  0.39
+best code at −40 C                       24 to 40              21 to 42
+best code at 125 C                       24 to 39              22 to 42
+=======================================  ====================  ====================
+
+Both drift rows and their 0.75 % aims hold in every sample. The codes leave
+21 codes of margin to either end of the range at worst, and the sigma of the
+best code is 3.5 codes at ss_cold and 4.3 at ff_hot, so the range of 0 to
+63 covers about 7 sigma of the untrimmed offset on either side at ff_hot.

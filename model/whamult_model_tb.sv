@@ -34,7 +34,7 @@ module whamult_model_tb #(
     localparam real RELEASE_NS     = 2250.0;
     localparam real READ_NS        = 30000.0;
 
-    localparam int  RECAL_INTERVAL = 256;   // cycles, as in whamult_cal_cosim
+    localparam int  RECAL_INTERVAL = 256;   // cycles, a short interval for the record
     localparam int  RECAL_CYCLES   = RECAL_INTERVAL + 64;
 
     localparam real STEP_NS    = 5.0;       // input update, as the model's step

@@ -17,7 +17,7 @@ module whamult_cal_cosim (
 
     // a short interval, so that a transistor run reaches a search
     whamult_cal #(
-        .RECAL_INTERVAL (256)
+        .RECAL_INTERVAL (64)
     ) calibration (
         .CLK      (din[0]),
         .RST_N    (din[1]),
