@@ -59,38 +59,77 @@ CLN OUTN 0 2p
 .control
 shell rm -f drift.txt
 
-* Each search is the logic's: a set bit raises OUTP, so a trial that leaves
-* the output below zero keeps its bit. The code nearest zero of all those
-* tried is the one held. Both codes around the null are always among the
-* trials, except code 0, which is tried when the search ends there.
-foreach start -40 125 27
-  option temp = $start
-  set code = 0
-  set best = 32
-  set least = 1e3
-  foreach weight 32 16 8 4 2 1 0
-    let trial = $code + $weight
-    if $weight = 0
-      if $code > 0
-        break
-      end
+* At -40 C the search is the logic's: a set bit raises OUTP, so a trial that
+* leaves the output below zero keeps its bit. Both codes around the null are
+* always among its trials, except code 0, which is tried when the search
+* ends there.
+option temp = -40
+set code = 0
+set best = 32
+set least = 1e3
+foreach weight 32 16 8 4 2 1 0
+  let trial = $code + $weight
+  if $weight = 0
+    if $code > 0
+      break
     end
-    set trial = "$&trial"
+  end
+  set trial = "$&trial"
+  alter VCODE dc = $trial
+  op
+  let vout = v(outp) - v(outn)
+  echo "search -40 $trial $&vout" >> drift.txt
+  if abs(vout) < $least
+    let least = abs(vout)
+    set least = "$&least"
+    set best = $trial
+  end
+  if vout < 0
+    set code = $trial
+  end
+end
+set best_cold = $best
+
+* At 125 C and 27 C the search starts from the code found at -40 C and steps
+* toward the null until the output changes sign, because the code moves by
+* a step or two at most. Its first trial is the -40 C code held at 125 C.
+foreach start 125 27
+  option temp = $start
+  set trial = $best_cold
+  set best = $best_cold
+  set least = 1e3
+  set below = 2
+  foreach count 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64
     alter VCODE dc = $trial
     op
     let vout = v(outp) - v(outn)
     echo "search $start $trial $&vout" >> drift.txt
+    if $count = 1
+      if $start = 125
+        echo "hold -40 125 $trial $&vout" >> drift.txt
+      end
+    end
     if abs(vout) < $least
       let least = abs(vout)
       set least = "$&least"
       set best = $trial
     end
-    if vout < 0
-      set code = $trial
+    let side = vout lt 0
+    set side = "$&side"
+    if $count > 1
+      if $side <> $below
+        break
+      end
     end
-  end
-  if $start = -40
-    set best_cold = $best
+    set below = $side
+    let next = $trial + 2 * $side - 1
+    if next < 0
+      break
+    end
+    if next > 63
+      break
+    end
+    set trial = "$&next"
   end
   if $start = 125
     set best_hot = $best
@@ -117,24 +156,22 @@ foreach end -40 125
   alter VY dc = 0
 end
 
-* each code held at the other temperatures
-foreach held -40 125 27
-  set code = $best_cold
-  if $held = 125
-    set code = $best_hot
-  end
-  if $held = 27
-    set code = $best_room
-  end
-  foreach end -40 125
-    if $held <> $end
-      option temp = $end
-      alter VCODE dc = $code
-      op
-      let vout = v(outp) - v(outn)
-      echo "hold $held $end $code $&vout" >> drift.txt
-    end
-  end
-end
+* the other codes held at the other temperatures
+option temp = -40
+alter VCODE dc = $best_hot
+op
+let vout = v(outp) - v(outn)
+echo "hold 125 -40 $best_hot $&vout" >> drift.txt
+
+alter VCODE dc = $best_room
+op
+let vout = v(outp) - v(outn)
+echo "hold 27 -40 $best_room $&vout" >> drift.txt
+
+option temp = 125
+alter VCODE dc = $best_room
+op
+let vout = v(outp) - v(outn)
+echo "hold 27 125 $best_room $&vout" >> drift.txt
 .endc
 .end

@@ -1020,7 +1020,12 @@ signoff starts two corners at a time.
 The drift bench (benches/drift.sp) finds the best code at −40 C with the
 search of the logic, one operating point a trial, and holds it at 125 C,
 then does the same from 125 C to −40 C and from 27 C to both ends, all in
-one deck, so each mismatch sample keeps its draw. With the former trim, a
+one deck, so each mismatch sample keeps its draw. At 125 C and 27 C the
+search starts from the −40 C code and steps toward the null, since the code
+moves by a step at most. That takes 15 operating points a run against 26
+for three full searches, with the same codes in every sample of tt (drift
+bench, 8 samples, extracted core), because the CI time of the first cut
+was over budget (design note 38). With the former trim, a
 current-steering DAC into the outputs whose unit was I_K/480, a code found
 at −40 C left up to 1.19 % of FS at 125 C (drift bench, 8 samples a corner,
 extracted core, commit 1ee8efd). The worst samples are given below in % of
