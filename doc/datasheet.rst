@@ -123,7 +123,8 @@ mirror inputs           1.34 V (1.01, 1.72)      lvt diodes
 output common mode      0.82 V (0.78, 0.85)      CMFB against VOCM = 0.47·VDD
 ======================  =======================  ==========================================
 
-The common mode sits 16 to 35 mV below VOCM at rest. The quad drains work
+The common mode sits 20 to 39 mV below VOCM at rest (transfer, nominal, at
+the five corners). The quad drains work
 at 0.2 V of cascode VDS while the K replica's cascode works near 1 V, so
 the replica reads slightly more current than the drains carry and the
 sinks take a little more than the mirrors deliver (design note 31).
@@ -208,16 +209,39 @@ the values of the named run.
 .. include:: electrical.rst
 
 Supply current with EN low. The standby_current row holds the supply
-current with EN low under 1 µA at tt, where it is 9.0 nA. It is the mean of
+current with EN low under 1 µA at tt, where it is 8.2 nA. It is the mean of
 the supply current over 10 to 15.9 µs of the powerup bench's standby
 records, with VDD up, EN low since the start, CLK low (the latch evaluating,
 which leaks a little more than in reset) and IBIAS on its own rail. At
-the hot corners it is the leakage of the whole circuit at 125 C: 0.21 µA at
-ss_hot and 6.4 µA at ff_hot, of which about 1 µA flows through the VBPD
-follower and its sink and the rest through off devices, the largest in
-the latch. The cold corners draw 0.35 nA (ss_cold) and 1.1 nA (ff_cold).
-These figures are printed by the powerup runs of the .ci/run named under
-the table, with the core extracted.
+the hot corners it is the leakage of the whole circuit at 125 C: 0.17 µA at
+ss_hot and 5.3 µA at ff_hot. The cold corners draw 0.44 nA (ss_cold) and
+1.2 nA (ff_cold). These figures are printed by the powerup runs of the
+.ci/run named under the table, with the core extracted.
+
+Offset after a change of temperature. The drift bench finds the best code
+at one temperature with x = y = 0 and holds it at another, at the corner's
+process, supply and passives, for each of 8 fixed-seed samples (core
+extracted). The table gives the worst sample's residual in % of FS at the
+temperature of use, from the drift runs of the .ci/run named under the
+table above. The first two columns are the drift rows (at most 1.0 % FS,
+aim 0.75 %), and the last two calibrate at 27 C and run at either end.
+
+=========  =============  =============  ============  ============
+Corner     −40 → 125 C    125 → −40 C    27 → −40 C    27 → 125 C
+=========  =============  =============  ============  ============
+tt         0.43           0.48           0.29          0.43
+ss_cold    0.35           0.33           0.33          0.35
+ss_hot     0.33           0.25           0.22          0.33
+ff_hot     0.31           0.27           0.25          0.30
+ff_cold    0.51           0.40           0.40          0.36
+=========  =============  =============  ============  ============
+
+The best code moves by one step at most between −40 and 125 C, and only in
+samples whose null lies near the middle of two codes, so each figure is
+mostly the half step of the code in use. Over 50 samples at ss_cold and
+ff_hot the worst is 0.54 % of FS (``make drift-sigma``). With RECAL
+(section 6) the code is found again at the temperature of use, so the offset
+returns to the residual of a calibration made there.
 
 
 8. Transfer curves
@@ -231,8 +255,8 @@ lists, at tt and at ff_cold. ``make plots`` redraws them from the last
 .. image:: plots/transfer_tt.png
 
 ff_cold has the largest full scale on the lowest supply. Each output swings
-from 0.16 to 1.41 V on 1.7 V there, and the linearity error is 0.94 % of FS
-for x and 1.14 % for y. Most of the y error is made in the sinks at the
+from 0.15 to 1.41 V on 1.7 V there, and the linearity error is 0.90 % of FS
+for x and 1.10 % for y. Most of the y error is made in the sinks at the
 bottom of the swing (design note 27).
 
 .. image:: plots/transfer_ff_cold.png
@@ -250,8 +274,8 @@ groups with dummies. Every other cell is simulated from its schematic.
 .. image:: plots/whamult_core_layout.png
 
 The calibration logic is placed and routed by flow/run_flow.tcl through the
-PDK's stock OpenROAD flow on sky130hd (18 flip-flops, 965 µm² of cells on an
-80 × 80 µm die). It routes with no DRC or antenna violation and meets setup
+PDK's stock OpenROAD flow on sky130hd (38 flip-flops, 20 of them the RECAL
+interval counter, and 2092 µm² of placed cells on a 100 × 100 µm die). It routes with no DRC or antenna violation and meets setup
 and hold at the slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V)
 Liberty views with a 5 % derate on a 1 MHz clock. These are the PDK's
 nearest views to the operating range, because it has none at 125 C. The
@@ -283,20 +307,21 @@ trim sweep, all with the core extracted. It then compares the four-quadrant
 gain of the model and of the transistors at 36 held-out points
 (\|x\|, \|y\| of 100, 150 and 200 mV). The fitted values of the nominal
 devices are listed below, from the model bench in the run named under the
-table of section 7. Fx and Fy fit to about 1e-10, because nominal devices have no
-mismatch, and Vos to 0.8 to 1.7 mV. An input offset of either input
+table of section 7. Fx and Fy fit to 1e-6 or less, because nominal devices
+have no mismatch, and Vos to 0.6 to 2.4 mV. An input offset of either input
 appears at the output as feedthrough of the other (Fx = G·Vos,y and
 Fy = G·Vos,x), so the model carries the input offsets in Fx and Fy, and
 Vos holds what is left at x = y = 0.
 
-========  =========  =======  =======  =======  ======  ========  ========
-Corner    G (V/V²)   C3x      C3y      Cxy      TAU_NS  DAC_STEP  DAC_HALF
-========  =========  =======  =======  =======  ======  ========  ========
-tt        12.76      −0.677   −0.762   −25.9    233.5   5.34 mV   2.66 mV
-ss_cold   19.76      −0.312   −3.40    −155     246.1   7.31 mV   3.61 mV
-ss_hot    6.50       −0.170   1.01     −5.75    218.0   3.28 mV   1.67 mV
-ff_hot    6.74       −0.643   4.08     −17.2    222.1   3.81 mV   1.94 mV
-========  =========  =======  =======  =======  ======  ========  ========
+=========  =========  =======  =======  =======  ======  ========  ========
+Corner     G (V/V²)   C3x      C3y      Cxy      TAU_NS  DAC_STEP  DAC_HALF
+=========  =========  =======  =======  =======  ======  ========  ========
+tt         12.52      −0.488   −0.038   −10.6    232.2   4.79 mV   2.38 mV
+ss_cold    18.59      −0.628   −1.62    −54.6    238.1   7.33 mV   3.62 mV
+ss_hot     6.63       −0.028   1.14     −2.64    223.2   2.19 mV   1.09 mV
+ff_hot     7.44       −0.058   0.82     −3.06    226.4   2.73 mV   1.36 mV
+ff_cold    20.64      −0.401   −2.43    −95.2    238.3   8.93 mV   4.41 mV
+=========  =========  =======  =======  =======  ======  ========  ========
 
 C3x and C3y are in V/V⁴ and Cxy in V/V⁶. With these values the model gives
 the figures below. The gain error is against the transistors at the
@@ -306,17 +331,18 @@ rtl/whamult_cal.sv through the model's pole, with the untrimmed offset swept
 in quarter steps over the range that the DAC can null. THD is for x a 1 kHz,
 250 mV sine at y = 200 mV.
 
-========  ===============  ==================  ================  ========
-Corner    Gain error (%)   Grid linearity      Residual (% FS)   THD (dBc)
-                           (% FS)
-========  ===============  ==================  ================  ========
-tt        0.042            0.40                0.26              −53.5
-ss_cold   0.17             1.48                0.24              −45.5
-ss_hot    0.029            0.21                0.31              −60.4
-ff_hot    0.12             0.93                0.34              −50.3
-========  ===============  ==================  ================  ========
+=========  ===============  ==================  ================  ========
+Corner     Gain error (%)   Grid linearity      Residual (% FS)   THD (dBc)
+                            (% FS)
+=========  ===============  ==================  ================  ========
+tt         0.011            0.20                0.23              −58.8
+ss_cold    0.053            0.59                0.24              −52.4
+ss_hot     0.009            0.31                0.20              −70.1
+ff_hot     0.015            0.18                0.22              −68.5
+ff_cold    0.12             0.89                0.27              −49.8
+=========  ===============  ==================  ================  ========
 
-The THD stretch row (below −50 dBc) is missed at ss_cold, where the
+The THD stretch row (below −50 dBc) is missed at ff_cold, where the
 compression of x at full scale gives the third harmonic. The model's
 residual has no comparator offset and no mismatch, so it shows the search
 and the settling alone. The calibrate bench gives the residual on

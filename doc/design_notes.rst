@@ -1154,3 +1154,18 @@ commit 2c1b7ba to 1966 s on 8 cores (SIGNOFF PASS on both configurations),
 over the 25-minute budget. With 64 cycles the RECAL search adds about 82 us
 to the nominal run, in which CAL is low and the clock runs with the
 comparator idle until the search starts.
+
+The .ci/run of 2026-12-25 on commit e8a464a, with the interval at 64 cycles
+and the drift bench at 15 operating points a run, ended SIGNOFF PASS on both
+configurations in 1915 s on 8 cores (spec 1289 s, faults 589 s), still over
+the 25-minute budget. The spec group kept all 8 cores busy to its end, with
+4847 s of simulation in calibrate, 1428 s in transfer, 1104 s in powerup,
+858 s in drift and 559 s in trim_sweep (run folder times). In the faults
+group the model bench of the follower fault (a follower source at a
+quarter of its width) ran one trim-sweep deck at ff_hot for about ten
+minutes, because most of its operating points failed gmin and source
+stepping and were solved by ngspice's transient fallback. With the trim
+into the outputs the same fault took 171 to 220 s for the whole group. The
+three drift runs of the same .ci/run that met the fallback (note 37) point
+to the same weakness of the operating point from scratch with the trim at
+the sink gates. Neither cause has been removed yet.

@@ -64,83 +64,85 @@ failures met so far, with the recorded runs of section 3.
 
 ## 2. Results
 
-The present revision (the DC return between the drain cascodes, the
-shorter CMFB pair and two settling cycles before the first trial) ended
-SIGNOFF PASS on both configurations in a `.ci/run` on a fresh clone of
-commit 2b710b2 (2026-12-25): whamult.toml with spec 31 of 31 (1104 s) and
-faults 3 of 3 (220 s), and whamult_core.toml with DRC, LVS, extraction and
-the dummy-gate fault. The whole `.ci/run` took 1364 s on 8 cores, within
-the 25-minute budget. A second `.ci/run` on a fresh clone of commit 2059a06
-(documents and recorded runs changed only) ended SIGNOFF PASS in 1074 s
-(spec 868 s, faults 171 s), every bench about a fifth quicker on the same
-machine. The benches reached it with real logic edges, a
-looser charge tolerance and a clock that stops where the logic decides
-nothing in calibrate, direct gmin stepping with KLU in the DC benches, and
-the model's transistor runs split into decks that run at once; none was
-shortened, every code agrees with the former runs, and every output
-reading to within 17 µV (design note 36). The table below gives the
-figures of the run of commit 2b710b2 (nominal at each corner, mismatch figures the worst of 8 fixed-seed samples
-a corner).
+The present revision (the trim at the sink gates with its unit from IBIAS,
+RECAL, 97 kΩ loads) ended SIGNOFF PASS on both configurations in a
+`.ci/run` on a fresh clone of commit e8a464a (2026-12-25): whamult.toml with
+spec 36 of 36 (1289 s) and faults 4 of 4 (589 s), and whamult_core.toml
+with DRC, LVS, extraction and the dummy-gate fault. The whole `.ci/run`
+took 1915 s on 8 cores, over the 25-minute budget. The drift bench and the
+RECAL search add about 1,500 s of simulation to the spec group, and the
+follower fault's model runs at ff_hot fall back to ngspice's transient
+operating point at many trim codes, which lengthens the faults group
+(signoff/pending, ci_time; design note 38). The table below gives the
+figures of that run (nominal at each corner, mismatch figures the worst of
+8 fixed-seed samples a corner).
 
-The view column
-says what was simulated. In a bench marked extracted, the core is the
-netlist extracted from layout/whamult_core.tcl (capacitance only) and every
-other cell is its schematic. The calibrate bench runs the whole circuit on
-transistors with the logic in d_cosim (Icarus). Mismatch figures are the
-worst of 8 fixed-seed samples at each of the five corners. Model figures
-come from the real-number model fitted to the transistors (extracted core)
-at each corner.
+The view column says what was simulated. In a bench marked extracted, the
+core is the netlist extracted from layout/whamult_core.tcl (capacitance
+only) and every other cell is its schematic. The calibrate bench runs the
+whole circuit on transistors with the logic in d_cosim (Icarus). Model
+figures come from the real-number model fitted to the transistors
+(extracted core) at each corner.
 
 | Row | Limit | Result | Bench, corner | View |
 |---|---|---|---|---|
-| Full scale | ≥ 400 mV | 423 mV (ss_hot) to 1250 mV (ff_cold), 781 mV at tt | transfer, all corners | extracted |
-| Residual offset | ≤ 1.5 % FS | 0.60 % FS worst | calibrate, ss_hot sample 8 | extracted |
-| Untrimmed offset (printed, at the reset code 100000 with the half unit on OUTN) | none | 3.96 % FS worst | calibrate, ss_hot sample 8 | extracted |
-| Linearity, x | ≤ 2 % FS | 0.23 % at tt, 0.94 % worst | transfer, ff_cold | extracted |
-| Linearity, y | ≤ 2 % FS | 0.13 % at tt, 1.14 % worst | transfer, ff_cold | extracted |
+| Full scale | ≥ 400 mV | 418 mV (ss_hot) to 1255 mV (ff_cold), 778 mV at tt | transfer, all corners | extracted |
+| Residual offset | ≤ 1.5 % FS | 0.53 % FS worst | calibrate, ff_hot sample 2 | extracted |
+| Untrimmed offset (printed, at the reset code 100000 with the half unit on SGP) | none | 3.95 % FS worst | calibrate, ss_hot sample 8 | extracted |
+| Linearity, x | ≤ 2 % FS | 0.23 % at tt, 0.90 % worst | transfer, ff_cold | extracted |
+| Linearity, y | ≤ 2 % FS | 0.16 % at tt, 1.10 % worst | transfer, ff_cold | extracted |
 | Feedthrough, x | ≤ 2 % FS | 0.85 % FS worst | calibrate, ss_hot sample 1 | extracted |
-| Feedthrough, y | ≤ 2 % FS | 0.79 % FS worst | calibrate, ss_cold sample 8 | extracted |
-| Bandwidth, 2 pF (x, y) | ≥ 500 kHz | 653 / 632 kHz worst | bandwidth, ss_cold (x) and ff_cold (y) | extracted |
+| Feedthrough, y | ≤ 2 % FS | 0.56 % FS worst | calibrate, ff_hot sample 3 | extracted |
+| Bandwidth, 2 pF (x, y) | ≥ 500 kHz | 667 / 642 kHz worst | bandwidth, ss_cold (x) and tt (y) | extracted |
 | Calibration latency | ≤ 16 cycles | 15 cycles | calibrate, all corners | extracted |
-| Supply current (VDD only; the 10 µA of IBIAS comes from its own bench rail) | ≤ 400 µA | 232 µA | calibrate, tt | extracted |
-| Supply current with EN low (project row) | ≤ 1 µA at tt | 9.0 nA | powerup, tt | extracted |
-| Total error, 8 points | ≤ 5 % FS | 0.31 % at tt, 0.37 % worst | calibrate, ff_hot | extracted |
+| Supply current (VDD only; the 10 µA of IBIAS comes from its own bench rail) | ≤ 400 µA | 238 µA | calibrate, tt | extracted |
+| Supply current with EN low (project row) | ≤ 1 µA at tt | 8.2 nA | powerup, tt | extracted |
+| Total error, 8 points | ≤ 5 % FS | 0.32 % at tt, 0.35 % worst | calibrate, ff_cold | extracted |
 | Restart code change | 0 LSB | 0 LSB, nominal and every sample | calibrate, all corners | extracted |
-| Search against its neighbour codes (project row) | ≤ 1 LSB | 1 LSB | calibrate, tt sample 7 | extracted |
-| Trim code clear of the ends (project row) | 1 to 62 | 30 to 38 | calibrate, all corners and samples | extracted |
-| CMFB phase margin (at rest and at the quadrant point) | ≥ 45 deg | 69.9 deg | cmfb_loop, ff_hot | extracted |
+| Search against its neighbour codes (project row) | ≤ 1 LSB | 1 LSB | calibrate, tt sample 8 | extracted |
+| Trim code clear of the ends (project row) | 1 to 62 | 29 to 39 | calibrate, all corners and samples | extracted |
+| Residual after −40 → 125 C, code held (project row) | ≤ 1.0 % FS | 0.51 % FS worst | drift, ff_cold sample 5 | extracted |
+| Residual after 125 → −40 C, code held (project row) | ≤ 1.0 % FS | 0.48 % FS worst | drift, tt sample 6 | extracted |
+| RECAL search code against the first, live inputs (project row) | 0 LSB | 0 LSB | calibrate, all corners | extracted |
+| CAL_DONE low during the RECAL search (project row) | 0 | 0 | calibrate, all corners | extracted |
+| RECAL search code, logic against the model (project row) | 0 LSB | 0 LSB | model, all corners | model |
+| CMFB phase margin (at rest and at the quadrant point) | ≥ 45 deg | 67.4 deg | cmfb_loop, ff_cold | extracted |
 | Follower phase margin (both followers, at rest and at the quadrant point) | ≥ 45 deg | 47.0 deg | follower_loop, ss_hot | extracted |
-| Power-up settling, trim at 000000 and 111111 | ≤ 10 µs | 9.0 µs | powerup, ss_hot | extracted |
-| Output headroom (project row) | ≥ 50 mV | 61.7 mV | transfer, ff_cold | extracted |
-| Largest DAC step (printed) | none | 0.57 % FS (ff_cold) to 0.80 % FS (ff_hot) | trim_sweep, all corners | extracted |
-| Model gain against the transistors (36 held-out points) | ≤ 3 % | 0.13 % worst | model, ff_cold | model |
-| Model grid linearity (project row) | ≤ 2 % FS | 0.91 % FS worst | model, ff_cold | model |
+| Power-up settling, trim at 000000 and 111111 | ≤ 10 µs | 6.5 µs | powerup, ff_hot | extracted |
+| Output headroom (project row) | ≥ 50 mV | 59.7 mV | transfer, ff_cold | extracted |
+| Largest DAC step (printed) | none | 0.52 % FS (ss_hot) to 0.71 % FS (ff_cold) | trim_sweep, all corners | extracted |
+| Model gain against the transistors (36 held-out points) | ≤ 3 % | 0.12 % worst | model, ff_cold | model |
+| Model grid linearity (project row) | ≤ 2 % FS | 0.89 % FS worst | model, ff_cold | model |
 | Logic testbench failures | 0 | 0 | logic (Icarus, RTL) | RTL |
 | Unknown outputs after reset | 0 | 0 | logic (Icarus, RTL) | RTL |
 | Routing and antenna violations of the logic | 0 | 0 and 0 | flow (sky130hd) | routed logic |
-| Setup / hold slack, slow view, 5 % derate | ≥ 0 ns | 9.05 / 0.79 ns | flow | routed logic |
-| Setup / hold slack, fast view, 5 % derate | ≥ 0 ns | 9.63 / 0.18 ns | flow | routed logic |
-| Residual offset, stretch | ≤ 0.5 % FS | 0.60 % FS worst (not met, gates nothing) | calibrate, ss_hot sample 8 | extracted |
-| THD, stretch | ≤ −50 dBc | −49.3 dBc worst (not met, gates nothing) | model, ff_cold | model |
+| Setup / hold slack, slow view, 5 % derate | ≥ 0 ns | 8.23 / 0.73 ns | flow | routed logic |
+| Setup / hold slack, fast view, 5 % derate | ≥ 0 ns | 9.32 / 0.17 ns | flow | routed logic |
+| Residual offset, stretch | ≤ 0.5 % FS | 0.53 % FS worst (not met, gates nothing) | calibrate, ff_hot sample 2 | extracted |
+| Drift rows, aim (stretch) | ≤ 0.75 % FS | 0.51 % FS worst | drift, ff_cold sample 5 | extracted |
+| THD, stretch | ≤ −50 dBc | −49.8 dBc worst (not met, gates nothing) | model, ff_cold | model |
 
 The drawn core (209.0 × 284.8 µm) passes DRC in both decks and matches its
-schematic. The four planted faults are caught: the swapped comparator inputs
+schematic. The five planted faults are caught: the swapped comparator inputs
 by function_typical, the dummies with their gates on signal nets by lvs, a
 follower current source at a quarter of its width by model_grid_linearity,
-and the last decision taken on the wrong comparator sense by logic_bench.
+the last decision taken on the wrong comparator sense by logic_bench, and
+the RECAL interval counter never cleared after a search by logic_bench.
 
 The runs kept out of CI are in doc/recorded_runs.rst. The transfer bench
 at all 40 crossings of process, supply, temperature and passives holds full
-scale (422.7 mV at worst, at ss, 1.7 V, 125 C, low passives), headroom
-(61.7 mV at worst) and both linearity rows (0.94 / 1.14 % at worst), and
-bandwidth, both loop margins, power-up and calibrate hold at the seven
-crossings of the other benches (`make crossings`, extracted core). Over
-50 mismatch samples at ss_cold and ff_hot (`make offset-sigma`, commit
-1fa8ef8) every binding row holds, and the restart changes no code in any
-sample.
+scale (418.1 mV at worst, at ss, 1.7 V, 125 C, low passives), headroom
+(59.7 mV at worst) and both linearity rows (0.90 / 1.10 % at worst) with
+the trim at the sink gates (`make crossings`, transfer part, extracted
+core). Bandwidth, both loop margins, power-up and calibrate held at the
+seven crossings of the other benches with the former trim into the
+outputs, and were not run again. Over 50 mismatch samples at ss_cold and
+ff_hot (`make offset-sigma`, commit 1fa8ef8, former trim) every binding row
+held, and the restart changed no code in any sample. `make drift-sigma`
+gives 0.54 % of FS at worst for both drift rows over 50 samples at ss_cold
+and ff_hot, with best codes from 21 to 42.
 `make offset-split` gives the untrimmed offset's sensitivity to each
-device's threshold at −40 and 125 C, and `make drift-sigma` runs the drift
-bench over 50 samples at ss_cold and ff_hot. The trim step's spread over the
+device's threshold at −40 and 125 C. The trim step's spread over the
 corners and the missed stretch rows are listed with their reasons in
 signoff/pending, which CI prints.
 
@@ -170,6 +172,6 @@ curves and `make table RUN=...` writes the datasheet's table from the last
 `signoff run`; `make flow-image` draws the routed logic with KLayout.
 `make layout-image` redraws the core's plot from the current GDS.
 The recorded runs are `make live-input`, `make cm-step`, `make crossings`,
-`make offset-split` and `make offset-sigma` (50 mismatch samples at ss_cold
-and ff_hot); JOBS
+`make offset-split`, `make offset-sigma` and `make drift-sigma` (50
+mismatch samples at ss_cold and ff_hot); JOBS
 sets how many simulations run at once.
