@@ -188,7 +188,7 @@ held at x = +250 mV, y = −250 mV, as a 50 Hz signal near its peak looks over
 The diagram below is the first calibration after the supply ramp in the
 calibrate bench at tt (nominal devices, extracted core, logic in d_cosim).
 The nominal offset is small, so the search clears the MSB, sets every lower
-bit and ends at 011111. CAL_DONE rises on the 14th rising edge after the
+bit and ends at 011111. CAL_DONE rises on the 15th rising edge after the
 release of RST_N, and the output then moves by the half unit.
 
 .. image:: plots/calibration_timing_tt.png
