@@ -26,7 +26,8 @@ units (IBIAS/240 each) steer into the gates of the output sinks, which are
 fed through 3.7 kΩ res_high_po resistors, so the trim shifts the sinks'
 thresholds against each other. The untrimmed offset is threshold mismatch
 of the sinks, mirrors and cascodes, so the code found at one temperature
-still nulls the output at another. A half-weight unit moves across when
+still nulls the output at another, provided IBIAS keeps the value it had
+during the search. A half-weight unit moves across when
 calibration ends, so the search's end point is centred on the null, and
 RECAL repeats the search at a fixed interval while the part runs. The supply
 is 1.7 to 1.9 V and the temperature range is −40 to 125 C.
@@ -65,14 +66,14 @@ logic (rtl/whamult_cal.sv) are listed below.
 Pin            Direction  Function
 =============  =========  ==========================================================
 VDD, VSS       supply     1.7 to 1.9 V
-XP, XN         input      x, common mode 1.30 V, ±250 mV differential
-YP, YN         input      y, common mode 1.00 V, ±250 mV differential
+XP, XN         input      x, common mode 1.30 V, ±250 mV differential, 400 kΩ (tt) across the pair, 200 kΩ a leg to the averager
+YP, YN         input      y, common mode 1.00 V, ±250 mV differential, 400 kΩ (tt) across the pair, 200 kΩ a leg to the averager
 IBIAS          input      bias current, 10 µA into the pin
 EN             input      high to operate; low powers the bias and the DAC reference down and resets the logic
 CLK            input      1 MHz calibration clock, running while RECAL is high
 RST_N          input      logic reset, active low (logic only)
 RECAL          input      high to repeat the search every RECAL_INTERVAL cycles (logic only)
-OUTP, OUTN     output     differential output, common mode near 0.47·VDD
+OUTP, OUTN     output     differential output, common mode near 0.47·VDD, each needs 2 pF to VSS for the CMFB loop's phase margin
 COMP           output     comparator decision, high when OUTP > OUTN
 TRIM[5:0]      logic      trim code from the logic to the DAC
 CAL            logic      high during calibration: inputs shorted, comparator on
@@ -92,10 +93,10 @@ VDD                        1.8 V (tt), 1.7 V (ss_cold, ss_hot, ff_cold), 1.9 V (
 Temperature                27 C (tt), −40 C (ss_cold, ff_cold), 125 C (ss_hot, ff_hot)
 Resistors and capacitors   typical (tt), high (ss_cold, ff_cold), low (ss_hot, ff_hot)
 Mismatch                   8 fixed-seed samples a corner where a row says so
-IBIAS                      10 µA into the pin
+IBIAS                      10 µA into the pin, constant over temperature and time (a change after the search moves the residual, section 7)
 Input common modes         x 1.30 V, y 1.00 V
-Source impedance           1 kΩ on every input pin
-Output load                2 pF on OUTP and on OUTN, plus the preamplifier
+Source impedance           1 kΩ at most on every input pin (a larger source divides x and y against the 400 kΩ input resistance, and a few kΩ take the smallest full scale, at ss_hot, below 400 mV)
+Output load                2 pF to VSS on OUTP and on OUTN, plus the preamplifier (required, because with the preamplifier alone the CMFB loop's phase margin falls below 45 deg)
 CLK                        1 MHz, 0.2 ns edges, through 1 kΩ, low through the reset holds, the neighbour check and the test points of mismatch runs
 TRIM, CAL                  from the logic, 0.3 ns edges, through 1 kΩ
 RST_N, EN, RECAL           10 ns edges, through 1 kΩ
@@ -208,6 +209,11 @@ the values of the named run.
 
 .. include:: electrical.rst
 
+The two rows of the change of the trim code between two calibrations come
+from noiseless transients. Device noise can move the last decision of a part
+whose null lies near a decision level, so a restart of such a part can
+return a code one LSB away.
+
 Supply current with EN low. The standby_current row holds the supply
 current with EN low under 1 µA at tt, where it is 8.2 nA. It is the mean of
 the supply current over 10 to 15.9 µs of the powerup bench's standby
@@ -242,6 +248,15 @@ mostly the half step of the code in use. Over 50 samples at ss_cold and
 ff_hot the worst is 0.54 % of FS (``make drift-sigma``). With RECAL
 (section 6) the code is found again at the temperature of use, so the offset
 returns to the residual of a calibration made there.
+
+The drift bench holds IBIAS at 10 µA at both temperatures, and these figures
+hold only for an IBIAS that keeps the value it had during the search. A DAC
+unit is IBIAS/240 and the sinks' transconductance follows IBIAS, so the
+correction that a code applies scales with IBIAS while the offset that it
+cancels barely moves. A change of IBIAS after the search therefore moves the
+residual, most in parts whose code lies several steps from mid-range. Where
+the bias is not constant over temperature and time, RECAL searches again at
+the bias of the moment.
 
 
 8. Transfer curves

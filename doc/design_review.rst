@@ -500,3 +500,9 @@ stands. Figures are from the extracted core unless said otherwise.
      - Met: the transfer bench's headroom at sf, 1.7 V, −40 C is 88.8 mV
        with high passives and 85.8 mV with low (make crossings). The
        crossings_sf_low_cold row has left signoff/pending.
+   * - K6
+     - Held-out runs showed four claims resting on unstated conditions: the
+       2 pF output load, a source of 1 kΩ or less, a constant IBIAS and
+       noiseless restarts.
+     - The datasheet and README state each condition.
+     - Documents only.

@@ -21,7 +21,8 @@ At start-up a 6-bit successive-approximation search in SystemVerilog drives
 a segmented current-steering trim DAC until a comparator sees the output
 offset nulled. The DAC steers into the gates of the output sinks, so the
 trim is a threshold shift, as the offset is, and the code holds when the die
-warms. RECAL repeats the search at a fixed interval while the part runs.
+warms, provided IBIAS keeps the value it had during the search. RECAL repeats
+the search at a fixed interval while the part runs.
 
 ## 1. Block diagram
 
@@ -98,7 +99,7 @@ figures come from the real-number model fitted to the transistors
 | Supply current (VDD only; the 10 µA of IBIAS comes from its own bench rail) | ≤ 400 µA | 238 µA | calibrate, tt | extracted |
 | Supply current with EN low (project row) | ≤ 1 µA at tt | 8.2 nA | powerup, tt | extracted |
 | Total error, 8 points | ≤ 5 % FS | 0.32 % at tt, 0.35 % worst | calibrate, ff_cold | extracted |
-| Restart code change | 0 LSB | 0 LSB, nominal and every sample | calibrate, all corners | extracted |
+| Restart code change | 0 LSB | 0 LSB, nominal and every sample, in noiseless transients (device noise can move the restart code of a part whose null lies near a decision level by one LSB) | calibrate, all corners | extracted |
 | Search against its neighbour codes (project row) | ≤ 1 LSB | 1 LSB | calibrate, tt sample 8 | extracted |
 | Trim code clear of the ends (project row) | 1 to 62 | 29 to 39 | calibrate, all corners and samples | extracted |
 | Residual after −40 → 125 C, code held (project row) | ≤ 1.0 % FS | 0.51 % FS worst | drift, ff_cold sample 5 | extracted |
