@@ -53,8 +53,9 @@ CLP OUTP 0 2p
 CLN OUTN 0 2p
 
 * Every operating point is solved from scratch in the sign-off's HSPICE
-* compatibility mode, so each goes straight to gmin stepping (see trim_sweep).
-.option klu noopiter
+* compatibility mode, so each goes straight to gmin stepping. Sparse, not
+* KLU, for the reason given in trim_sweep.
+.option noopiter
 
 .control
 shell rm -f drift.txt

@@ -56,11 +56,10 @@ CLN OUTN 0 2p
 
 * In the sign-off's HSPICE compatibility mode a DC sweep solves every point
 * from scratch, where Newton alone does not converge within itl1, so each
-* point goes straight to gmin stepping (noopiter), and KLU factors the
-* matrix of that stepping in less time than Sparse. Neither changes a value:
-* an 11-point sweep of x at y = 0.25 V printed the same outputs with both
-* and without (tt, nominal), in 9.9 s against 17.1 s.
-.option klu noopiter
+* point goes straight to gmin stepping (noopiter). Sparse, not KLU, because
+* with KLU gmin and source stepping fail at some trim codes and ngspice falls
+* back to its transient operating point (two codes at ff_hot).
+.option noopiter
 
 .control
 set wr_singlescale

@@ -89,9 +89,9 @@ set head ".include $env(SIGNOFF_HEADER)
 
 * In the sign-off's HSPICE compatibility mode every DC point is solved from
 * scratch, where Newton alone rarely converges, so every point goes straight
-* to gmin stepping. KLU gives the same values (within 1 nV) in about half
-* the time.
-.option klu noopiter
+* to gmin stepping. Sparse, not KLU, because with KLU some points end on
+* ngspice's transient operating point a few microvolts away.
+.option noopiter
 
 * supplies and bias
 VDD VDD 0 {vdd}
