@@ -322,7 +322,7 @@ trim sweep, all with the core extracted. It then compares the four-quadrant
 gain of the model and of the transistors at 36 held-out points
 (\|x\|, \|y\| of 100, 150 and 200 mV). The fitted values of the nominal
 devices are listed below, from the model bench in the run named under the
-table of section 7. Fx and Fy fit to 1e-6 or less, because nominal devices
+table of section 7. Fx and Fy fit to 1e-9 or less, because nominal devices
 have no mismatch, and Vos to 0.6 to 2.4 mV. An input offset of either input
 appears at the output as feedthrough of the other (Fx = G·Vos,y and
 Fy = G·Vos,x), so the model carries the input offsets in Fx and Fy, and
@@ -334,7 +334,7 @@ Corner     G (V/V²)   C3x      C3y      Cxy      TAU_NS  DAC_STEP  DAC_HALF
 tt         12.52      −0.488   −0.038   −10.6    232.2   4.79 mV   2.38 mV
 ss_cold    18.59      −0.628   −1.62    −54.6    238.1   7.33 mV   3.62 mV
 ss_hot     6.63       −0.028   1.14     −2.64    223.2   2.19 mV   1.09 mV
-ff_hot     7.44       −0.058   0.82     −3.06    226.4   2.73 mV   1.36 mV
+ff_hot     7.44       −0.059   0.82     −3.04    226.3   2.73 mV   1.36 mV
 ff_cold    20.64      −0.401   −2.43    −95.2    238.3   8.93 mV   4.41 mV
 =========  =========  =======  =======  =======  ======  ========  ========
 
@@ -352,8 +352,8 @@ Corner     Gain error (%)   Grid linearity      Residual (% FS)   THD (dBc)
 =========  ===============  ==================  ================  ========
 tt         0.011            0.20                0.23              −58.8
 ss_cold    0.053            0.59                0.24              −52.4
-ss_hot     0.009            0.31                0.20              −70.1
-ff_hot     0.015            0.18                0.22              −68.5
+ss_hot     0.008            0.31                0.20              −70.1
+ff_hot     0.015            0.18                0.22              −68.4
 ff_cold    0.12             0.89                0.27              −49.8
 =========  ===============  ==================  ================  ========
 

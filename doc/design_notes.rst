@@ -268,9 +268,9 @@ error is 0.03 to 0.17 % over the corners (model bench, extracted core).
 
 Newton iteration rarely converged from one DC sweep point of the whole
 circuit to the next, so almost every point went through gmin stepping, and
-a model run took 2 min 16 s at tt. The model deck now sets
-``.option klu noopiter``. KLU gave the same outputs within 1 nV in about
-55 % of the time. A schematic core takes about ten times longer than the
+a model run took 2 min 16 s at tt. The model deck set
+``.option klu noopiter``, and KLU gave the same outputs within 1 nV in about
+55 % of the time. Note 39 returns the deck to Sparse. A schematic core takes about ten times longer than the
 extracted one in the same deck, mostly in the trim sweep's operating points.
 
 19. Logic testbench on the older Icarus
@@ -1168,4 +1168,31 @@ stepping and were solved by ngspice's transient fallback. With the trim
 into the outputs the same fault took 171 to 220 s for the whole group. The
 three drift runs of the same .ci/run that met the fallback (note 37) point
 to the same weakness of the operating point from scratch with the trim at
-the sink gates. Neither cause has been removed yet.
+the sink gates. Note 39 removes the fallback.
+
+39. Operating points through the transient fallback
+===================================================
+
+With the trim at the sink gates, gmin and source stepping failed at some
+operating points of the decks that set ``.option klu noopiter``, and ngspice
+solved them by its transient fallback: two trim codes of trim_sweep at
+ff_hot, drift at ff_cold sample 4 and ff_hot sample 1, most decks of the
+model bench at ff_hot, and most codes of the follower fault's model trim
+sweep at ff_hot (note 38). The same points converge by gmin stepping when
+the matrix is factored by Sparse, so those three decks now set
+``.option noopiter`` alone. transfer, which met no fallback, keeps KLU.
+
+The figures were compared before and after in scratch runs of 2026-12-26
+(extracted core). trim_sweep at ff_hot prints the same figures, with every
+output within 0.4 µV, in 32 s against 44 s. drift prints the same figures at
+five corners and 8 samples (full scale within 4 µV), in 568 against 427
+CPU-s. The model bench is unchanged at four corners. At ff_hot the points
+that had fallen back were a few microvolts off, so the nominal feedthrough
+terms fall from 8e-7 to 2e-10, C3x moves from −0.058 to −0.059, Cxy from
+−3.06 to −3.04 and THD from −68.46 to −68.45 dBc, in half the CPU time.
+
+The .ci/run of 2026-12-26 on commit cf3f404 ended SIGNOFF PASS on both
+configurations with no fallback note, in 1100 s of wall time and 8120 s of
+CPU time on 8 cores (spec 837 s, faults 231 s). The run of the commit
+before, on the same machine, took 1259 s and 8203 s (spec 809 s, faults
+417 s).

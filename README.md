@@ -67,16 +67,15 @@ failures met so far, with the recorded runs of section 3.
 
 The present revision (the trim at the sink gates with its unit from IBIAS,
 RECAL, 97 kΩ loads) ended SIGNOFF PASS on both configurations in a
-`.ci/run` on a fresh clone of commit e8a464a (2026-12-25): whamult.toml with
-spec 36 of 36 (1289 s) and faults 4 of 4 (589 s), and whamult_core.toml
+`.ci/run` on a fresh clone of commit cf3f404 (2026-12-26): whamult.toml with
+spec 36 of 36 (837 s) and faults 4 of 4 (231 s), and whamult_core.toml
 with DRC, LVS, extraction and the dummy-gate fault. The whole `.ci/run`
-took 1915 s on 8 cores, over the 25-minute budget. The drift bench and the
-RECAL search add about 1,500 s of simulation to the spec group, and the
-follower fault's model runs at ff_hot fall back to ngspice's transient
-operating point at many trim codes, which lengthens the faults group
-(signoff/pending, ci_time; design note 38). The table below gives the
-figures of that run (nominal at each corner, mismatch figures the worst of
-8 fixed-seed samples a corner).
+took 1100 s of wall time and 8120 s of CPU time (user and system, children
+included) on 8 cores. On the same machine the run of the commit before,
+whose model, trim sweep and drift decks still used KLU, took 1259 s and
+8203 s (design note 39). The table below gives the figures of the run of
+cf3f404 (nominal at each corner, mismatch figures the worst of 8 fixed-seed
+samples a corner).
 
 The view column says what was simulated. In a bench marked extracted, the
 core is the netlist extracted from layout/whamult_core.tcl (capacitance
